@@ -1,0 +1,154 @@
+Design review
+=============
+
+The first review of the plan found ten faults (DR1 to DR10). A second review of the plan
+and the specification added six cases, which were read, not simulated, and we ran the
+shortest simulation for each one that bears on a built block. This table keeps both, with
+the fix or the reason for none and the test or run that covers each.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR1
+     - high
+     - Rfb of 4.6 to 5.0 kOhm misses 72 dBOhm at slow_lowr and fast, where rppd is 0.89
+       to 0.91 of nominal.
+     - Rfb is 5850 Ohm nominal, worked from both low-resistor corners in the TIA core
+       document. The sizer's own check at 5.0 kOhm comes with the sizer issue.
+     - ``ac`` at all five corners in ``signoff run``. The sizer test is pending
+       (``platiq:size:tia``).
+   * - DR2
+     - high
+     - Closing taps alone does not widen the input range, because the photocurrent comes
+       out of the input device's current.
+     - Each closed tap also closes a switched rppd load to vdd, and the supply current
+       row is judged at every tap.
+     - ``op`` prints the supply current at each of the four settings. The range and
+       4-PAM benches come with the stretch issue (``tia:spec:input_range``,
+       ``tia:spec:pam4_spacing`` in the pending list).
+   * - DR3
+     - medium
+     - Benches run only in the dark miss the bandwidth loss and the PSRR at the
+       window-top photocurrent.
+     - ``ac`` and ``noise`` print every figure dark and at the window top (100 uA at
+       maximum gain, twice that per tap below, up to 500 uA).
+     - ``ac`` and ``noise`` in ``signoff run``. The PSRR bench is pending
+       (``tia:spec:psrr``).
+   * - DR4
+     - medium
+     - Peaking from the damping of equation 6.13 reads low, since equation 6.11 drops a
+       1/A0 term.
+     - Peaking is measured from the simulated response. The hand sizing uses the exact
+       second-order form of equations 6.10 and 6.5.
+     - ``ac``. The sizer's prediction against a behavioural deck comes with the sizer
+       issue (``platiq:predict:tia``).
+   * - DR5
+     - medium
+     - A controller with up and down swapped is not caught when only the final tap error
+       is printed.
+     - Not built yet. The AGC bench must print the tap error at every plateau.
+     - AGC issue (``tia:spec:agc_tap_error`` pending).
+   * - DR6
+     - medium
+     - A fixed level near a window edge misses the corner where the loop hops.
+     - Not built yet. A slow ramp over the whole range at every corner.
+     - AGC issue (``tia:spec:agc_limit_cycle`` pending).
+   * - DR7
+     - medium
+     - A saturated TIA drives ``inp`` negative and its output folds back into the AGC
+       window.
+     - Not built yet. We measured the fold-back of the hand design with a DC sweep at
+       maximum gain: the differential output falls back through 0.4 V at 0.87 mA (slow),
+       1.05 mA (slow_lowr) and 0.98 mA (tt), with ``inp`` near -1.4 V at 1 mA.
+     - Stretch issue, range bench (``tia:spec:input_range`` pending).
+   * - DR8
+     - medium
+     - Views built from an old run's figures.
+     - Not built yet. Views run before sign-off and the datasheet after it.
+     - Views issue (``platiq:views:*`` pending).
+   * - DR9
+     - low
+     - A full gm/ID grid is too large to build or load.
+     - Not built yet. Eleven VDS values, one device and corner loaded at a time.
+     - Tables issue (``platiq:tables:gmid`` pending).
+   * - DR10
+     - low
+     - Gate and Miller capacitance use up the input budget before wiring and taps.
+     - The hand sizing counts C_T near 1.35 pF with the 72 um device, inside 1.47 pF.
+       The sizer's C_T per corner comes with the sizer issue.
+     - ``ac`` after extraction, which includes the wiring. Sizer check pending
+       (``platiq:size:tia``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Case
+     - Status
+     - Failing case
+     - What we found, and the fix
+     - Test or run
+   * - 1
+     - not built yet
+     - Full-depth data at 500 uA average can hold the AGC at maximum gain, because the
+       output folds back at the 1 mA peaks and the averaged output falls below VL.
+     - It holds for the hand design. At maximum gain and the slow corner the DC
+       differential output is 0.85 V at 0.5 mA and 0.28 V at 1 mA, so 0/1 mA data
+       averages near 0.14 V. The AGC bench must run the burst and ramp with full-depth
+       data, and the averaged output at maximum gain must read above VH for such data.
+     - AGC issue (``tia:spec:agc_tap_error`` pending, with this rule).
+   * - 2
+     - still open
+     - The range row treats the average photocurrent as DC, so a tap that clips its data
+       peaks passes.
+     - It holds. With a DC sweep the lowest tap keeps its incremental transimpedance
+       within 1 dB up to 681 uA at slow, 807 uA at slow_lowr and 852 uA at tt, so data
+       swinging from zero to twice the average is linear only up to about 340 uA
+       average. With resistive loads the fix does not fit the supply row. Holding 1 mA
+       peaks at slow needs about 1 kOhm of total load per half, which draws about
+       5.2 mA at fast and 3.3 V. The range bench must judge the whole swing, and the
+       tap loads must become current sources or the range must be met another way.
+     - Stretch issue (``tia:spec:input_range`` pending, with this rule).
+   * - 3
+     - not built yet
+     - The ramp counts only extra changes, so an AGC that never reaches the lowest gain
+       passes.
+     - The ramp must print the difference from three changes for each direction, and
+       the tap error at the 500 uA top and at zero.
+     - AGC issue (``tia:spec:agc_limit_cycle`` pending, with this rule).
+   * - 4
+     - not built yet
+     - The AGC controller has no 3.3 V logic cells, since the kit's cells are 1.2 V
+       sg13_lv cells.
+     - Gates and a flip-flop drawn in sg13_hv devices, characterised and used to map
+       ``agc_fsm``, before the tile.
+     - ``tile:*`` pending, with this rule.
+   * - 5
+     - already handled
+     - A DC cancellation loop driven from the averaged output removes the level that
+       the AGC reads.
+     - The TIA widens its range with switched loads, and has no cancellation loop.
+     - Netlist and LVS of ``tia``.
+   * - 6
+     - not built yet
+     - The equalizer's benches have no output load, and nothing holds its input to the
+       150 fF that the TIA benches assume.
+     - The equalizer's benches must carry a stated driver input load, and a check must
+       hold its input capacitance with wiring to 150 fF per side.
+     - ``ctle:*`` pending, with this rule.
+
+The DC sweeps for cases 1 and 2 and DR7 were plain ngspice runs of ``netlists/tia.spice``
+at 5 uA and 10 uA steps, outside the project's benches. The range bench of the stretch
+issue replaces them.

@@ -1,0 +1,91 @@
+# Layout parameters and the KLayout run
+
+namespace eval platiq::draw {}
+
+proc platiq::draw::run {cell design root} {
+    set script [file join layout $cell.py]
+    if {![file isfile [file join $root $script]]} {
+        error "$script not found"
+    }
+    if {[auto_execok klayout] eq ""} {
+        error "klayout not found on PATH"
+    }
+    set params [file join build $cell layout.json]
+    set gds [file join build gds $cell.gds]
+    set text [json $cell $design]
+
+    platiq::write_file [file join $root $params] $text
+
+    # KLayout writes under a temporary name too, and the GDS is renamed only
+    # after a clean exit, so a failed run leaves the earlier GDS as it was.
+    set partial [file join build gds $cell.partial.gds]
+    file mkdir [file join $root build gds]
+    file delete [file join $root $partial]
+    set ::env(KLAYOUT_PATH) [platiq::kit::klayout_path]
+    set command [list klayout -zz -r $script -rd params=$params -rd gds=$partial]
+    try {
+        exec {*}$command >@ stdout 2>@ stderr
+    } trap CHILDSTATUS {message options} {
+        file delete [file join $root $partial]
+        error "klayout failed on $script with exit status [lindex [dict get $options -errorcode] 2]"
+    } on error {message} {
+        file delete [file join $root $partial]
+        error "klayout failed on $script: $message"
+    }
+    if {![file isfile [file join $root $partial]] || [file size [file join $root $partial]] == 0} {
+        file delete [file join $root $partial]
+        error "klayout ran $script but wrote no $gds"
+    }
+    file rename -force [file join $root $partial] [file join $root $gds]
+    return $gds
+}
+
+proc platiq::draw::Real {value} {
+    return [expr {double($value)}]
+}
+
+proc platiq::draw::Transistor {size} {
+    format {{"w": %s, "l": %s, "ng": %s, "m": %s}} \
+        [Real [dict get $size w]] [Real [dict get $size l]] \
+        [dict get $size ng] [dict get $size m]
+}
+
+proc platiq::draw::Resistor {part} {
+    set width [dict get $part w]
+    format {{"w": %s, "l": %s}} [Real $width] \
+        [platiq::kit::rppd_length [dict get $part ohm] $width]
+}
+
+# Parameters for layout/<cell>.py. JSON has no comments, so the writer is
+# named by the first key.
+proc platiq::draw::json {cell design} {
+    set ports {}
+    foreach port [platiq::netlist::ports $cell] {
+        lappend ports "\"$port\""
+    }
+    set taps {}
+    foreach tap {1 2 3} {
+        set parts [dict get $design taps $tap]
+        lappend taps [join [list \
+            "    \{\"feedback\": [Resistor [dict get $parts feedback]]" \
+            "     \"nswitch\": [Transistor [dict get $parts nswitch]]" \
+            "     \"pswitch\": [Transistor [dict get $parts pswitch]]" \
+            "     \"load\": [Resistor [dict get $parts load]]" \
+            "     \"loadswitch\": [Transistor [dict get $parts loadswitch]]\}"] ",\n"]
+    }
+
+    set lines [list \
+        "\{\"written_by\": \"bin/platiq draw $cell from designs/$cell/design.tcl\"," \
+        "  \"cell\": \"$cell\"," \
+        "  \"ports\": \[[join $ports {, }]\]," \
+        "  \"input\": [Transistor [dict get $design input]]," \
+        "  \"feedback\": [Resistor [dict get $design feedback]]," \
+        "  \"load\": [Resistor [dict get $design load]]," \
+        "  \"taps\": \[" \
+        "[join $taps ",\n"]" \
+        "  \]," \
+        "  \"inverter\": \{\"nmos\": [Transistor [dict get $design inverter nmos]]," \
+        "               \"pmos\": [Transistor [dict get $design inverter pmos]]\}" \
+        "\}"]
+    return [join $lines \n]\n
+}

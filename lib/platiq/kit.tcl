@@ -1,0 +1,246 @@
+# PDK paths, device names and model corners
+
+namespace eval platiq::kit {
+    variable known {
+        ihp-sg13g2 {
+            devices {nmos sg13_hv_nmos pmos sg13_hv_pmos resistor rppd}
+            pcells {library SG13_dev nmos nmosHV pmos pmosHV resistor rppd ptap ptap1 ntap ntap1}
+            technology sg13g2
+            klayout libs.tech/klayout
+            models libs.tech/ngspice/models
+            spiceinit libs.tech/ngspice/.spiceinit
+            corners {
+                process {file cornerMOShv.lib sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}}
+                res {file cornerRES.lib sections {typ res_typ bcs res_bcs wcs res_wcs}}
+                cap {file cornerCAP.lib sections {typ cap_typ bcs cap_bcs wcs cap_wcs}}
+            }
+            rppd {
+                model_file resistors_mod.lib
+                model res_rppd
+                head_ohm_um 35
+                heads 2
+                width_offset_um 0.012
+            }
+        }
+    }
+
+    # Facts of the kit in use, filled by use
+    variable current {}
+}
+
+# Reads the kit name from the kit = "..." line of a limits file.
+proc platiq::kit::name_of {path} {
+    if {![file isfile $path]} {
+        error "$path not found, so the kit is not known (give --kit NAME)"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set lines [regexp -all -inline -line {^[ \t]*kit[ \t]*=.*$} $text]
+    if {[llength $lines] == 0} {
+        error "$path has no kit = \"...\" line"
+    }
+    if {[llength $lines] > 1} {
+        error "$path has more than one kit line"
+    }
+    if {![regexp {^[ \t]*kit[ \t]*=[ \t]*"([^"\s]+)"[ \t]*(#.*)?$} [lindex $lines 0] -> name]} {
+        error "$path: garbled kit line '[string trim [lindex $lines 0]]'"
+    }
+    return $name
+}
+
+proc platiq::kit::use {name} {
+    variable known
+    variable current
+
+    if {![dict exists $known $name]} {
+        error "unknown kit '$name' (known: [join [dict keys $known] {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, it must name the folder that holds $name"
+    }
+    set base [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $base]} {
+        error "kit $name not found: $base is not a folder (PDK_ROOT=$::env(PDK_ROOT))"
+    }
+
+    set facts [dict get $known $name]
+    dict set facts name $name
+    dict set facts base $base
+    foreach key {klayout models spiceinit} {
+        dict set facts $key [file join $base [dict get $facts $key]]
+    }
+    set models [dict get $facts models]
+
+    # Every mapped section must be in its corner file
+    dict for {kind mapping} [dict get $facts corners] {
+        set path [file join $models [dict get $mapping file]]
+        set text [Read $path]
+        foreach section [dict values [dict get $mapping sections]] {
+            Section $text $section $path
+        }
+    }
+
+    # rppd sheet per resistor corner and its temperature coefficient
+    set path [file join $models cornerRES.lib]
+    set text [Read $path]
+    dict for {corner section} [dict get $facts corners res sections] {
+        set body [Section $text $section $path]
+        if {![regexp -line {^[ \t]*\.param[ \t]+rsh_rppd[ \t]*=[ \t]*(\S+)[ \t]*$} $body -> sheet]
+            || ![string is double -strict $sheet] || $sheet <= 0} {
+            error "$path: no usable .param rsh_rppd in section $section"
+        }
+        dict set facts rppd sheet $corner $sheet
+    }
+    set path [file join $models [dict get $facts rppd model_file]]
+    dict set facts rppd tc1 [ModelParameter [Read $path] [dict get $facts rppd model] tc1 $path]
+
+    set current $facts
+    return $name
+}
+
+proc platiq::kit::Read {path} {
+    if {![file isfile $path]} {
+        error "kit file $path not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Lines between .LIB name and .ENDL name
+proc platiq::kit::Section {text name path} {
+    set inside 0
+    set body {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {$inside} {
+            if {[lindex $words 0] eq ".endl"} {
+                return [join $body \n]
+            }
+            lappend body $line
+        } elseif {[lindex $words 0] eq ".lib" && [lindex $words 1] eq [string tolower $name]} {
+            set inside 1
+        }
+    }
+    error "$path has no complete section $name"
+}
+
+proc platiq::kit::ModelParameter {text model parameter path} {
+    set inside 0
+    foreach line [split $text \n] {
+        if {$inside} {
+            if {![string match +* [string trim $line]]} {
+                break
+            }
+            if {[regexp "^\\s*\\+\\s*$parameter\\s*=\\s*(\\S+)" $line -> value]
+                && [string is double -strict $value]} {
+                return $value
+            }
+        } elseif {[regexp -nocase "^\\s*\\.model\\s+$model\\s" $line]} {
+            set inside 1
+        }
+    }
+    error "$path: model $model has no usable $parameter"
+}
+
+proc platiq::kit::Fact {args} {
+    variable current
+    if {$current eq ""} {
+        error "no kit selected"
+    }
+    if {![dict exists $current {*}$args]} {
+        error "kit [dict get $current name] has no [join $args]"
+    }
+    return [dict get $current {*}$args]
+}
+
+# nmos, pmos or resistor
+proc platiq::kit::device {kind} {
+    return [Fact devices $kind]
+}
+
+# library, nmos, pmos, resistor, ptap or ntap
+proc platiq::kit::pcell {kind} {
+    return [Fact pcells $kind]
+}
+
+proc platiq::kit::technology {} {
+    return [Fact technology]
+}
+
+proc platiq::kit::klayout_path {} {
+    return [Fact klayout]
+}
+
+proc platiq::kit::model_folder {} {
+    return [Fact models]
+}
+
+proc platiq::kit::spiceinit {} {
+    return [Fact spiceinit]
+}
+
+# The kit's .spiceinit finds its models and OSDI files through PDK_ROOT and PDK.
+proc platiq::kit::spice_environment {} {
+    return [list PDK_ROOT $::env(PDK_ROOT) PDK [Fact name]]
+}
+
+# .lib lines for a corner such as {process ss res wcs cap wcs}
+proc platiq::kit::lib_lines {corner} {
+    set lines {}
+    dict for {kind mapping} [Fact corners] {
+        if {![dict exists $corner $kind]} {
+            error "corner {$corner} gives no $kind"
+        }
+        set value [dict get $corner $kind]
+        set sections [dict get $mapping sections]
+        if {![dict exists $sections $value]} {
+            error "unknown $kind corner '$value' (known: [join [dict keys $sections] {, }])"
+        }
+        set path [file join [Fact models] [dict get $mapping file]]
+        lappend lines ".lib $path [dict get $sections $value]"
+    }
+    return $lines
+}
+
+# Sheet resistance of rppd in Ohm for the resistor corner typ, bcs or wcs
+proc platiq::kit::sheet_resistance {corner} {
+    set sheets [Fact rppd sheet]
+    if {![dict exists $sheets $corner]} {
+        error "unknown resistor corner '$corner' (known: [join [dict keys $sheets] {, }])"
+    }
+    return [dict get $sheets $corner]
+}
+
+# Temperature coefficient of rppd in 1/K
+proc platiq::kit::tc1 {} {
+    return [Fact rppd tc1]
+}
+
+proc platiq::kit::head_resistance {width} {
+    return [expr {[Fact rppd heads] * [Fact rppd head_ohm_um] / double($width)}]
+}
+
+# Body length in um of an rppd of width um that gives ohm at 27 C on the
+# typical sheet, rounded to 0.01 um. The width offset and head resistance were
+# fitted to ngspice runs of the kit's rppd model, R = rsh l / (w + 0.012) + 70 / w.
+proc platiq::kit::rppd_length {ohm width} {
+    foreach {name value} [list resistance $ohm width $width] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "rppd $name '$value' is not a positive number"
+        }
+    }
+    set head [head_resistance $width]
+    if {$ohm <= $head} {
+        error "rppd of $ohm Ohm at w=$width um is not above its head resistance of [format %.4g $head] Ohm"
+    }
+    set length [expr {($ohm - $head) * ($width + [Fact rppd width_offset_um]) / [sheet_resistance typ]}]
+    set length [expr {round($length * 100) / 100.0}]
+    if {$length <= 0} {
+        error "rppd of $ohm Ohm at w=$width um rounds to no length"
+    }
+    return $length
+}

@@ -1,0 +1,3 @@
+# Limits file whose kit line lacks its quotes
+kind = "analog"
+kit = ihp-sg13g2

@@ -1,0 +1,3 @@
+# Design file that never sets design
+
+set sizes {cell tia}

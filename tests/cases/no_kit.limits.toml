@@ -1,0 +1,2 @@
+# Limits file without a kit line
+kind = "analog"

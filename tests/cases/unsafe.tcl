@@ -1,0 +1,4 @@
+# Design file that tries to start a program
+
+exec touch unsafe-was-here
+set design {cell tia}

@@ -1,0 +1,81 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+package require json
+
+platiq::kit::use ihp-sg13g2
+set design [platiq::design::load tia $root]
+set text [platiq::draw::json tia $design]
+set parameters [json::json2dict $text]
+
+proc length_of {part} {
+    platiq::kit::rppd_length [dict get $part ohm] [dict get $part w]
+}
+
+# Layout parameters
+
+test draw-json-1 {first line names the writer} -body {
+    lindex [split $text \n] 0
+} -match glob -result {?"written_by": "bin/platiq draw tia from designs/tia/design.tcl",}
+
+test draw-json-2 {keys} -body {
+    dict keys $parameters
+} -result {written_by cell ports input feedback load taps inverter}
+
+test draw-json-3 {ports as in the netlist} -body {
+    dict get $parameters ports
+} -result {inp inn outp outn t1 t2 t3 vdd vss}
+
+test draw-json-4 {resistor lengths from the kit} -body {
+    list [expr {[dict get $parameters feedback l] == [length_of [dict get $design feedback]]}] \
+        [expr {[dict get $parameters load l] == [length_of [dict get $design load]]}] \
+        [expr {[dict get [lindex [dict get $parameters taps] 2] feedback l]
+            == [length_of [dict get $design taps 3 feedback]]}]
+} -result {1 1 1}
+
+test draw-json-5 {transistor sizes as in the design} -body {
+    set drawn [dict get [lindex [dict get $parameters taps] 1] pswitch]
+    set given [dict get $design taps 2 pswitch]
+    lmap key {w l ng m} {expr {[dict get $drawn $key] == [dict get $given $key]}}
+} -result {1 1 1 1}
+
+test draw-json-6 {three taps and the inverter} -body {
+    list [llength [dict get $parameters taps]] [dict keys [dict get $parameters inverter]]
+} -result {3 {nmos pmos}}
+
+# Runs of bin/platiq draw tia, with stand-ins for klayout from tests/cases/klayout
+
+test draw-run-1 {no layout script} -setup {
+    set folder [sandbox]
+    set before [snapshot $folder]
+} -body {
+    set run [platiq_run $folder {} draw tia]
+    list [dict get $run status] [dict get $run stderr] [expr {[snapshot $folder] eq $before}]
+} -result {1 {platiq: layout/tia.py not found} 1}
+
+proc draw_with {klayout} {
+    set folder [sandbox]
+    write_text [file join $folder layout tia.py] "# stand-in\n"
+    set run [platiq_run $folder [list PATH=[file join $::cases klayout $klayout]:$::env(PATH)] draw tia]
+    set gds [file join $folder build gds tia.gds]
+    dict set run gds [expr {[file exists $gds] ? [read_text $gds] : ""}]
+    dict set run files [lsort [glob -nocomplain -tails -directory [file join $folder build gds] *]]
+    dict set run params [file exists [file join $folder build tia layout.json]]
+    return $run
+}
+
+test draw-run-2 {klayout fails} -body {
+    set run [draw_with fails]
+    list [dict get $run status] [split [dict get $run stderr] \n] [dict get $run files]
+} -result {1 {{ERROR: drawing failed} {platiq: klayout failed on layout/tia.py with exit status 3}} {}}
+
+test draw-run-3 {klayout exits cleanly without a GDS} -body {
+    set run [draw_with silent]
+    list [dict get $run status] [dict get $run stderr] [dict get $run files]
+} -result {1 {platiq: klayout ran layout/tia.py but wrote no build/gds/tia.gds} {}}
+
+test draw-run-4 {klayout gets the kit's path and the parameters} -body {
+    set run [draw_with writes]
+    list [dict get $run status] [dict get $run params] [dict get $run files] [split [dict get $run gds] \n]
+} -result [list 0 1 tia.gds [list [platiq::kit::klayout_path] \
+    {-zz -r layout/tia.py -rd params=build/tia/layout.json -rd gds=build/gds/tia.partial.gds} {}]]
+
+finish

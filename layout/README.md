@@ -1,0 +1,41 @@
+# TIA layout
+
+`tia.py` draws the TIA core from the sizes in `build/tia/layout.json`, and `devices.py` holds the helpers it draws with. Every device is an SG13_dev PCell (nmosHV, pmosHV, rppd, ptap1, ntap1), and the wiring is plain Metal1 and Metal2.
+
+## Floorplan
+
+The input pair sits on the vertical axis at the bottom of the cell. Its 2m units (ng fingers each) stand in one row with shared sources, in the order ABBA ABBA ... so that both halves have their centroid on the axis and both ends belong to the signal half (A). An odd m falls back to ABAB. A closed p+ ring with contacts and Metal1 surrounds the pair and carries the vss label. Gates leave the pair on two Metal2 lanes below the fingers and drains on two lanes across them.
+
+Each half has its resistors standing in columns beside the pair, all drawn straight. The feedback and tap resistors start on the inp bus, the tap loads on the outp bus, and the load resistor hangs from the switch rows. The dummy half is drawn as the mirror image of the signal half, so the two see the same wiring.
+
+The transmission gates, load switches and the three shared inverters sit in two rows at the top: nmos over a substrate rail (ptap1) and pmos under an n-well tie (ntap1). The six gate tracks (t1 to t3 below t1_b to t3_b) run on Metal2 between the rows. Resistor heads reach the switches on Metal1, crossing the substrate rail on Metal2.
+
+| port | where it is labelled (Metal1 text, 8/25) |
+| --- | --- |
+| inp, inn | bottom head of the feedback resistor |
+| outp, outn | top head of the feedback resistor |
+| t1, t2, t3 | input stub of each inverter, between the gate tracks |
+| vdd | n-well tie at the top |
+| vss | bottom of the guard ring |
+
+## Running
+
+```
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py \
+    -rd params=build/tia/layout.json -rd gds=build/gds/tia.gds
+```
+
+`bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
+
+The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`.
+
+## Netlist conventions
+
+LVS matches the schematic lines exactly as `bin/platiq netlist` writes them today:
+
+```
+XMINP outp inp vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=6
+XRFBP outp inp vss rppd w=1u l=22.5u
+```
+
+Here w is the total width of one unit over its ng fingers, m counts units, and the rppd keeps three terminals with vss as the third. A finger (w/ng) must be at least 0.3 um and on the 10 nm grid, or the PCell draws it without contacts.
