@@ -76,8 +76,8 @@ class Canvas:
         placement = self.trans * db.DCplxTrans(1, 0, False, x, y)
         self.cell.insert(db.DCellInstArray(variant.cell_index(), placement))
 
-    def pcell(self, name, params, x=0.0, y=0.0):
-        variant = pcell(self.layout, name, params)
+    def pcell(self, kind, params, x=0.0, y=0.0):
+        variant = pcell(self.layout, kind, params)
         self.place(variant, x, y)
         return variant
 
@@ -86,10 +86,19 @@ class Canvas:
         self.cell.shapes(self.layer(layer)).insert(db.DText(text, db.DTrans(db.DVector(spot.x, spot.y))))
 
 
-def pcell(layout, name, params):
-    variant = layout.create_cell(name, "SG13_dev", params)
+# PCell library and names, as the kit module of platiq gives them
+KIT = {}
+
+
+def use_kit(facts):
+    KIT.update(facts)
+
+
+def pcell(layout, kind, params):
+    library, name = KIT["library"], KIT[kind]
+    variant = layout.create_cell(name, library, params)
     if variant is None:
-        raise RuntimeError("the SG13_dev library has no PCell %s (is KLAYOUT_PATH set?)" % name)
+        raise RuntimeError("the %s library has no PCell %s (is KLAYOUT_PATH set?)" % (library, name))
     return variant
 
 
@@ -174,8 +183,8 @@ class Mos:
         return db.DBox(x1, y1, x2, y2)
 
     def draw(self, canvas, source_bar=True, drain_bar=True):
-        name = "nmosHV" if self.kind == "n" else "pmosHV"
-        canvas.pcell(name, {"w": um(self.w), "l": um(self.l), "ng": self.ng})
+        kind = "nmos" if self.kind == "n" else "pmos"
+        canvas.pcell(kind, {"w": um(self.w), "l": um(self.l), "ng": self.ng})
         if drain_bar:
             bar = self.bar("D")
             canvas.box("Metal1", bar.left, bar.bottom, bar.right, bar.top)
@@ -205,7 +214,7 @@ class Resistor:
 
     def __init__(self, layout, w, l):
         self.w, self.l = w, l
-        self.cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
+        self.cell = pcell(layout, "resistor", {"w": um(w), "l": um(l), "b": 0})
         number, datatype = LAYERS["Metal1"]
         metal = db.Region(self.cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
         heads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in metal.each()),

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, Mos, Resistor, guard_ring, snap, um, via, vias_across
+from devices import Canvas, Mos, Resistor, guard_ring, snap, um, use_kit, via, vias_across
 
 LANE = 0.8
 GATE_LANE = 0.32
@@ -50,6 +50,8 @@ def load_sizes(path):
                 fail("params file %s lacks %s" % (path, ".".join(str(k) for k in keys)))
         return node
 
+    for key in ("technology", "library", "nmos", "pmos", "resistor", "ptap", "ntap"):
+        need("kit", key)
     transistor = ("w", "l", "ng", "m")
     resistor = ("w", "l")
     for key in transistor:
@@ -258,9 +260,9 @@ def draw_inverters(top, plan):
 
 def draw_ties(top, plan):
     width = snap(2 * plan.half_width - 1.0)
-    top.pcell("ptap1", {"w": um(width), "l": um(PTAP_HEIGHT)}, -width / 2, plan.ptap_y)
+    top.pcell("ptap", {"w": um(width), "l": um(PTAP_HEIGHT)}, -width / 2, plan.ptap_y)
     width = snap(2 * (plan.half_width - NWELL_OVER_TAP - 0.2))
-    top.pcell("ntap1", {"w": um(width), "l": um(NTAP_HEIGHT)}, -width / 2, plan.ntap_y)
+    top.pcell("ntap", {"w": um(width), "l": um(NTAP_HEIGHT)}, -width / 2, plan.ntap_y)
     top.box("Metal1", -width / 2, plan.ntap_y + 0.03, width / 2, plan.ntap_y + NTAP_HEIGHT - 0.03)
     top.box("NWell", -plan.half_width, plan.nwell[0], plan.half_width, plan.nwell[1])
     top.box("ThickGateOx", -plan.half_width, plan.ptap_y - 0.3, plan.half_width, plan.nwell[1])
@@ -465,7 +467,8 @@ def label_pins(top, plan):
 
 def build(sizes, gds):
     layout = db.Layout()
-    layout.technology_name = "sg13g2"
+    use_kit(sizes["kit"])
+    layout.technology_name = sizes["kit"]["technology"]
     layout.dbu = 0.001
     try:
         plan = Plan(sizes, layout)

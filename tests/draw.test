@@ -18,7 +18,11 @@ test draw-json-1 {first line names the writer} -body {
 
 test draw-json-2 {keys} -body {
     dict keys $parameters
-} -result {written_by cell ports input feedback load taps inverter}
+} -result {written_by cell kit ports input feedback load taps inverter}
+
+test draw-json-kit {PCell names and technology come from the kit module} -body {
+    dict get $parameters kit
+} -result {technology sg13g2 library SG13_dev nmos nmosHV pmos pmosHV resistor rppd ptap ptap1 ntap ntap1}
 
 test draw-json-3 {ports as in the netlist} -body {
     dict get $parameters ports

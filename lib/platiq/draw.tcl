@@ -74,9 +74,15 @@ proc platiq::draw::json {cell design} {
             "     \"loadswitch\": [Transistor [dict get $parts loadswitch]]\}"] ",\n"]
     }
 
+    set kit [list "\"technology\": \"[platiq::kit::technology]\""]
+    foreach kind {library nmos pmos resistor ptap ntap} {
+        lappend kit "\"$kind\": \"[platiq::kit::pcell $kind]\""
+    }
+
     set lines [list \
         "\{\"written_by\": \"bin/platiq draw $cell from designs/$cell/design.tcl\"," \
         "  \"cell\": \"$cell\"," \
+        "  \"kit\": \{[join $kit {, }]\}," \
         "  \"ports\": \[[join $ports {, }]\]," \
         "  \"input\": [Transistor [dict get $design input]]," \
         "  \"feedback\": [Resistor [dict get $design feedback]]," \

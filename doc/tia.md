@@ -1,6 +1,6 @@
 # TIA core
 
-The TIA is two identical common-source shunt-feedback stages, one for the signal photodiode and one for its shielded dummy ("Optical Communication over Plastic Optical Fibers", Sections 6.3 and 7.1.1). Each half is an sg13_hv_nmos input device with an rppd load to vdd and an rppd feedback resistor from drain to gate. The gate sits at one gate-source voltage (0.85 to 1.0 V over the corners) and the bias sets itself through the feedback resistor, so the cell has no bias input and no ideal element. Both halves switch their taps together, so the two outputs match in the dark and the differential output carries only the signal.
+The TIA is two identical common-source shunt-feedback stages, one for the signal photodiode and one for its shielded dummy ("Optical Communication over Plastic Optical Fibers", Sections 6.3 and 7.1.1). Each half is an sg13_hv_nmos input device with an rppd load to vdd and an rppd feedback resistor from drain to gate. The gate sits at one gate-source voltage (0.85 to 1.02 V over the corners, from the `op` testbench) and the bias sets itself through the feedback resistor, so the cell has no bias input and no ideal element. Both halves switch their taps together, so the two outputs match in the dark and the differential output carries only the signal.
 
 | pin | direction | meaning |
 |---|---|---|
@@ -60,15 +60,25 @@ Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm
 
 ## Results
 
-Figures from `signoff sim signoff/tia.toml BENCH --schematic` on the schematic netlist before layout, at the five corners of the specification. The window-top photocurrent is 100 uA at maximum gain.
+The first column comes from `signoff sim signoff/tia.toml BENCH --schematic` on the schematic netlist, the second from `signoff run signoff/tia.toml` (signoff 1.6c) on the extracted layout with its RC parasitics. Both cover the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
 
-| figure | worst value | corner | limit |
-|---|---|---|---|
-| Zt at maximum gain | 73.04 dBOhm | slow_lowr, at the window top | at least 72 |
-| bandwidth at maximum gain | 140.3 MHz | slow, at the window top | at least 120 |
-| peaking at maximum gain | 0 dB | every corner | at most 1.5 |
-| input noise, 1 Hz to 120 MHz | 37.8 nA | slow_lowr, dark | at most 60 |
-| supply current at 3.3 V | 4.45 mA | fast, all taps closed | at most 5 |
-| gain range | 18.36 dB | slow_lowr | at least 18 |
+| figure | schematic | after extraction | worst corner | limit |
+|---|---|---|---|---|
+| Zt at maximum gain | 73.04 dBOhm | 73.04 dBOhm | slow_lowr, at the window top | at least 72 |
+| bandwidth at maximum gain | 140.3 MHz | 139.8 MHz | slow, at the window top | at least 120 |
+| peaking at maximum gain | 0 dB | 0 dB | every corner | at most 1.5 |
+| input noise, 1 Hz to 120 MHz | 37.8 nA | 38.1 nA | slow_lowr | at most 60 |
+| supply current at 3.3 V | 4.45 mA | 4.39 mA | fast, all taps closed | at most 5 |
+| core area | | 3489 um2 | | at most 20000 |
+| gain range | 18.36 dB | 18.21 dB | slow_lowr | at least 18 |
+| least bandwidth over the taps | 140.3 MHz | 139.8 MHz | slow, maximum gain | at least 120 |
 
-The hand figures at tt (Zt 74.3 dBOhm, bandwidth 235 MHz, noise 28.6 nA) compare with 74.3 dBOhm, 209 MHz and 30.9 nA from ngspice at tt (dark). The figures after extraction are in the sign-off report, `build/signoff/tia/report.json`.
+The hand figures at tt (Zt 74.3 dBOhm, bandwidth 235 MHz, noise 28.6 nA) compare with 74.3 dBOhm, 209 MHz and 30.9 nA from ngspice at tt in the dark. The hand bandwidth reads 12% high, and the output capacitance (205 fF) is its roughest input.
+
+Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped. The closed taps also lower the open-loop gain, because their loads lower the output resistance more than the extra current raises gm.
+
+## Known limits
+
+The lowest tap keeps its incremental transimpedance within 1 dB up to 681 uA at slow (a plain DC sweep of the schematic). Data that swings from zero to twice its average is therefore linear only up to about 340 uA average there, short of the 500 uA range. With resistive loads the fix does not fit the supply row, which is why the design review lists it as open.
+
+At maximum gain the output folds back once the photocurrent passes 0.87 mA (slow), because the photodiode model has no junction and `inp` is driven negative. Data at high light can then average below the AGC window. Both cases belong to the range and AGC benches, which are not built yet.

@@ -1,6 +1,6 @@
 # TIA layout
 
-`tia.py` draws the TIA core from the sizes in `build/tia/layout.json`, and `devices.py` holds the helpers it draws with. Every device is an SG13_dev PCell (nmosHV, pmosHV, rppd, ptap1, ntap1), and the wiring is plain Metal1 and Metal2.
+`tia.py` draws the TIA core from the sizes in `build/tia/layout.json`, and `devices.py` holds the helpers it draws with. Every device is an SG13_dev PCell (nmosHV, pmosHV, rppd, ptap1, ntap1), whose library and names come with the sizes from the kit module of platiq, and the wiring is plain Metal1 and Metal2.
 
 ## Floorplan
 
