@@ -10,4 +10,4 @@ The times below are wall-clock seconds that `.ci/run` printed for its stages, in
 | `make signoff`: `signoff run signoff/tia.toml`, faults included | 36 | 91 |
 | whole run | 44 | 100 |
 
-The largest resident set of any one process in the two-core run was 409 MB. The TIA is the only block so far, and its AGC bench, the slowest one in the plan, is not built yet.
+Both runs were of the commit that first added the TIA core. A later run on eight cores, after the layout took its PCell names from the kit module, gave 5, 3 and 39 s. The largest resident set of any one process in the two-core run was 409 MB. The TIA is the only block so far, and its AGC bench, the slowest one in the plan, is not built yet.

@@ -79,6 +79,4 @@ Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole mov
 
 ## Known limits
 
-The lowest tap keeps its incremental transimpedance within 1 dB up to 681 uA at slow (a plain DC sweep of the schematic). Data that swings from zero to twice its average is therefore linear only up to about 340 uA average there, short of the 500 uA range. With resistive loads the fix does not fit the supply row, which is why the design review lists it as open.
-
-At maximum gain the output folds back once the photocurrent passes 0.87 mA (slow), because the photodiode model has no junction and `inp` is driven negative. Data at high light can then average below the AGC window. Both cases belong to the range and AGC benches, which are not built yet.
+Two cases of the design review stay open for this hand design. The lowest tap does not hold data that swings from zero to twice a 500 uA average at the slow corner (second review, case 2), and at maximum gain the output folds back at high light (DR7). `doc/design_review.rst` gives the figures, and both belong to the range and AGC benches, which are not built yet.
