@@ -3,9 +3,19 @@
 CELL := tia
 PLATIQ := bin/platiq
 
-.PHONY: all netlist benches draw check signoff test clean
+DEVICES := sg13_hv_nmos sg13_hv_pmos
+CONDITIONS := tt ss ff
+TABLES := $(foreach device,$(DEVICES),$(foreach condition,$(CONDITIONS),build/gmid/$(device)_$(condition).tbl))
 
-all: netlist benches draw
+.PHONY: all tables netlist benches draw check check-tables signoff test clean
+
+all: tables netlist benches draw
+
+# The sweeps are rerun only when the code that writes them changes
+tables: $(TABLES)
+
+$(TABLES) &: lib/platiq/tables.tcl lib/platiq/kit.tcl lib/platiq/spice.tcl
+	$(PLATIQ) tables
 
 netlist:
 	$(PLATIQ) netlist $(CELL)
@@ -19,12 +29,15 @@ draw:
 check:
 	tclsh tests/all.tcl
 
+check-tables: tables
+	$(PLATIQ) check-tables
+
 signoff:
 	signoff run signoff/tia.toml
 
 # Build, tests, then sign-off, each timed; a failed step stops the rest
 test:
-	@for step in all check signoff; do \
+	@for step in all check check-tables signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "time of make $$step: $$(( $$(date +%s) - start )) s"; \

@@ -24,6 +24,7 @@ Vt3 t3 vss {tap3*vdd}
 
 .control
 set noaskquit
+set num_threads=1
 compose window_top values 100e-6 200e-6 400e-6 500e-6
 let zt_dark = vector(4)
 let bw_dark = vector(4)

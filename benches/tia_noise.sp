@@ -23,6 +23,7 @@ Vt3 t3 vss 0
 
 .control
 set noaskquit
+set num_threads=1
 foreach current 0 100e-6
   alterparam iph = $current
   reset

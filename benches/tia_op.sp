@@ -23,6 +23,7 @@ Vt3 t3 vss {tap3*vdd}
 
 .control
 set noaskquit
+set num_threads=1
 foreach setting 0 1 2 3
   if $setting = 1
     alterparam tap1 = 1

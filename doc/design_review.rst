@@ -78,8 +78,11 @@ First review
    * - DR9
      - low
      - A full gm/ID grid is too large to build or load.
-     - Not built yet. Eleven VDS values, one device and corner loaded at a time.
-     - Tables issue (``platiq:tables:gmid`` pending).
+     - Eleven VDS values and 144 sweeps make six tables of about 5 MB each, 31 MB in all.
+       The lookup loads one device at one condition at a time, and the process that
+       loads all six in turn peaked at 109 MB.
+     - ``make tables`` and ``make check-tables``, timed with their peak memory in the CI
+       time document.
    * - DR10
      - low
      - Gate and Miller capacitance use up the input budget before wiring and taps.

@@ -6,7 +6,7 @@ set before [snapshot $folder]
 test cli-help {help} -body {
     set status [catch {exec [info nameofexecutable] [file join $folder bin platiq] help} output]
     list $status [lindex [split $output \n] 0]
-} -result {0 {usage: platiq [--kit NAME] COMMAND CELL}}
+} -result {0 {usage: platiq [--kit NAME] COMMAND [ARGUMENTS]}}
 
 foreach {name arguments message} {
     empty {} {platiq: no command given (see platiq help)}

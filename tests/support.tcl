@@ -3,6 +3,10 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+# Passes are printed so that tests/all.tcl can tell a listed miss that now
+# passes from one that did not run.
+configure -verbose {body pass}
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 lappend auto_path [file join $root lib]

@@ -1,5 +1,7 @@
 # Testbench writer
 
+# Every deck sets num_threads=1 in its control block, because ngspice built
+# with OpenMP otherwise runs two threads whatever OMP_NUM_THREADS says.
 namespace eval platiq::bench {}
 
 # Writes the TIA's op, ac and noise decks into benches/ under root.
@@ -83,6 +85,7 @@ proc platiq::bench::op_deck {design} {
     append text "
 .control
 set noaskquit
+set num_threads=1
 foreach setting 0 1 2 3
 [close_taps {  }]  reset
   op
@@ -107,6 +110,7 @@ proc platiq::bench::ac_deck {design} {
     append text "
 .control
 set noaskquit
+set num_threads=1
 compose window_top values [window_list $design]
 let zt_dark = vector(4)
 let bw_dark = vector(4)
@@ -172,6 +176,7 @@ proc platiq::bench::noise_deck {design} {
     append text "
 .control
 set noaskquit
+set num_threads=1
 foreach current 0 [lindex [window_list $design] 0]
   alterparam iph = \$current
   reset

@@ -4,6 +4,10 @@ namespace eval platiq::kit {
     variable known {
         ihp-sg13g2 {
             devices {nmos sg13_hv_nmos pmos sg13_hv_pmos resistor rppd}
+            mos {
+                sg13_hv_nmos {kind nmos polarity 1 instance nsg13_hv_nmos minimum_length 0.45}
+                sg13_hv_pmos {kind pmos polarity -1 instance nsg13_hv_pmos minimum_length 0.40}
+            }
             pcells {library SG13_dev nmos nmosHV pmos pmosHV resistor rppd ptap ptap1 ntap ntap1}
             technology sg13g2
             klayout libs.tech/klayout
@@ -13,6 +17,23 @@ namespace eval platiq::kit {
                 process {file cornerMOShv.lib sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}}
                 res {file cornerRES.lib sections {typ res_typ bcs res_bcs wcs res_wcs}}
                 cap {file cornerCAP.lib sections {typ cap_typ bcs cap_bcs wcs cap_wcs}}
+            }
+            # Table values from the PSP operating-point outputs. PSP gives the
+            # intrinsic capacitances without the overlaps and the drain
+            # junction, so the terminal capacitances are sums.
+            psp {
+                id ids
+                gm gm
+                gds gds
+                gmbs gmb
+                cgg {cgg cgsol cgdol}
+                cgs {cgs cgsol}
+                cgd {cgd cgdol}
+                cdd {cdd cgdol cjd}
+                vth vth
+                vdsat vdss
+                sid sid
+                sfl sfl
             }
             rppd {
                 model_file resistors_mod.lib
@@ -167,6 +188,10 @@ proc platiq::kit::pcell {kind} {
     return [Fact pcells $kind]
 }
 
+proc platiq::kit::name {} {
+    return [Fact name]
+}
+
 proc platiq::kit::technology {} {
     return [Fact technology]
 }
@@ -243,4 +268,33 @@ proc platiq::kit::rppd_length {ohm width} {
         error "rppd of $ohm Ohm at w=$width um rounds to no length"
     }
     return $length
+}
+
+# Facts of one MOS device: kind, polarity, instance inside the kit's
+# subcircuit and minimum length
+proc platiq::kit::mos {device} {
+    set devices [Fact mos]
+    if {![dict exists $devices $device]} {
+        error "kit [Fact name] has no MOS device '$device' (known: [join [dict keys $devices] {, }])"
+    }
+    return [dict get $devices $device]
+}
+
+proc platiq::kit::mos_devices {} {
+    return [dict keys [Fact mos]]
+}
+
+# .lib line of the MOS models alone, for tt, ss, ff, sf or fs
+proc platiq::kit::mos_lib_line {process} {
+    set mapping [Fact corners process]
+    set sections [dict get $mapping sections]
+    if {![dict exists $sections $process]} {
+        error "unknown process corner '$process' (known: [join [dict keys $sections] {, }])"
+    }
+    return ".lib [file join [Fact models] [dict get $mapping file]] [dict get $sections $process]"
+}
+
+# Table value name -> the operating-point outputs that add up to it
+proc platiq::kit::operating_point {} {
+    return [Fact psp]
 }

@@ -2,18 +2,28 @@
 
 namespace eval platiq {
     variable folder [file dirname [file normalize [info script]]]
-    variable usage {usage: platiq [--kit NAME] COMMAND CELL
+    variable usage {usage: platiq [--kit NAME] COMMAND [ARGUMENTS]
 
 commands:
-  netlist CELL   write netlists/CELL.spice from designs/CELL/design.tcl
-  benches CELL   write the testbenches of CELL into benches/
-  draw CELL      write build/CELL/layout.json and draw build/gds/CELL.gds
-  help           print this text
+  netlist CELL        write netlists/CELL.spice from designs/CELL/design.tcl
+  benches CELL        write the testbenches of CELL into benches/
+  draw CELL           write build/CELL/layout.json and draw build/gds/CELL.gds
+  tables [DEVICE [CONDITION]]
+                      sweep the MOS devices and write the gm/ID tables
+                      into build/gmid/ (all of them, or those named)
+  check-tables        compare the tables with a direct ngspice run of
+                      another device size
+  lookup DEVICE CONDITION L VGS VDS VSB [W]
+                      print the table values at a point
+  bias DEVICE CONDITION L GM/ID VDS VSB
+                      print the VGS and current density for a gm/ID
+  help                print this text
 
---kit NAME overrides the kit given in signoff/CELL.limits.toml.}
+--kit NAME overrides the kit given in signoff/CELL.limits.toml, or for the
+table commands the kit that every signoff/*.limits.toml names.}
 }
 
-foreach part {kit design netlist draw bench} {
+foreach part {kit design netlist draw bench spice tables} {
     source [file join $platiq::folder $part.tcl]
 }
 unset part
@@ -60,13 +70,27 @@ proc platiq::main {root arguments} {
         }
     }
 
-    lassign $words command cell
+    set words [lassign $words command]
     switch -- $command {
         help {
             puts $platiq::usage
             return
         }
-        netlist - benches - draw {}
+        netlist - benches - draw {
+            Arguments $command $words 1 1 CELL
+        }
+        tables {
+            Arguments $command $words 0 2 {DEVICE CONDITION}
+        }
+        check-tables {
+            Arguments $command $words 0 0 {}
+        }
+        lookup {
+            Arguments $command $words 6 7 {DEVICE CONDITION L VGS VDS VSB W}
+        }
+        bias {
+            Arguments $command $words 6 6 {DEVICE CONDITION L GM/ID VDS VSB}
+        }
         "" {
             error "no command given (see platiq help)"
         }
@@ -74,25 +98,92 @@ proc platiq::main {root arguments} {
             error "unknown command $command (see platiq help)"
         }
     }
-    if {$cell eq ""} {
-        error "$command needs a cell name, for example: platiq $command tia"
-    }
-    if {[llength $words] > 2} {
-        error "too many arguments: [join $words]"
-    }
 
     # Every check comes before the first write
     cd $root
+    if {$command in {netlist benches draw}} {
+        set cell [lindex $words 0]
+        if {$kit eq ""} {
+            set kit [kit::name_of [file join signoff $cell.limits.toml]]
+        }
+        kit::use $kit
+        set design [design::load $cell $root]
+        switch -- $command {
+            netlist {netlist::write $cell $design $root}
+            benches {bench::write $cell $design $root}
+            draw {draw::run $cell $design $root}
+        }
+        return
+    }
+
     if {$kit eq ""} {
-        set kit [kit::name_of [file join signoff $cell.limits.toml]]
+        set kit [ProjectKit]
     }
     kit::use $kit
-    set design [design::load $cell $root]
-
     switch -- $command {
-        netlist {netlist::write $cell $design $root}
-        benches {bench::write $cell $design $root}
-        draw {draw::run $cell $design $root}
+        tables {
+            lassign $words device condition
+            set devices [expr {$device eq "" ? [kit::mos_devices] : [list $device]}]
+            set conditions [expr {$condition eq "" ? [dict keys $tables::conditions] : [list $condition]}]
+            tables::build $tables::folder $devices $conditions
+        }
+        check-tables {
+            set misses [tables::check_all $tables::folder]
+            if {$misses} {
+                error "$misses table values differ from ngspice by more than their limits"
+            }
+            puts "every table value is within its limit of ngspice"
+        }
+        lookup {
+            lassign $words device condition length vgs vds vsb width
+            tables::select $device $condition
+            Print [tables::lookup $length $vgs $vds $vsb $width]
+        }
+        bias {
+            lassign $words device condition length gm_id vds vsb
+            tables::select $device $condition
+            Print [tables::bias $length $gm_id $vds $vsb]
+        }
+    }
+}
+
+proc platiq::Arguments {command words least most names} {
+    if {[llength $words] < $least} {
+        set what [expr {$names eq "CELL" ? "a cell name" : [join [lrange $names 0 $least-1]]}]
+        error "$command needs $what, for example: platiq $command [Example $command]"
+    }
+    if {[llength $words] > $most} {
+        error "too many arguments: $command [join $words]"
+    }
+}
+
+proc platiq::Example {command} {
+    switch -- $command {
+        lookup {return "sg13_hv_nmos tt 0.45 0.9 1.2 0"}
+        bias {return "sg13_hv_nmos tt 0.45 10 1.2 0"}
+        default {return tia}
+    }
+}
+
+# The kit that every limits file of the project names
+proc platiq::ProjectKit {} {
+    set files [lsort [glob -nocomplain -directory signoff *.limits.toml]]
+    if {[llength $files] == 0} {
+        error "no signoff/*.limits.toml, so the kit is not known (give --kit NAME)"
+    }
+    set kits {}
+    foreach path $files {
+        dict lappend kits [kit::name_of $path] [file tail $path]
+    }
+    if {[dict size $kits] > 1} {
+        error "the limits files name more than one kit ([join [dict keys $kits] {, }]), give --kit NAME"
+    }
+    return [lindex [dict keys $kits] 0]
+}
+
+proc platiq::Print {values} {
+    dict for {name value} $values {
+        puts [format "%-10s %.6g" $name $value]
     }
 }
 

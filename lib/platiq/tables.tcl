@@ -1,0 +1,717 @@
+# gm/ID tables: sweeps, table files and lookups
+
+namespace eval platiq::tables {
+    # Lengths in um per device kind, voltages in V as {start stop step}
+    variable grid {
+        lengths {
+            nmos {0.45 0.6 0.8 1 1.5 2 3 5}
+            pmos {0.40 0.6 0.8 1 1.5 2 3 5}
+        }
+        vsb {0 0.5 1}
+        vgs {0 3.3 0.025}
+        vds {0.05 3.3 0.325}
+        width 10
+        fingers 2
+    }
+
+    # The MOS process and temperature of the specification's corners
+    variable conditions {
+        tt {process tt temp 27}
+        ss {process ss temp 85}
+        ff {process ff temp -40}
+    }
+
+    variable columns {vgs vds id gm gds gmbs cgg cgs cgd cdd vth vdsat sid sfl}
+    variable units {V V A S S S F F F F V V A^2/Hz A^2/Hz}
+
+    # Values that grow with width; the rest are per device
+    variable extensive {id gm gds gmbs cgg cgs cgd cdd sid sfl}
+
+    # The loaded table: header, values and one flat list per sweep
+    variable table {}
+
+    variable folder build/gmid
+}
+
+# Grid values from {start stop step}, rounded to 1 uV so that sums of the
+# step compare equal to the values ngspice prints.
+proc platiq::tables::values {range} {
+    lassign $range start stop step
+    set count [expr {int(round(($stop - $start) / $step)) + 1}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [expr {round(($start + $index * $step) * 1e6) / 1e6}]
+    }
+    return $result
+}
+
+proc platiq::tables::file_name {device condition} {
+    return $device\_$condition.tbl
+}
+
+proc platiq::tables::Condition {condition} {
+    variable conditions
+    if {![dict exists $conditions $condition]} {
+        error "unknown table condition '$condition' (known: [join [dict keys $conditions] {, }])"
+    }
+    return [dict get $conditions $condition]
+}
+
+proc platiq::tables::lengths {device} {
+    variable grid
+    return [dict get $grid lengths [dict get [platiq::kit::mos $device] kind]]
+}
+
+# Source at ground. The gate and drain sources are swept positive, and for a
+# pmos they sit the other way round, so the table holds magnitudes for both.
+proc platiq::tables::Sources {polarity} {
+    if {$polarity > 0} {
+        return {Vg g 0 Vd d 0 Vb 0 b}
+    }
+    return {Vg 0 g Vd 0 d Vb b 0}
+}
+
+proc platiq::tables::Probe {device name} {
+    set instance [dict get [platiq::kit::mos $device] instance]
+    return "@n.xm1.$instance\[$name\]"
+}
+
+proc platiq::tables::sweep_deck {device condition length vsb} {
+    variable grid
+    variable columns
+    set facts [platiq::kit::mos $device]
+    set setting [Condition $condition]
+    set polarity [dict get $facts polarity]
+    lassign [Sources $polarity] gate gplus gminus drain dplus dminus bulk bplus bminus
+
+    set saves {v(g) v(d)}
+    set lets [list "let vgs = $polarity * v(g)" "let vds = $polarity * v(d)"]
+    dict for {name parts} [platiq::kit::operating_point] {
+        set probes [lmap part $parts {Probe $device $part}]
+        lappend saves {*}$probes
+        lappend lets "let $name = [join $probes { + }]"
+    }
+
+    lassign [dict get $grid vgs] vgs_start vgs_stop vgs_step
+    lassign [dict get $grid vds] vds_start vds_stop vds_step
+    set lines [list \
+        "$device $condition l=${length}u vsb=$vsb: gm/ID sweep (written by bin/platiq tables)" \
+        [platiq::kit::mos_lib_line [dict get $setting process]] \
+        ".temp [dict get $setting temp]" \
+        "" \
+        "$gate $gplus $gminus 0" \
+        "$drain $dplus $dminus $vds_start" \
+        "$bulk $bplus $bminus $vsb" \
+        "XM1 d g 0 b $device w=[dict get $grid width]u l=${length}u ng=[dict get $grid fingers]" \
+        "" \
+        ".control" \
+        "set noaskquit" \
+        "save [join $saves]" \
+        "dc Vg $vgs_start $vgs_stop $vgs_step Vd $vds_start $vds_stop $vds_step" \
+        {*}$lets \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7" \
+        "wrdata sweep.dat [join $columns]" \
+        ".endc" \
+        ".end"]
+    return [join $lines \n]\n
+}
+
+proc platiq::tables::Finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
+
+# Rows of one sweep from ngspice's sweep.dat, checked against the grid and
+# rounded to six digits
+proc platiq::tables::read_sweep {path} {
+    variable grid
+    variable columns
+    if {![file isfile $path]} {
+        error "ngspice wrote no [file tail $path]"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    if {$header ne $columns} {
+        error "[file tail $path] has columns '[join $header]', not '[join $columns]'"
+    }
+    set vgs_values [values [dict get $grid vgs]]
+    set vds_values [values [dict get $grid vds]]
+    set expected [expr {[llength $vgs_values] * [llength $vds_values]}]
+    set rows [lrange $lines 1 end]
+    if {[llength $rows] != $expected} {
+        error "[file tail $path] has [llength $rows] rows, not $expected"
+    }
+
+    set width [expr {[llength $columns] + 1}]
+    set text {}
+    set number 1
+    foreach line $rows {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "[file tail $path] line $number has [llength $fields] fields, not $width"
+        }
+        foreach field $fields {
+            if {![Finite $field]} {
+                error "[file tail $path] line $number: '$field' is not a number"
+            }
+        }
+        set index [expr {$number - 2}]
+        set vgs [lindex $vgs_values [expr {$index % [llength $vgs_values]}]]
+        set vds [lindex $vds_values [expr {$index / [llength $vgs_values]}]]
+        if {abs([lindex $fields 1] - $vgs) > 1e-6 || abs([lindex $fields 2] - $vds) > 1e-6} {
+            error "[file tail $path] line $number is at VGS [lindex $fields 1], VDS [lindex $fields 2],\
+                not at $vgs, $vds"
+        }
+        append text [join [lmap field [lrange $fields 1 end] {format %.6g $field}]] \n
+    }
+    return $text
+}
+
+proc platiq::tables::table_header {device condition} {
+    variable grid
+    variable columns
+    variable units
+    set setting [Condition $condition]
+    set temp [dict get $setting temp]
+    set lines [list \
+        "# gm/ID table of $device at $condition, $temp C (written by bin/platiq tables)" \
+        [list kit [platiq::kit::name]] \
+        [list device $device] \
+        [list condition $condition] \
+        [list models [lrange [platiq::kit::mos_lib_line [dict get $setting process]] 1 end]] \
+        [list temp $temp] \
+        [list width [dict get $grid width]] \
+        [list fingers [dict get $grid fingers]] \
+        [list lengths [lengths $device]] \
+        [list vsb [dict get $grid vsb]] \
+        [list vgs [dict get $grid vgs]] \
+        [list vds [dict get $grid vds]] \
+        [list columns $columns] \
+        [list units $units]]
+    return [join $lines \n]\n
+}
+
+# Sweeps every device at every condition, or those named, and writes one
+# table per device and condition into folder. A table is written only when
+# all of its sweeps are in.
+proc platiq::tables::build {folder {devices {}} {condition_names {}} {workers {}}} {
+    variable grid
+    variable conditions
+    variable Build
+
+    if {$devices eq ""} {
+        set devices [platiq::kit::mos_devices]
+    }
+    if {$condition_names eq ""} {
+        set condition_names [dict keys $conditions]
+    }
+    if {$workers eq ""} {
+        set workers [platiq::spice::workers]
+    }
+
+    # Every deck is built before the first run
+    set jobs {}
+    foreach device $devices {
+        platiq::kit::mos $device
+        foreach condition $condition_names {
+            Condition $condition
+            foreach length [lengths $device] {
+                foreach vsb [dict get $grid vsb] {
+                    lappend jobs [dict create \
+                        name "$device $condition l=$length vsb=$vsb" \
+                        device $device condition $condition length $length vsb $vsb \
+                        deck [sweep_deck $device $condition $length $vsb]]
+                }
+            }
+        }
+    }
+
+    # On a terminal the count is redrawn after every sweep; in a log it is
+    # printed once for each table written.
+    set terminal [expr {![catch {exec sh -c {test -t 1} >@ stdout}]}]
+    set Build [dict create folder $folder total [llength $jobs] done 0 sweeps {} written {} \
+        terminal $terminal]
+    try {
+        platiq::spice::run_all $jobs [file join $folder run] $workers platiq::tables::Collect
+    } on error {message options} {
+        if {$terminal} {
+            puts ""
+        }
+        return -options $options $message
+    }
+    set written [dict get $Build written]
+    unset Build
+    return $written
+}
+
+proc platiq::tables::Collect {job folder log} {
+    variable grid
+    variable Build
+
+    set rows [read_sweep [file join $folder sweep.dat]]
+    set device [dict get $job device]
+    set condition [dict get $job condition]
+    dict set Build sweeps $device $condition [list [dict get $job length] [dict get $job vsb]] $rows
+    dict incr Build done
+    set progress "tables: [dict get $Build done]/[dict get $Build total]"
+    if {[dict get $Build terminal]} {
+        puts -nonewline "\r$progress"
+        flush stdout
+    }
+
+    set sweeps [dict get $Build sweeps $device $condition]
+    set needed [expr {[llength [lengths $device]] * [llength [dict get $grid vsb]]}]
+    if {[dict size $sweeps] < $needed} {
+        return
+    }
+    set text [table_header $device $condition]
+    foreach length [lengths $device] {
+        foreach vsb [dict get $grid vsb] {
+            append text "sweep $length $vsb\n" [dict get $sweeps [list $length $vsb]]
+        }
+    }
+    append text "end\n"
+    set path [file join [dict get $Build folder] [file_name $device $condition]]
+    platiq::write_file $path $text
+    dict unset Build sweeps $device $condition
+    dict lappend Build written $path
+    puts "[expr {[dict get $Build terminal] ? "\r" : ""}]$progress, wrote $path"
+    flush stdout
+}
+
+# Loads one table, replacing the one loaded before. Anything short of a
+# whole table is refused.
+proc platiq::tables::load {path} {
+    variable columns
+    variable table
+
+    if {![file isfile $path]} {
+        error "gm/ID table $path not found (make tables builds it)"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+
+    set header {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} {
+            continue
+        }
+        if {[string match {sweep *} $line]} {
+            break
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$path line $number: garbled header line '$line'"
+        }
+        dict set header {*}$line
+    }
+    foreach key {kit device condition models temp width fingers lengths vsb vgs vds columns units} {
+        if {![dict exists $header $key]} {
+            error "$path: header has no $key"
+        }
+    }
+    if {[dict get $header columns] ne $columns} {
+        error "$path: columns '[dict get $header columns]' are not '[join $columns]'"
+    }
+    foreach key {lengths vsb} {
+        set list [dict get $header $key]
+        if {[llength $list] < 2} {
+            error "$path: $key needs at least two values"
+        }
+        foreach value $list {
+            if {![Finite $value]} {
+                error "$path: $key value '$value' is not a number"
+            }
+        }
+        foreach low [lrange $list 0 end-1] high [lrange $list 1 end] {
+            if {$high <= $low} {
+                error "$path: $key must rise, but $high follows $low"
+            }
+        }
+    }
+    foreach key {vgs vds width} {
+        foreach value [dict get $header $key] {
+            if {![Finite $value]} {
+                error "$path: $key value '$value' is not a number"
+            }
+        }
+    }
+    foreach key {vgs vds} {
+        lassign [dict get $header $key] start stop step
+        if {[llength [dict get $header $key]] != 3 || $step <= 0 || $stop <= $start} {
+            error "$path: $key must be 'start stop step' with stop above start"
+        }
+    }
+
+    set vgs_values [values [dict get $header vgs]]
+    set vds_values [values [dict get $header vds]]
+    set per_sweep [expr {[llength $vgs_values] * [llength $vds_values]}]
+    set count [llength $columns]
+    set sweeps {}
+    set index [expr {$number - 1}]
+    foreach length [dict get $header lengths] {
+        set row {}
+        foreach vsb [dict get $header vsb] {
+            if {$index >= [llength $lines]} {
+                error "$path is truncated: sweep $length $vsb is missing"
+            }
+            set line [lindex $lines $index]
+            incr index
+            if {$line ne "sweep $length $vsb"} {
+                error "$path line $index: '$line' is not 'sweep $length $vsb'"
+            }
+            set data {}
+            for {set point 0} {$point < $per_sweep} {incr point} {
+                if {$index >= [llength $lines]} {
+                    error "$path is truncated in sweep $length $vsb"
+                }
+                set fields [split [lindex $lines $index] " "]
+                incr index
+                if {[llength $fields] != $count} {
+                    error "$path line $index: [llength $fields] values, not $count"
+                }
+                foreach field $fields {
+                    if {![Finite $field]} {
+                        error "$path line $index: '$field' is not a number"
+                    }
+                }
+                set vgs [lindex $vgs_values [expr {$point % [llength $vgs_values]}]]
+                set vds [lindex $vds_values [expr {$point / [llength $vgs_values]}]]
+                if {abs([lindex $fields 0] - $vgs) > 1e-6 || abs([lindex $fields 1] - $vds) > 1e-6} {
+                    error "$path line $index is not at VGS $vgs, VDS $vds"
+                }
+                lappend data {*}$fields
+            }
+            lappend row $data
+        }
+        lappend sweeps $row
+    }
+    if {[lindex $lines $index] ne "end" || $index != [llength $lines] - 1} {
+        error "$path is truncated or has lines after its last sweep (no single 'end' line at its end)"
+    }
+
+    set table [dict create path $path header $header sweeps $sweeps \
+        vgs $vgs_values vds $vds_values]
+    return $path
+}
+
+# Loads the table of device at condition from folder unless it is loaded.
+proc platiq::tables::select {device condition {where {}}} {
+    variable table
+    variable folder
+    if {$where eq ""} {
+        set where $folder
+    }
+    set path [file join $where [file_name $device $condition]]
+    if {$table eq "" || [dict get $table path] ne $path} {
+        load $path
+    }
+    return $path
+}
+
+proc platiq::tables::Loaded {} {
+    variable table
+    if {$table eq ""} {
+        error "no gm/ID table is loaded"
+    }
+    return $table
+}
+
+proc platiq::tables::Name {} {
+    set header [dict get [Loaded] header]
+    return "[dict get $header device] at [dict get $header condition]"
+}
+
+# Index below x in a rising list, and the fraction of the step to the next
+# value. A point outside the list is refused, never extrapolated.
+proc platiq::tables::Bracket {quantity unit list x} {
+    if {![Finite $x]} {
+        error "$quantity '$x' is not a number"
+    }
+    set first [lindex $list 0]
+    set last [lindex $list end]
+    if {$x < $first - 1e-9 || $x > $last + 1e-9} {
+        error "$quantity $x $unit is outside the table of [Name] ($first to $last $unit)"
+    }
+    set low 0
+    set high [expr {[llength $list] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $list $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set fraction [expr {($x - [lindex $list $low]) / double([lindex $list $high] - [lindex $list $low])}]
+    return [list $low [expr {min(1.0, max(0.0, $fraction))}]]
+}
+
+# Listed length nearest to length; a tie goes to the shorter one.
+proc platiq::tables::Length {length} {
+    set lengths [dict get [Loaded] header lengths]
+    if {![Finite $length]} {
+        error "length '$length' is not a number"
+    }
+    if {$length < [lindex $lengths 0] - 1e-9 || $length > [lindex $lengths end] + 1e-9} {
+        error "length $length um is outside the table of [Name] ([lindex $lengths 0] to [lindex $lengths end] um)"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $lengths]} {incr index} {
+        if {abs([lindex $lengths $index] - $length) < abs([lindex $lengths $best] - $length) - 1e-12} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# Values of the loaded table at a point, interpolated linearly in VGS, VDS
+# and VSB at the nearest listed length. With a width in um, the values that
+# grow with width are scaled to it.
+proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
+    variable columns
+    variable extensive
+    set table [Loaded]
+    set header [dict get $table header]
+
+    set length_index [Length $length]
+    lassign [Bracket VGS V [dict get $table vgs] $vgs] gate gate_fraction
+    lassign [Bracket VDS V [dict get $table vds] $vds] drain drain_fraction
+    lassign [Bracket VSB V [dict get $header vsb] $vsb] body body_fraction
+    set scale 1.0
+    if {$width ne ""} {
+        if {![Finite $width] || $width <= 0} {
+            error "width '$width' is not a positive number"
+        }
+        set scale [expr {$width / double([dict get $header width])}]
+    }
+
+    set row [lindex [dict get $table sweeps] $length_index]
+    set count [llength $columns]
+    set vgs_count [llength [dict get $table vgs]]
+    set corners {}
+    foreach {b bw} [list $body [expr {1 - $body_fraction}] [expr {$body + 1}] $body_fraction] {
+        if {$bw == 0} continue
+        set data [lindex $row $b]
+        foreach {d dw} [list $drain [expr {1 - $drain_fraction}] [expr {$drain + 1}] $drain_fraction] {
+            if {$dw == 0} continue
+            foreach {g gw} [list $gate [expr {1 - $gate_fraction}] [expr {$gate + 1}] $gate_fraction] {
+                if {$gw == 0} continue
+                lappend corners [expr {($d * $vgs_count + $g) * $count}] [expr {$bw * $dw * $gw}] $data
+            }
+        }
+    }
+
+    set result [dict create length [lindex [dict get $header lengths] $length_index] \
+        vgs $vgs vds $vds vsb $vsb]
+    for {set column 2} {$column < $count} {incr column} {
+        set sum 0.0
+        foreach {base weight data} $corners {
+            set sum [expr {$sum + $weight * [lindex $data [expr {$base + $column}]]}]
+        }
+        set name [lindex $columns $column]
+        if {$name in $extensive} {
+            set sum [expr {$sum * $scale}]
+        }
+        dict set result $name $sum
+    }
+    return $result
+}
+
+# VGS and current density (A per um of width) at which the loaded table
+# gives a gm/ID target, at the nearest listed length. gm/ID rises as VGS
+# falls, and the search runs down from the top of the table, so the
+# crossing nearest strong inversion is taken.
+proc platiq::tables::bias {length gm_id vds vsb} {
+    set table [Loaded]
+    set header [dict get $table header]
+    if {![Finite $gm_id] || $gm_id <= 0} {
+        error "gm/ID target '$gm_id' is not a positive number"
+    }
+    set gates [dict get $table vgs]
+    set ratios {}
+    foreach vgs $gates {
+        set point [lookup $length $vgs $vds $vsb]
+        lappend ratios [expr {[dict get $point id] > 0 ? [dict get $point gm] / [dict get $point id] : -1}]
+    }
+
+    for {set index [expr {[llength $gates] - 1}]} {$index > 0} {incr index -1} {
+        set upper [lindex $ratios $index]
+        set lower [lindex $ratios $index-1]
+        if {$upper > 0 && $lower > 0 && $upper <= $gm_id && $gm_id <= $lower} {
+            set fraction [expr {$lower == $upper ? 0.0 : ($gm_id - $upper) / ($lower - $upper)}]
+            set vgs [expr {[lindex $gates $index] - $fraction * ([lindex $gates $index] - [lindex $gates $index-1])}]
+            set point [lookup $length $vgs $vds $vsb]
+            return [dict merge $point [dict create \
+                gm_id [expr {[dict get $point gm] / [dict get $point id]}] \
+                id_density [expr {[dict get $point id] / double([dict get $header width])}]]]
+        }
+    }
+    set reached {}
+    foreach ratio $ratios {
+        if {$ratio > 0} {
+            lappend reached $ratio
+        }
+    }
+    set span "no positive gm/ID"
+    if {[llength $reached]} {
+        set span "[format %.3g [tcl::mathfunc::min {*}$reached]] to [format %.3g [tcl::mathfunc::max {*}$reached]] /V"
+    }
+    error "gm/ID of $gm_id /V is not reached by [Name] at L $length um, VDS $vds V, VSB $vsb V (the table spans $span)"
+}
+
+# Second simulation: a device of another width, finger count and length,
+# simulated directly, against the table scaled to its width. id and gm come
+# from an operating point, cgg from the gate current of an ac run.
+namespace eval platiq::tables {
+    variable check {
+        device {width 35 fingers 7 length 0.8}
+        points {
+            nmos {vgs 1.0125 vds 1.6 vsb 0.5}
+            pmos {vgs 1.2125 vds 1.6 vsb 0.5}
+        }
+        limits {id 0.02 gm 0.02 cgg 0.05}
+    }
+}
+
+# The check's own size and point unless others are given
+proc platiq::tables::check_deck {device condition {size {}} {point {}}} {
+    variable check
+    set facts [platiq::kit::mos $device]
+    set setting [Condition $condition]
+    set polarity [dict get $facts polarity]
+    if {$point eq ""} {
+        set point [dict get $check points [dict get $facts kind]]
+    }
+    if {$size eq ""} {
+        set size [dict get $check device]
+    }
+    lassign [Sources $polarity] gate gplus gminus drain dplus dminus bulk bplus bminus
+
+    set lines [list \
+        "$device $condition: check of the gm/ID table (written by bin/platiq check-tables)" \
+        [platiq::kit::mos_lib_line [dict get $setting process]] \
+        ".temp [dict get $setting temp]" \
+        "" \
+        "$gate $gplus $gminus dc [dict get $point vgs] ac 1" \
+        "$drain $dplus $dminus dc [dict get $point vds]" \
+        "$bulk $bplus $bminus dc [dict get $point vsb]" \
+        "XM1 d g 0 b $device w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]" \
+        "" \
+        ".control" \
+        "set noaskquit" \
+        "op" \
+        "let id = [Probe $device ids]" \
+        "let gm = [Probe $device gm]" \
+        "print id gm" \
+        "ac lin 1 1meg 1meg" \
+        "let cgg = -imag(i(vg)) / (2 * pi * 1e6)" \
+        "print cgg" \
+        ".endc" \
+        ".end"]
+    return [join $lines \n]\n
+}
+
+# name = value lines of an ngspice log; each name must appear exactly once
+proc platiq::tables::figures {log names} {
+    set result {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $log]
+        if {[llength $found] != 2} {
+            error "ngspice printed [expr {[llength $found] / 2}] values of $name, not one"
+        }
+        set value [lindex $found 1]
+        if {![Finite $value]} {
+            error "ngspice printed $name = $value, which is not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Relative error of the table against ngspice and whether it is inside limit
+proc platiq::tables::judge {table simulated limit} {
+    foreach value [list $table $simulated $limit] {
+        if {![Finite $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$simulated == 0} {
+        error "the simulated value is zero, so no relative error can be formed"
+    }
+    set error [expr {$table / double($simulated) - 1}]
+    return [list $error [expr {abs($error) <= $limit}]]
+}
+
+# Runs the second simulation of every device and condition, or those named,
+# and prints one line per value. Returns the number of values outside their
+# limits.
+proc platiq::tables::check_all {where {devices {}} {condition_names {}} {workers {}}} {
+    variable check
+    variable conditions
+    variable Check
+
+    if {$devices eq ""} {
+        set devices [platiq::kit::mos_devices]
+    }
+    if {$condition_names eq ""} {
+        set condition_names [dict keys $conditions]
+    }
+    if {$workers eq ""} {
+        set workers [platiq::spice::workers]
+    }
+    set jobs {}
+    foreach device $devices {
+        foreach condition $condition_names {
+            # A missing or damaged table stops the check before any run
+            select $device $condition $where
+            lappend jobs [dict create name "$device $condition check" \
+                device $device condition $condition deck [check_deck $device $condition]]
+        }
+    }
+    set Check {}
+    platiq::spice::run_all $jobs [file join $where check] $workers platiq::tables::Checked
+
+    set size [dict get $check device]
+    puts "gm/ID tables against ngspice, device w=[dict get $size width] um ng=[dict get $size fingers]\
+        l=[dict get $size length] um"
+    puts [format "%-13s %-9s %-5s %-6s %-6s %-6s %-12s %-12s %8s %6s  %s" \
+        device condition value vgs vds vsb table ngspice error limit result]
+    set misses 0
+    foreach device $devices {
+        foreach condition $condition_names {
+            select $device $condition $where
+            set point [dict get $check points [dict get [platiq::kit::mos $device] kind]]
+            set table [lookup [dict get $size length] [dict get $point vgs] [dict get $point vds] \
+                [dict get $point vsb] [dict get $size width]]
+            set simulated [dict get $Check $device $condition]
+            dict for {name limit} [dict get $check limits] {
+                lassign [judge [dict get $table $name] [dict get $simulated $name] $limit] error ok
+                if {!$ok} {
+                    incr misses
+                }
+                puts [format "%-13s %-9s %-5s %-6s %-6s %-6s %-12.5g %-12.5g %7.2f%% %5.0f%%  %s" \
+                    $device $condition $name [dict get $point vgs] [dict get $point vds] \
+                    [dict get $point vsb] [dict get $table $name] [dict get $simulated $name] \
+                    [expr {100 * $error}] [expr {100 * $limit}] [expr {$ok ? "ok" : "MISS"}]]
+            }
+        }
+    }
+    unset Check
+    return $misses
+}
+
+proc platiq::tables::Checked {job folder log} {
+    variable Check
+    dict set Check [dict get $job device] [dict get $job condition] [figures $log {id gm cgg}]
+}

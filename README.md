@@ -1,19 +1,28 @@
 # platiq
 
-platiq sizes and lays out the analog front end of a red-light plastic-fibre receiver on IHP SG13G2. It uses the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim). From one design file per cell it writes the SPICE netlist, the testbenches and the layout, and the machine's `signoff` command judges the result.
+platiq sizes and lays out the analog front end of a red-light plastic-fibre receiver on IHP SG13G2. It uses the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim). It sweeps the kit's MOS models into gm/ID tables, and from one design file per cell it writes the SPICE netlist, the testbenches and the layout. The machine's `signoff` command judges the result.
 
 ## Getting started
 
 On a fresh machine, two commands are needed:
 
 ```
-make        # netlist, testbenches and layout of the TIA
-make test   # tests, then sign-off
+make        # gm/ID tables, then netlist, testbenches and layout of the TIA
+make test   # the same, tests, the tables against ngspice, then sign-off
 ```
 
 Only the verdict SIGNOFF PASS counts as signed off.
 
-The steps can also be run one at a time with `make netlist`, `make benches`, `make draw`, `make check` (tests only) and `make signoff`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
+The steps can also be run one at a time with `make tables`, `make netlist`, `make benches`, `make draw`, `make check` (tests only), `make check-tables` and `make signoff`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
+
+The gm/ID tables (doc/gmid.md) can be read from the command line:
+
+```
+bin/platiq lookup sg13_hv_nmos tt 0.45 0.9 1.2 0     # values at L, VGS, VDS, VSB
+bin/platiq bias sg13_hv_nmos ss 1 12 1.2 0.5        # VGS and current density for gm/ID = 12
+```
+
+`make check` ends with a line `N passed, N failed`. A test case that fails on a known weakness stays in and is listed with its reason in `tests/misses`. It is reported but does not fail the run.
 
 ## Tools
 
@@ -30,12 +39,12 @@ The steps can also be run one at a time with `make netlist`, `make benches`, `ma
 | folder | contents |
 | --- | --- |
 | `bin/` | the `platiq` command |
-| `lib/platiq/` | the Tcl package: kit, design loader, netlist, testbench and layout writers |
+| `lib/platiq/` | the Tcl package: kit, ngspice runner, gm/ID tables, design loader, netlist, testbench and layout writers |
 | `designs/<cell>/` | the design file of each cell, a Tcl dict of sizes |
 | `netlists/` | netlists written by `platiq netlist` |
 | `benches/` | ngspice testbenches written by `platiq benches` |
 | `layout/` | the KLayout generators |
 | `signoff/` | sign-off configuration, limits and pending items |
 | `doc/` | design notes |
-| `tests/` | tcltest suites, run by `tests/all.tcl`, with their inputs in `tests/cases/` |
-| `build/` | generated layout parameters, GDS and sign-off reports (not kept in git) |
+| `tests/` | tcltest suites, run by `tests/all.tcl`, with their inputs in `tests/cases/` and the listed misses in `tests/misses` |
+| `build/` | gm/ID tables, generated layout parameters, GDS and sign-off reports (not kept in git) |
