@@ -37,7 +37,7 @@ signoff:
 
 # Build, tests, then sign-off, each timed; a failed step stops the rest
 test:
-	@for step in all check check-tables signoff; do \
+	@for step in tables all check check-tables signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "time of make $$step: $$(( $$(date +%s) - start )) s"; \
