@@ -284,6 +284,43 @@ test tables-conditions {conditions match the specification's corners} -body {
     expr {[lsort -unique $pairs] eq [lsort $tables]}
 } -result 1
 
+# Sweep output as ngspice writes it, with one value changed
+proc sweep_file {name {row -1} {column 0} {value {}}} {
+    set lines [list " v-sweep [join $::columns]"]
+    set index 0
+    foreach vds [platiq::tables::values {0.05 3.3 0.325}] {
+        foreach vgs [platiq::tables::values {0 3.3 0.025}] {
+            set fields [list $vgs $vgs $vds 1.0e-06 1.0e-05 1.0e-06 1.0e-07 1.0e-14 \
+                8.0e-15 2.0e-15 3.0e-15 6.0e-01 1.0e-01 1.0e-24 1.0e-18]
+            if {$index == $row} {
+                lset fields $column $value
+            }
+            lappend lines " [join $fields]"
+            incr index
+        }
+    }
+    set path [file join $::scratch $name.dat]
+    write_text $path [join $lines \n]\n
+    return $path
+}
+
+test tables-sweep-1 {a whole sweep is read and rounded} -body {
+    set rows [split [string trim [platiq::tables::read_sweep [sweep_file whole]]] \n]
+    list [llength $rows] [lindex $rows 0] [lindex $rows end]
+} -result {1463 {0 0.05 1e-06 1e-05 1e-06 1e-07 1e-14 8e-15 2e-15 3e-15 0.6 0.1 1e-24 1e-18} {3.3 3.3 1e-06 1e-05 1e-06 1e-07 1e-14 8e-15 2e-15 3e-15 0.6 0.1 1e-24 1e-18}}
+
+foreach {name row column value message} {
+    inf     700 4 inf     {inf.dat line 702: 'inf' is not a number}
+    nan     700 4 nan     {nan.dat line 702: 'nan' is not a number}
+    word    10  9 -       {word.dat line 12: '-' is not a number}
+    missing 10  9 {}      {missing.dat line 12 has 14 fields, not 15}
+    order   5   1 0.5     {order.dat line 7 is at VGS 0.5, VDS 0.05, not at 0.125, 0.05}
+} {
+    test tables-sweep-$name "sweep output with $name refused" -body {
+        platiq::tables::read_sweep [sweep_file $name $row $column $value]
+    } -returnCodes error -result $message
+}
+
 # ngspice runner
 
 test spice-prepare {run folder holds the kit's .spiceinit and one thread} -body {
@@ -292,6 +329,17 @@ test spice-prepare {run folder holds the kit's .spiceinit and one thread} -body 
     list [string match "[read_text [platiq::kit::spiceinit]]*" $text] \
         [lindex [split [string trim $text] \n] end]
 } -result {1 {set num_threads=1}}
+
+test spice-workers-cores {one worker per core, whatever OMP_NUM_THREADS says} -setup {
+    set saved [array get env OMP_*]
+    set env(OMP_NUM_THREADS) 1
+    set env(OMP_THREAD_LIMIT) 1
+} -body {
+    expr {[platiq::spice::workers] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS) env(OMP_THREAD_LIMIT)
+    array set env $saved
+} -result 1
 
 test spice-workers {no workers} -body {
     platiq::spice::run_all {{name none deck {}}} [file join $scratch none] 0 list
@@ -390,7 +438,8 @@ test tables-check-standin {check-tables on a run that prints no cgg} -setup {
 } -body {
     set standin [file join $cases ngspice no_cgg]
     set run [platiq_run $folder [list PATH=$standin:$env(PATH)] check-tables]
-    list [dict get $run status] [dict get $run stderr]
-} -result {1 {platiq: sg13_hv_nmos tt check: ngspice printed 0 values of cgg, not one}}
+    list [dict get $run status] [string match \
+        {platiq: sg13_hv_* check: ngspice printed 0 values of cgg, not one} [dict get $run stderr]]
+} -result {1 1}
 
 finish

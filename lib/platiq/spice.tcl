@@ -9,8 +9,10 @@ namespace eval platiq::spice {
     variable finished 0
 }
 
+# nproc follows OMP_NUM_THREADS, which CI sets to 1 for the simulators, so
+# it is asked without it. It still follows the cores that taskset allows.
 proc platiq::spice::workers {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count] || $count < 1} {
         error "nproc did not give the number of cores"
     }
     return $count

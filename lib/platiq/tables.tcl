@@ -146,28 +146,37 @@ proc platiq::tables::read_sweep {path} {
         error "[file tail $path] has [llength $rows] rows, not $expected"
     }
 
+    # format refuses words and NaN, which keeps the check fast; a row that
+    # fails is taken apart field by field for the message.
     set width [expr {[llength $columns] + 1}]
+    set template [join [lrepeat [llength $columns] %.6g]]
+    set vgs_count [llength $vgs_values]
     set text {}
-    set number 1
+    set index 0
     foreach line $rows {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "[file tail $path] line $number has [llength $fields] fields, not $width"
-        }
-        foreach field $fields {
-            if {![Finite $field]} {
-                error "[file tail $path] line $number: '$field' is not a number"
+        set row [expr {$index + 2}]
+        if {[catch {llength $line} count] || $count != $width
+                || [catch {format $template {*}[lrange $line 1 end]} formatted]
+                || [string match -nocase *inf* $formatted]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != $width} {
+                error "[file tail $path] line $row has [llength $fields] fields, not $width"
             }
+            foreach field $fields {
+                if {![Finite $field]} {
+                    error "[file tail $path] line $row: '$field' is not a number"
+                }
+            }
+            error "[file tail $path] line $row is garbled"
         }
-        set index [expr {$number - 2}]
-        set vgs [lindex $vgs_values [expr {$index % [llength $vgs_values]}]]
-        set vds [lindex $vds_values [expr {$index / [llength $vgs_values]}]]
-        if {abs([lindex $fields 1] - $vgs) > 1e-6 || abs([lindex $fields 2] - $vds) > 1e-6} {
-            error "[file tail $path] line $number is at VGS [lindex $fields 1], VDS [lindex $fields 2],\
+        set vgs [lindex $vgs_values [expr {$index % $vgs_count}]]
+        set vds [lindex $vds_values [expr {$index / $vgs_count}]]
+        if {abs([lindex $line 1] - $vgs) > 1e-6 || abs([lindex $line 2] - $vds) > 1e-6} {
+            error "[file tail $path] line $row is at VGS [lindex $line 1], VDS [lindex $line 2],\
                 not at $vgs, $vds"
         }
-        append text [join [lmap field [lrange $fields 1 end] {format %.6g $field}]] \n
+        append text $formatted \n
+        incr index
     }
     return $text
 }
