@@ -123,9 +123,7 @@ proc platiq::main {root arguments} {
     switch -- $command {
         tables {
             lassign $words device condition
-            set devices [expr {$device eq "" ? [kit::mos_devices] : [list $device]}]
-            set conditions [expr {$condition eq "" ? [dict keys $tables::conditions] : [list $condition]}]
-            tables::build $tables::folder $devices $conditions
+            tables::build $tables::folder $device $condition
         }
         check-tables {
             set misses [tables::check_all $tables::folder]

@@ -57,6 +57,18 @@ proc platiq::tables::Condition {condition} {
     return [dict get $conditions $condition]
 }
 
+# Every MOS device and every condition, unless some are named
+proc platiq::tables::Chosen {devices condition_names} {
+    variable conditions
+    if {$devices eq ""} {
+        set devices [platiq::kit::mos_devices]
+    }
+    if {$condition_names eq ""} {
+        set condition_names [dict keys $conditions]
+    }
+    return [list $devices $condition_names]
+}
+
 proc platiq::tables::lengths {device} {
     variable grid
     return [dict get $grid lengths [dict get [platiq::kit::mos $device] kind]]
@@ -208,20 +220,11 @@ proc platiq::tables::table_header {device condition} {
 # Sweeps every device at every condition, or those named, and writes one
 # table per device and condition into folder. A table is written only when
 # all of its sweeps are in.
-proc platiq::tables::build {folder {devices {}} {condition_names {}} {workers {}}} {
+proc platiq::tables::build {folder {devices {}} {condition_names {}}} {
     variable grid
-    variable conditions
     variable Build
-
-    if {$devices eq ""} {
-        set devices [platiq::kit::mos_devices]
-    }
-    if {$condition_names eq ""} {
-        set condition_names [dict keys $conditions]
-    }
-    if {$workers eq ""} {
-        set workers [platiq::spice::workers]
-    }
+    lassign [Chosen $devices $condition_names] devices condition_names
+    set workers [platiq::spice::workers]
 
     # Every deck is built before the first run
     set jobs {}
@@ -665,20 +668,12 @@ proc platiq::tables::judge {table simulated limit} {
 # Runs the second simulation of every device and condition, or those named,
 # and prints one line per value. Returns the number of values outside their
 # limits.
-proc platiq::tables::check_all {where {devices {}} {condition_names {}} {workers {}}} {
+proc platiq::tables::check_all {where {devices {}} {condition_names {}}} {
     variable check
-    variable conditions
     variable Check
+    lassign [Chosen $devices $condition_names] devices condition_names
+    set workers [platiq::spice::workers]
 
-    if {$devices eq ""} {
-        set devices [platiq::kit::mos_devices]
-    }
-    if {$condition_names eq ""} {
-        set condition_names [dict keys $conditions]
-    }
-    if {$workers eq ""} {
-        set workers [platiq::spice::workers]
-    }
     set jobs {}
     foreach device $devices {
         foreach condition $condition_names {
