@@ -63,6 +63,7 @@ proc draw_with {klayout} {
     dict set run gds [expr {[file exists $gds] ? [read_text $gds] : ""}]
     dict set run files [lsort [glob -nocomplain -tails -directory [file join $folder build gds] *]]
     dict set run params [file exists [file join $folder build tia layout.json]]
+    dict set run folder $folder
     return $run
 }
 
@@ -76,10 +77,12 @@ test draw-run-3 {klayout exits cleanly without a GDS} -body {
     list [dict get $run status] [dict get $run stderr] [dict get $run files]
 } -result {1 {platiq: klayout ran layout/tia.py but wrote no build/gds/tia.gds} {}}
 
-test draw-run-4 {klayout gets the kit's path and the parameters} -body {
+test draw-run-4 {klayout gets the kit's path, its own temporary folder and the parameters} -body {
     set run [draw_with writes]
-    list [dict get $run status] [dict get $run params] [dict get $run files] [split [dict get $run gds] \n]
-} -result [list 0 1 tia.gds [list [platiq::kit::klayout_path] \
+    set lines [split [dict get $run gds] \n]
+    lset lines 1 [string equal [lindex $lines 1] [file join [dict get $run folder] build tia tmp]]
+    list [dict get $run status] [dict get $run params] [dict get $run files] $lines
+} -result [list 0 1 tia.gds [list [platiq::kit::klayout_path] 1 \
     {-zz -r layout/tia.py -rd params=build/tia/layout.json -rd gds=build/gds/tia.partial.gds} {}]]
 
 finish

@@ -22,6 +22,14 @@ proc platiq::draw::run {cell design root} {
     file mkdir [file join $root build gds]
     file delete [file join $root $partial]
     set ::env(KLAYOUT_PATH) [platiq::kit::klayout_path]
+
+    # The kit's PCell library writes its modules under fixed names in the
+    # temporary folder and deletes them once loaded, so two KLayout runs at
+    # once (signoff builds its faults side by side) can lose each other's
+    # files. Each cell's run gets a temporary folder of its own.
+    set temporary [file normalize [file join $root build $cell tmp]]
+    file mkdir $temporary
+    set ::env(TMPDIR) $temporary
     set command [list klayout -zz -r $script -rd params=$params -rd gds=$partial]
     try {
         exec {*}$command >@ stdout 2>@ stderr
