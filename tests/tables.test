@@ -393,6 +393,16 @@ foreach {name environment arguments message} [list \
     } -result {1 1 1}
 }
 
+test tables-cli {lookup and bias from the command line} -setup {
+    set folder [sandbox]
+    synthetic [file join $folder build gmid sg13_hv_nmos_tt.tbl]
+} -body {
+    set platiq [list [info nameofexecutable] [file join $folder bin platiq]]
+    set point [exec {*}$platiq lookup sg13_hv_nmos tt 1 0.5 1.0 0 20]
+    set bias [exec {*}$platiq bias sg13_hv_nmos tt 1 4 1.0 0]
+    list [lsearch -inline -regexp [split $point \n] {^id }] [lsearch -inline -regexp [split $bias \n] {^vgs }]
+} -result {{id         5.5e-05} {vgs        0.5}}
+
 # The second simulation's judgement, just inside and just past each limit
 
 foreach {name table simulated limit result} {

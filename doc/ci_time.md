@@ -1,13 +1,21 @@
 # CI time
 
-The times below are wall-clock seconds that `.ci/run` printed for its stages, in a fresh clone with an empty HOME. The first run used all eight cores of this machine. The second was started as `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, which holds it to two cores as on a CI machine and also gives the peak memory.
+The times below are the wall-clock seconds that `.ci/run` printed for its stages, in a fresh clone with an empty HOME and no standard input. The first run used all eight cores of this machine. The second was started as `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, which holds it to two cores as on a CI machine and also gives the peak memory.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
 | install (nothing was missing) | 0 | 0 |
-| `make all`: netlist, testbenches, layout | 5 | 6 |
-| `make check`: tcltest suites | 3 | 3 |
-| `make signoff`: `signoff run signoff/tia.toml`, faults included | 36 | 91 |
-| whole run | 44 | 100 |
+| `make tables`: 144 sweeps into six gm/ID tables | 7 | 17 |
+| `make all`: netlist, testbenches, layout | 4 | 4 |
+| `make check`: tcltest suites, one table swept in a sandbox among them | 8 | 9 |
+| `make check-tables`: six direct ngspice runs against the tables | 10 | 10 |
+| `make signoff`: `signoff run signoff/tia.toml`, faults included | 34 | 81 |
+| whole run | 64 | 121 |
 
-Both runs were of the commit that first added the TIA core. A later run on eight cores, after the layout took its PCell names from the kit module, gave 5, 3 and 39 s. The largest resident set of any one process in the two-core run was 409 MB. The TIA is the only block so far, and its AGC bench, the slowest one in the plan, is not built yet.
+Both runs were of the commit that gave each KLayout run its own temporary folder. The largest resident set of any one process in the two-core run was 411 MB, and it belongs to sign-off.
+
+The tables alone were timed as `/usr/bin/time -v bin/platiq tables`, and on two cores as `taskset -c 0,1 /usr/bin/time -v bin/platiq tables`. That took 10 s on eight cores and 19 s on two, and the largest process stayed at 26 MB, because the sweeps of a table are held only until the table is complete and written. `make check-tables` loads the six tables one after another, and its process peaked at 109 MB.
+
+Two settings keep the table runs this short. ngspice built with OpenMP runs two threads per simulation whatever OMP_NUM_THREADS says, and two such runs on two cores spun against each other until one 0.25 s sweep took 24 s. Every run folder's `.spiceinit` and every generated testbench therefore sets `num_threads=1`. GNU nproc follows OMP_NUM_THREADS too, which `.ci/run` sets to 1, so platiq asks it for the core count without that variable. Before that change the table build ran one sweep at a time in CI and took 43 s on eight cores.
+
+The first TIA landing measured 44 s on eight cores and 100 s on two, before the tables. The AGC co-simulation, the slowest bench in the plan, and the klayout-pex extraction are not built yet.

@@ -38,7 +38,7 @@ We keep VDS coarse on purpose. A full 133 by 133 grid would make about 1.6 GB of
 | vth, vdsat | V | threshold and saturation voltage |
 | sid, sfl | A^2/Hz | thermal noise current and flicker noise current at 1 Hz |
 
-PSP reports its intrinsic capacitances without the overlaps (`cgsol`, `cgdol`) and the junction (`cjd`), so the sweep adds them up. An ac run of the gate current agrees with `cgg` within 1.6% at the check point below. The gate-bulk overlap is not an operating-point output of PSP and is left out, which is about 0.25 fF on the swept device. The junction part of `cdd` depends on the finger count and the kit's diffusion lengths, so it scales only roughly with width.
+PSP reports its intrinsic capacitances without the overlaps (`cgsol`, `cgdol`) and the junction (`cjd`), so the sweep adds them up. An ac run of the gate current agrees with `cgg` within 1.6% at the check point below. The gate-bulk overlap is not an operating-point output of PSP and is left out. It is the model's `cgbovl` of 0.25 fF on the swept device, and a scratch ac run of that device at VGS = 1 V read 0.27 fF more than the table's sum. In the same scratch run `cgs` and `cgd` matched the ac currents within 0.1%, while `cdd` read 0.3 fF (6%) low in strong inversion and exactly with the device off. The junction part of `cdd` depends on the finger count and the kit's diffusion lengths, so it scales only roughly with width.
 
 A table file starts with a header of `key value` lines (kit, device, condition, model file and section, temperature, width, fingers and the grid), then each sweep as a `sweep L VSB` line followed by its 1463 rows in VGS-fastest order, and ends with a line `end`. A file that lacks any of these is refused as a whole.
 
@@ -68,10 +68,10 @@ id_density 4.98135e-06
 | sg13_hv_nmos | 1.0125, 1.6, 0.5 V | +0.21 to +0.22% | +0.01% | +1.42 to +1.59% |
 | sg13_hv_pmos | 1.2125, 1.6, 0.5 V | +0.11% | -0.01% | 0.00% |
 
-Each cell gives the spread of the table's error over tt, ss and ff, from `make check-tables` on this machine at the commit that added the tables.
+Each cell gives the spread of the table's error over tt, ss and ff, from `make check-tables` in the eight-core CI run of the CI time document.
 
-Three limits of the tables are known, and each has a test case that fails and is listed in `tests/misses`:
+Three limits of the tables are known. Each has a test case that fails and is listed in `tests/misses`, and the figures below come from those cases in the `make check` of the same run.
 
 - The narrow-width effect of PSP ties the scaling to the 5 um finger of the sweep. 37 um in 3 fingers (12.3 um each) draws 5.6% less current at the check point than the table scaled to 37 um. A sizer should keep its fingers near 5 um, or accept that error.
 - Linear interpolation over the 0.5 V steps of VSB reads the current 5.9% high at VSB = 0.25 V, because the threshold follows the square root of the surface potential.
-- In weak inversion the current roughly doubles per 25 mV step, so at gm/ID near 30 the current halfway between grid points reads 7.5% high. At gm/ID near 16 the error is 1.3%.
+- In weak inversion the current roughly doubles per 25 mV step, so at gm/ID near 30 the current halfway between grid points reads 7.5% high. At gm/ID near 16 (VGS = 0.8125 V) it was 1.3% in a single scratch run of the same comparison, which is not part of the tests.
