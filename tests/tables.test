@@ -218,7 +218,9 @@ test tables-file-11 {a refused table leaves the loaded one in use} -body {
 test tables-select {one table loaded at a time} -setup {
     set folder [file join $scratch select]
     synthetic [file join $folder sg13_hv_nmos_tt.tbl]
-    synthetic [file join $folder sg13_hv_pmos_ff.tbl] {string map {{device sg13_hv_nmos} {device sg13_hv_pmos}} $text}
+    synthetic [file join $folder sg13_hv_pmos_ff.tbl] {
+        string map {{device sg13_hv_nmos} {device sg13_hv_pmos} {condition tt} {condition ff}} $text
+    }
 } -body {
     platiq::tables::select sg13_hv_nmos tt $folder
     set first [platiq::tables::Name]
@@ -226,7 +228,21 @@ test tables-select {one table loaded at a time} -setup {
     list $first [platiq::tables::Name] [file tail [dict get $platiq::tables::table path]]
 } -cleanup {
     platiq::tables::load $table
-} -result {{sg13_hv_nmos at tt} {sg13_hv_pmos at tt} sg13_hv_pmos_ff.tbl}
+} -result {{sg13_hv_nmos at tt} {sg13_hv_pmos at ff} sg13_hv_pmos_ff.tbl}
+
+test tables-select-other {a table under another name is refused} -setup {
+    set folder [file join $scratch other]
+    synthetic [file join $folder sg13_hv_nmos_ss.tbl]
+} -body {
+    list [catch {platiq::tables::select sg13_hv_nmos ss $folder} message] \
+        [string map [list $folder FOLDER] $message] $platiq::tables::table
+} -cleanup {
+    platiq::tables::load $table
+} -result {1 {FOLDER/sg13_hv_nmos_ss.tbl holds condition tt, not ss} {}}
+
+test tables-file-12 {header alone} -body {
+    refused header_only {string range $text 0 [expr {[string first "sweep 1 0" $text] - 1}]}
+} -result {1 {TABLE is truncated: it holds no sweep}}
 
 # Sweep decks
 
@@ -442,7 +458,8 @@ test tables-check-standin {check-tables on a run that prints no cgg} -setup {
     set folder [sandbox]
     foreach device {sg13_hv_nmos sg13_hv_pmos} {
         foreach condition {tt ss ff} {
-            synthetic [file join $folder build gmid ${device}_$condition.tbl]
+            set names [list {device sg13_hv_nmos} "device $device" {condition tt} "condition $condition"]
+            synthetic [file join $folder build gmid ${device}_$condition.tbl] "string map {$names} \$text"
         }
     }
 } -body {

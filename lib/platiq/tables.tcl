@@ -314,12 +314,14 @@ proc platiq::tables::load {path} {
 
     set header {}
     set number 0
+    set swept 0
     foreach line $lines {
         incr number
         if {[string match #* $line]} {
             continue
         }
         if {[string match {sweep *} $line]} {
+            set swept 1
             break
         }
         if {[catch {llength $line} count] || $count != 2} {
@@ -331,6 +333,9 @@ proc platiq::tables::load {path} {
         if {![dict exists $header $key]} {
             error "$path: header has no $key"
         }
+    }
+    if {!$swept} {
+        error "$path is truncated: it holds no sweep"
     }
     if {[dict get $header columns] ne $columns} {
         error "$path: columns '[dict get $header columns]' are not '[join $columns]'"
@@ -427,6 +432,16 @@ proc platiq::tables::select {device condition {where {}}} {
     set path [file join $where [file_name $device $condition]]
     if {$table eq "" || [dict get $table path] ne $path} {
         load $path
+    }
+
+    # A table under another name, or from another kit, is not used
+    set header [dict get $table header]
+    foreach {key wanted} [list kit [platiq::kit::name] device $device condition $condition] {
+        if {[dict get $header $key] ne $wanted} {
+            set found [dict get $header $key]
+            set table {}
+            error "$path holds $key $found, not $wanted"
+        }
     }
     return $path
 }
