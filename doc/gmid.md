@@ -44,7 +44,7 @@ A table file starts with a header of `key value` lines (kit, device, condition, 
 
 ## Lookup
 
-`platiq::tables::select DEVICE CONDITION` loads one table, replacing the one loaded before. `platiq::tables::lookup L VGS VDS VSB ?W?` then interpolates linearly in VGS, VDS and VSB at the nearest listed length, a tie going to the shorter one. With a width in um, the currents, conductances, capacitances and noise are scaled from 10 um. A point outside the grid, by any amount, is an error, and nothing is extrapolated.
+`platiq::tables::select DEVICE CONDITION` loads one table, replacing the one loaded before, and refuses a file whose header names another device, condition or kit. `platiq::tables::lookup L VGS VDS VSB ?W?` then interpolates linearly in VGS, VDS and VSB at the nearest listed length, a tie going to the shorter one. With a width in um, the currents, conductances, capacitances and noise are scaled from 10 um. A point outside the grid, by any amount, is an error, and nothing is extrapolated.
 
 `platiq::tables::bias L GM/ID VDS VSB` goes the other way. It searches down from the top of VGS for the gm/ID target and returns the VGS, the current density `id_density` in A per um of width, and the other values at that point. When gm/ID crosses the target more than once, the crossing nearest strong inversion is taken.
 
