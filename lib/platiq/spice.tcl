@@ -86,7 +86,11 @@ proc platiq::spice::run_all {jobs base workers command} {
         prepare [file join $base worker$worker]
     }
     for {set worker 1} {$worker <= $workers && [llength $queue]} {incr worker} {
-        Start [file join $base worker$worker]
+        set folder [file join $base worker$worker]
+        if {[catch {Start $folder} message]} {
+            set failure "could not start ngspice in $folder: $message"
+            Stop
+        }
     }
     while {[array size running]} {
         vwait platiq::spice::finished
@@ -149,10 +153,11 @@ proc platiq::spice::Collect {channel} {
             set failure "$name: $message"
         }
     }
+    if {$failure eq "" && [llength $queue] && [catch {Start $folder} message]} {
+        set failure "could not start ngspice in $folder: $message"
+    }
     if {$failure ne ""} {
         Stop
-    } elseif {[llength $queue]} {
-        Start $folder
     }
     incr finished
 }
