@@ -216,19 +216,22 @@ proc platiq::kit::spice_environment {} {
 # .lib lines for a corner such as {process ss res wcs cap wcs}
 proc platiq::kit::lib_lines {corner} {
     set lines {}
-    dict for {kind mapping} [Fact corners] {
+    foreach kind [dict keys [Fact corners]] {
         if {![dict exists $corner $kind]} {
             error "corner {$corner} gives no $kind"
         }
-        set value [dict get $corner $kind]
-        set sections [dict get $mapping sections]
-        if {![dict exists $sections $value]} {
-            error "unknown $kind corner '$value' (known: [join [dict keys $sections] {, }])"
-        }
-        set path [file join [Fact models] [dict get $mapping file]]
-        lappend lines ".lib $path [dict get $sections $value]"
+        lappend lines [LibLine $kind [dict get $corner $kind]]
     }
     return $lines
+}
+
+proc platiq::kit::LibLine {kind value} {
+    set mapping [Fact corners $kind]
+    set sections [dict get $mapping sections]
+    if {![dict exists $sections $value]} {
+        error "unknown $kind corner '$value' (known: [join [dict keys $sections] {, }])"
+    }
+    return ".lib [file join [Fact models] [dict get $mapping file]] [dict get $sections $value]"
 }
 
 # Sheet resistance of rppd in Ohm for the resistor corner typ, bcs or wcs
@@ -286,12 +289,7 @@ proc platiq::kit::mos_devices {} {
 
 # .lib line of the MOS models alone, for tt, ss, ff, sf or fs
 proc platiq::kit::mos_lib_line {process} {
-    set mapping [Fact corners process]
-    set sections [dict get $mapping sections]
-    if {![dict exists $sections $process]} {
-        error "unknown process corner '$process' (known: [join [dict keys $sections] {, }])"
-    }
-    return ".lib [file join [Fact models] [dict get $mapping file]] [dict get $sections $process]"
+    return [LibLine process $process]
 }
 
 # Table value name -> the operating-point outputs that add up to it

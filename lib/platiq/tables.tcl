@@ -1,12 +1,10 @@
 # gm/ID tables: sweeps, table files and lookups
 
 namespace eval platiq::tables {
-    # Lengths in um per device kind, voltages in V as {start stop step}
+    # Lengths in um above the kit's minimum, which comes first, and
+    # voltages in V as {start stop step}
     variable grid {
-        lengths {
-            nmos {0.45 0.6 0.8 1 1.5 2 3 5}
-            pmos {0.40 0.6 0.8 1 1.5 2 3 5}
-        }
+        lengths {0.6 0.8 1 1.5 2 3 5}
         vsb {0 0.5 1}
         vgs {0 3.3 0.025}
         vds {0.05 3.3 0.325}
@@ -71,7 +69,7 @@ proc platiq::tables::Chosen {devices condition_names} {
 
 proc platiq::tables::lengths {device} {
     variable grid
-    return [dict get $grid lengths [dict get [platiq::kit::mos $device] kind]]
+    return [list [dict get [platiq::kit::mos $device] minimum_length] {*}[dict get $grid lengths]]
 }
 
 # Source at ground. The gate and drain sources are swept positive, and for a
@@ -83,6 +81,22 @@ proc platiq::tables::Sources {polarity} {
     return {Vg 0 g Vd 0 d Vb b 0}
 }
 
+# Models, temperature, the three bias sources (their values as given) and
+# the device, shared by the sweep and the check
+proc platiq::tables::Circuit {device condition size gate drain bulk} {
+    set setting [Condition $condition]
+    lassign [Sources [dict get [platiq::kit::mos $device] polarity]] \
+        vg gplus gminus vd dplus dminus vb bplus bminus
+    return [list \
+        [platiq::kit::mos_lib_line [dict get $setting process]] \
+        ".temp [dict get $setting temp]" \
+        "" \
+        "$vg $gplus $gminus $gate" \
+        "$vd $dplus $dminus $drain" \
+        "$vb $bplus $bminus $bulk" \
+        "XM1 d g 0 b $device w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]"]
+}
+
 proc platiq::tables::Probe {device name} {
     set instance [dict get [platiq::kit::mos $device] instance]
     return "@n.xm1.$instance\[$name\]"
@@ -91,11 +105,7 @@ proc platiq::tables::Probe {device name} {
 proc platiq::tables::sweep_deck {device condition length vsb} {
     variable grid
     variable columns
-    set facts [platiq::kit::mos $device]
-    set setting [Condition $condition]
-    set polarity [dict get $facts polarity]
-    lassign [Sources $polarity] gate gplus gminus drain dplus dminus bulk bplus bminus
-
+    set polarity [dict get [platiq::kit::mos $device] polarity]
     set saves {v(g) v(d)}
     set lets [list "let vgs = $polarity * v(g)" "let vds = $polarity * v(d)"]
     dict for {name parts} [platiq::kit::operating_point] {
@@ -106,15 +116,10 @@ proc platiq::tables::sweep_deck {device condition length vsb} {
 
     lassign [dict get $grid vgs] vgs_start vgs_stop vgs_step
     lassign [dict get $grid vds] vds_start vds_stop vds_step
+    set size [dict create width [dict get $grid width] length $length fingers [dict get $grid fingers]]
     set lines [list \
         "$device $condition l=${length}u vsb=$vsb: gm/ID sweep (written by bin/platiq tables)" \
-        [platiq::kit::mos_lib_line [dict get $setting process]] \
-        ".temp [dict get $setting temp]" \
-        "" \
-        "$gate $gplus $gminus 0" \
-        "$drain $dplus $dminus $vds_start" \
-        "$bulk $bplus $bminus $vsb" \
-        "XM1 d g 0 b $device w=[dict get $grid width]u l=${length}u ng=[dict get $grid fingers]" \
+        {*}[Circuit $device $condition $size 0 $vds_start $vsb] \
         "" \
         ".control" \
         "set noaskquit" \
@@ -614,26 +619,16 @@ namespace eval platiq::tables {
 # The check's own size and point unless others are given
 proc platiq::tables::check_deck {device condition {size {}} {point {}}} {
     variable check
-    set facts [platiq::kit::mos $device]
-    set setting [Condition $condition]
-    set polarity [dict get $facts polarity]
     if {$point eq ""} {
-        set point [dict get $check points [dict get $facts kind]]
+        set point [dict get $check points [dict get [platiq::kit::mos $device] kind]]
     }
     if {$size eq ""} {
         set size [dict get $check device]
     }
-    lassign [Sources $polarity] gate gplus gminus drain dplus dminus bulk bplus bminus
-
     set lines [list \
         "$device $condition: check of the gm/ID table (written by bin/platiq check-tables)" \
-        [platiq::kit::mos_lib_line [dict get $setting process]] \
-        ".temp [dict get $setting temp]" \
-        "" \
-        "$gate $gplus $gminus dc [dict get $point vgs] ac 1" \
-        "$drain $dplus $dminus dc [dict get $point vds]" \
-        "$bulk $bplus $bminus dc [dict get $point vsb]" \
-        "XM1 d g 0 b $device w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]" \
+        {*}[Circuit $device $condition $size "dc [dict get $point vgs] ac 1" \
+            "dc [dict get $point vds]" "dc [dict get $point vsb]"] \
         "" \
         ".control" \
         "set noaskquit" \
