@@ -22,7 +22,7 @@ proc platiq::bench::write {cell design root} {
 }
 
 proc platiq::bench::title {name what} {
-    return "$name: $what (written by bin/platiq benches tia from designs/tia/design.tcl)"
+    return "$name: $what (written by bin/platiq benches tia from designs/tia/sizing.tcl)"
 }
 
 # Photodiode, dummy, output loads and supplies, shared by every deck
@@ -168,6 +168,8 @@ print bw_worst_tap_mhz peaking_worst_tap_db
 # ngspice integrates inoise only up to the last point of a dec sweep (112 MHz
 # for a 120 MHz stop) and reads high where the gain rolls off, so the band is
 # split: a dec sweep up to 100 kHz, then a dense lin sweep that ends at 120 MHz.
+# Each part is integrated from the spectrum, because ngspice's own inoise_total
+# came out as nan on the extracted TIA at slow in the dark.
 proc platiq::bench::noise_deck {design} {
     set text [title tia_noise "input-referred noise current of the TIA at maximum gain"]
     append text "\n.param iph = 0\n"
@@ -181,9 +183,13 @@ foreach current 0 [lindex [window_list $design] 0]
   alterparam iph = \$current
   reset
   noise v(outp, outn) iph dec 20 1 100k
-  set low = \"\$&inoise_total\"
+  setplot previous
+  let power = vecmax(integ(inoise_spectrum^2))
+  set low = \"\$&power\"
   noise v(outp, outn) iph lin 1200 100k 120meg
-  let in_rms_na = sqrt(\$low^2 + inoise_total^2) * 1e9
+  setplot previous
+  let power = vecmax(integ(inoise_spectrum^2))
+  let in_rms_na = sqrt(\$low + power) * 1e9
   print in_rms_na
 end
 .endc
