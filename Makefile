@@ -7,15 +7,18 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos
 CONDITIONS := tt ss ff
 TABLES := $(foreach device,$(DEVICES),$(foreach condition,$(CONDITIONS),build/gmid/$(device)_$(condition).tbl))
 
-.PHONY: all tables netlist benches draw check check-tables signoff test clean
+.PHONY: all tables size netlist benches draw check check-tables check-predict signoff test clean
 
-all: tables netlist benches draw
+all: tables size netlist benches draw
 
 # The sweeps are rerun only when the code that writes them changes
 tables: $(TABLES)
 
 $(TABLES) &: lib/platiq/tables.tcl lib/platiq/kit.tcl lib/platiq/spice.tcl
 	$(PLATIQ) tables
+
+size: tables
+	$(PLATIQ) size $(CELL)
 
 netlist:
 	$(PLATIQ) netlist $(CELL)
@@ -32,12 +35,15 @@ check:
 check-tables: tables
 	$(PLATIQ) check-tables
 
+check-predict:
+	$(PLATIQ) check-predict $(CELL)
+
 signoff:
 	signoff run signoff/tia.toml
 
 # Build, tests, then sign-off, each timed; a failed step stops the rest
 test:
-	@for step in tables all check check-tables signoff; do \
+	@for step in tables all check check-tables check-predict signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "time of make $$step: $$(( $$(date +%s) - start )) s"; \

@@ -1,4 +1,4 @@
-tia_ac: transimpedance, bandwidth and peaking of the TIA (written by bin/platiq benches tia from designs/tia/design.tcl)
+tia_ac: transimpedance, bandwidth and peaking of the TIA (written by bin/platiq benches tia from designs/tia/sizing.tcl)
 .param iph = 0
 .param tap1 = 0 tap2 = 0 tap3 = 0
 

@@ -1,4 +1,4 @@
-tia_noise: input-referred noise current of the TIA at maximum gain (written by bin/platiq benches tia from designs/tia/design.tcl)
+tia_noise: input-referred noise current of the TIA at maximum gain (written by bin/platiq benches tia from designs/tia/sizing.tcl)
 .param iph = 0
 
 .param cpd = 1.1168361883511716e-12
@@ -28,9 +28,13 @@ foreach current 0 100e-6
   alterparam iph = $current
   reset
   noise v(outp, outn) iph dec 20 1 100k
-  set low = "$&inoise_total"
+  setplot previous
+  let power = vecmax(integ(inoise_spectrum^2))
+  set low = "$&power"
   noise v(outp, outn) iph lin 1200 100k 120meg
-  let in_rms_na = sqrt($low^2 + inoise_total^2) * 1e9
+  setplot previous
+  let power = vecmax(integ(inoise_spectrum^2))
+  let in_rms_na = sqrt($low + power) * 1e9
   print in_rms_na
 end
 .endc

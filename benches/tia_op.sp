@@ -1,4 +1,4 @@
-tia_op: supply current and bias points of the TIA at every gain setting (written by bin/platiq benches tia from designs/tia/design.tcl)
+tia_op: supply current and bias points of the TIA at every gain setting (written by bin/platiq benches tia from designs/tia/sizing.tcl)
 .param tap1 = 0 tap2 = 0 tap3 = 0
 
 .param cpd = 1.1168361883511716e-12

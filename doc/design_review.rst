@@ -22,10 +22,11 @@ First review
      - high
      - Rfb of 4.6 to 5.0 kOhm misses 72 dBOhm at slow_lowr and fast, where rppd is 0.89
        to 0.91 of nominal.
-     - Rfb is 5850 Ohm nominal, worked from both low-resistor corners in the TIA core
-       document. The sizer's own check at 5.0 kOhm comes with the sizer issue.
-     - ``ac`` at all five corners in ``signoff run``. The sizer test is pending
-       (``platiq:size:tia``).
+     - The sizer takes Rfb from the Zt row at both low-resistor corners, with the kit's
+       sheet resistance and temperature coefficients per corner (5870 Ohm nominal).
+     - ``ac`` at all five corners in ``signoff run``. ``size-tables-rfb-1`` rejects the
+       hand design at 5.0 kOhm at slow_lowr, and ``kit-rppd-corner-*`` check the corner
+       resistance against ngspice.
    * - DR2
      - high
      - Closing taps alone does not widen the input range, because the photocurrent comes
@@ -40,17 +41,19 @@ First review
      - Benches run only in the dark miss the bandwidth loss and the PSRR at the
        window-top photocurrent.
      - ``ac`` and ``noise`` print every figure dark and at the window top (100 uA at
-       maximum gain, twice that per tap below, up to 500 uA).
-     - ``ac`` and ``noise`` in ``signoff run``. The PSRR bench is pending
-       (``tia:spec:psrr``).
+       maximum gain, twice that per tap below, up to 500 uA), and the sizer judges every
+       candidate in both states.
+     - ``ac`` and ``noise`` in ``signoff run``, and ``make check-predict`` at the window
+       top. The PSRR bench is pending (``tia:spec:psrr``).
    * - DR4
      - medium
      - Peaking from the damping of equation 6.13 reads low, since equation 6.11 drops a
        1/A0 term.
-     - Peaking is measured from the simulated response. The hand sizing uses the exact
+     - Peaking is measured from the simulated response. The sizer uses the exact
        second-order form of equations 6.10 and 6.5.
-     - ``ac``. The sizer's prediction against a behavioural deck comes with the sizer
-       issue (``platiq:predict:tia``).
+     - ``ac``. ``response-*`` compare the sizer's peaking with a single-pole behavioural
+       deck at damping 0.5, 0.38 and 0.9 (within 0.01 dB), and ``make check-predict``
+       compares it with the schematic at tt.
    * - DR5
      - medium
      - A controller with up and down swapped is not caught when only the final tap error
@@ -86,10 +89,12 @@ First review
    * - DR10
      - low
      - Gate and Miller capacitance use up the input budget before wiring and taps.
-     - The hand sizing counts C_T near 1.35 pF with the 72 um device, inside 1.47 pF.
-       The sizer's C_T per corner comes with the sizer issue.
-     - ``ac`` after extraction, which includes the wiring. Sizer check pending
-       (``platiq:size:tia``).
+     - The sizer recomputes C_T per corner from the candidate's gate and Miller
+       capacitance until it settles, and writes it into the sizing file (1.31 to
+       1.42 pF for the sized design).
+     - ``ac`` after extraction, which includes the wiring. ``make check-predict``
+       compares the gate and Miller part with an ngspice operating point at tt (252.2
+       against 252.4 fF in the dark).
 
 Second review
 -------------

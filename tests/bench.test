@@ -32,7 +32,7 @@ proc near {value expected tolerance} {
 
 test bench-text-1 {each deck starts with its title line} -body {
     lmap name {op ac noise} {
-        string match "tia_$name: * (written by bin/platiq benches tia from designs/tia/design.tcl)" \
+        string match "tia_$name: * (written by bin/platiq benches tia from designs/tia/sizing.tcl)" \
             [lindex [split [platiq::bench::${name}_deck $design] \n] 0]
     }
 } -result {1 1 1}

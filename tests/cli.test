@@ -16,7 +16,7 @@ foreach {name arguments message} {
     kit {netlist tia --kit} {platiq: --kit needs a kit name}
     extra {netlist tia ctle} {platiq: too many arguments: netlist tia ctle}
     limits {netlist ctle} {platiq: signoff/ctle.limits.toml not found, so the kit is not known (give --kit NAME)}
-    design {--kit ihp-sg13g2 netlist ctle} {platiq: designs/ctle/design.tcl not found}
+    design {--kit ihp-sg13g2 netlist ctle} {platiq: designs/ctle/sizing.tcl not found}
 } {
     test cli-refuse-$name "platiq [join $arguments] is refused" -body {
         set run [platiq_run $folder {} {*}$arguments]

@@ -18,11 +18,11 @@ test design-load-2 {the design file cannot reach the tool's interpreter} -setup 
 
 test design-load-3 {missing design file} -body {
     platiq::design::load ctle $root
-} -returnCodes error -result {designs/ctle/design.tcl not found}
+} -returnCodes error -result {designs/ctle/sizing.tcl not found}
 
 test design-load-4 {design of another cell} -body {
-    platiq::design::read_file designs/tia/design.tcl [file join $root designs tia design.tcl] ctle
-} -returnCodes error -result {designs/tia/design.tcl: cell is 'tia', expected 'ctle'}
+    platiq::design::read_file designs/tia/sizing.tcl [file join $root designs tia sizing.tcl] ctle
+} -returnCodes error -result {designs/tia/sizing.tcl: cell is 'tia', expected 'ctle'}
 
 # Refused design files
 

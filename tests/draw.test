@@ -14,7 +14,7 @@ proc length_of {part} {
 
 test draw-json-1 {first line names the writer} -body {
     lindex [split $text \n] 0
-} -match glob -result {?"written_by": "bin/platiq draw tia from designs/tia/design.tcl",}
+} -match glob -result {?"written_by": "bin/platiq draw tia from designs/tia/sizing.tcl",}
 
 test draw-json-2 {keys} -body {
     dict keys $parameters

@@ -166,18 +166,16 @@ test kit-rppd-length-7 {garbled width} -body {
 
 # The kit's .spiceinit is copied beside the deck because ngspice reads it
 # from the working folder, never from an empty HOME.
-test kit-rppd-ngspice {rppd at the computed length in ngspice} -body {
-    set ohm 3000
-    set width 0.5
+proc rppd_ngspice {ohm width res temperature} {
     set length [platiq::kit::rppd_length $ohm $width]
-    set folder [file join $scratch ngspice]
+    set folder [file join $::scratch ngspice-$res-$temperature]
     file mkdir $folder
     file copy -force [platiq::kit::spiceinit] [file join $folder .spiceinit]
-    set library [lsearch -inline [platiq::kit::lib_lines {process tt res typ cap typ}] *res_typ]
+    set library [lsearch -inline [platiq::kit::lib_lines [list process tt res $res cap typ]] *res_$res]
     write_text [file join $folder rppd.cir] [join [list \
         "* rppd of $ohm Ohm at w=$width um" \
         $library \
-        ".temp 27" \
+        ".temp $temperature" \
         "V1 a 0 1" \
         "XR1 a 0 0 rppd w=${width}u l=${length}u" \
         ".control" \
@@ -186,8 +184,8 @@ test kit-rppd-ngspice {rppd at the computed length in ngspice} -body {
         "print ohm" \
         ".endc" \
         ".end"] \n]\n
-    file mkdir [file join $scratch home]
-    set environment [list OMP_NUM_THREADS=1 HOME=[file join $scratch home]]
+    file mkdir [file join $::scratch home]
+    set environment [list OMP_NUM_THREADS=1 HOME=[file join $::scratch home]]
     dict for {name value} [platiq::kit::spice_environment] {
         lappend environment $name=$value
     }
@@ -196,11 +194,31 @@ test kit-rppd-ngspice {rppd at the computed length in ngspice} -body {
     if {![regexp -line {^ohm\s*=\s*(\S+)$} $output -> simulated]} {
         error "ngspice printed no resistance:\n$output"
     }
-    set error [expr {abs($simulated / $ohm - 1)}]
+    return $simulated
+}
+
+test kit-rppd-ngspice {rppd at the computed length in ngspice} -body {
+    set simulated [rppd_ngspice 3000 0.5 typ 27]
+    set error [expr {abs($simulated / 3000.0 - 1)}]
     if {$error > 0.005} {
-        error "ngspice gives $simulated Ohm at l=$length um for $ohm Ohm"
+        error "ngspice gives $simulated Ohm for 3000 Ohm"
     }
     return ok
 } -result ok
+
+# Low resistors at -40 C and high ones at 85 C bind the TIA's corners. By
+# hand at bcs, -40 C: the body 5780 Ohm x 234/260 x (1 - 67 tc1 + 67^2 tc2)
+# = 5152 Ohm and the heads 70 Ohm x (1 + 67 x 950e-6) = 74 Ohm, 0.894 of 5850.
+foreach {res temperature ratio} {bcs -40 0.894 wcs 85 1.110} {
+    test kit-rppd-corner-$res {rppd at $res and $temperature C against ngspice and by hand} -body {
+        set computed [platiq::kit::rppd_resistance 5850 1.0 $res $temperature]
+        set simulated [rppd_ngspice 5850 1.0 $res $temperature]
+        list [expr {abs($computed / $simulated - 1) <= 0.002}] [format %.3f [expr {$computed / 5850}]]
+    } -result [list 1 $ratio]
+}
+
+test kit-rppd-corner-typ {rppd at typ and 27 C is its drawn value within the 0.01 um length step} -body {
+    expr {abs([platiq::kit::rppd_resistance 5850 1.0 typ 27] - 5850) < 2}
+} -result 1
 
 finish

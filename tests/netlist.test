@@ -10,7 +10,7 @@ proc line_of {name} {
 
 test netlist-text-1 {title names the command and the design file} -body {
     lindex $lines 0
-} -result {* tia: written by bin/platiq netlist tia from designs/tia/design.tcl}
+} -result {* tia: written by bin/platiq netlist tia from designs/tia/sizing.tcl}
 
 test netlist-text-2 {ports in order} -body {
     lindex $lines 1
@@ -27,8 +27,10 @@ test netlist-text-4 {transistor sizes as in the design} -body {
 } -result 1
 
 test netlist-text-5 {switch of tap 3} -body {
-    line_of XMSWP3N
-} -result {XMSWP3N tap3_n t3_b outn vdd sg13_hv_pmos w=16u l=0.4u ng=4 m=1}
+    set size [dict get $design taps 3 pswitch]
+    expr {[line_of XMSWP3N] eq "XMSWP3N tap3_n t3_b outn vdd sg13_hv_pmos w=[platiq::netlist::Number [dict get $size w]]u\
+        l=[platiq::netlist::Number [dict get $size l]]u ng=[dict get $size ng] m=[dict get $size m]"}
+} -result 1
 
 test netlist-text-6 {resistor lengths from the kit} -body {
     set feedback [dict get $design taps 2 feedback]
@@ -61,15 +63,15 @@ test netlist-run-1 {writes the netlist and leaves no temporary file} -setup {
 } -result {0 1 tia.spice}
 
 foreach {name case message} {
-    garbled garbled.tcl {platiq: designs/tia/design.tcl: missing close-brace}
-    missing {} {platiq: designs/tia/design.tcl not found}
-    tap missing_tap.tcl {platiq: designs/tia/design.tcl: taps are '1 3', expected exactly '1 2 3'}
-    number not_a_number.tcl {platiq: designs/tia/design.tcl: 'input w' is 'twelve', not a positive number}
+    garbled garbled.tcl {platiq: designs/tia/sizing.tcl: missing close-brace}
+    missing {} {platiq: designs/tia/sizing.tcl not found}
+    tap missing_tap.tcl {platiq: designs/tia/sizing.tcl: taps are '1 3', expected exactly '1 2 3'}
+    number not_a_number.tcl {platiq: designs/tia/sizing.tcl: 'input w' is 'twelve', not a positive number}
     short low_resistor.tcl {platiq: rppd of 50 Ohm at w=1.0 um is not above its head resistance of 70 Ohm}
 } {
     test netlist-refuse-$name "design file ($name) is refused and the earlier netlist kept" -setup {
         set folder [sandbox]
-        set file [file join $folder designs tia design.tcl]
+        set file [file join $folder designs tia sizing.tcl]
         file delete $file
         if {$case ne ""} {
             file copy [file join $cases $case] $file

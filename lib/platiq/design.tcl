@@ -4,14 +4,21 @@ namespace eval platiq::design {
     variable taps {1 2 3}
 }
 
+# The sizing that the netlist, the testbenches and the layout are made from
 proc platiq::design::load {cell root} {
-    set path [file join designs $cell design.tcl]
+    set path [file join designs $cell sizing.tcl]
     return [read_file $path [file join $root $path] $cell]
+}
+
+proc platiq::design::read_file {path file cell} {
+    set design [evaluate $path $file]
+    check $design $cell $path
+    return $design
 }
 
 # The file runs in a safe interpreter, so it can set values but cannot
 # touch files, start programs or change the tool's own state.
-proc platiq::design::read_file {path file cell} {
+proc platiq::design::evaluate {path file} {
     if {![file isfile $file]} {
         error "$path not found"
     }
@@ -31,8 +38,6 @@ proc platiq::design::read_file {path file cell} {
     } finally {
         interp delete $interpreter
     }
-
-    check $design $cell $path
     return $design
 }
 

@@ -88,7 +88,7 @@ proc platiq::draw::json {cell design} {
     }
 
     set lines [list \
-        "\{\"written_by\": \"bin/platiq draw $cell from designs/$cell/design.tcl\"," \
+        "\{\"written_by\": \"bin/platiq draw $cell from designs/$cell/sizing.tcl\"," \
         "  \"cell\": \"$cell\"," \
         "  \"kit\": \{[join $kit {, }]\}," \
         "  \"ports\": \[[join $ports {, }]\]," \

@@ -115,7 +115,10 @@ proc platiq::kit::use {name} {
         dict set facts rppd sheet $corner $sheet
     }
     set path [file join $models [dict get $facts rppd model_file]]
-    dict set facts rppd tc1 [ModelParameter [Read $path] [dict get $facts rppd model] tc1 $path]
+    set text [Read $path]
+    foreach parameter {tc1 tc2 tc1rc} {
+        dict set facts rppd $parameter [ModelParameter $text [dict get $facts rppd model] $parameter $path]
+    }
 
     set current $facts
     return $name
@@ -246,6 +249,18 @@ proc platiq::kit::sheet_resistance {corner} {
 # Temperature coefficient of rppd in 1/K
 proc platiq::kit::tc1 {} {
     return [Fact rppd tc1]
+}
+
+# Resistance in Ohm of an rppd drawn for ohm at 27 C on the typical sheet,
+# at the resistor corner typ, bcs or wcs and a temperature in C. The body
+# follows tc1 and tc2, the heads their own tc1rc, as in the kit's model.
+proc platiq::kit::rppd_resistance {ohm width corner temperature} {
+    set length [rppd_length $ohm $width]
+    set rise [expr {$temperature - 27.0}]
+    set body [expr {[sheet_resistance $corner] * $length / ($width + [Fact rppd width_offset_um])}]
+    set body [expr {$body * (1 + [Fact rppd tc1] * $rise + [Fact rppd tc2] * $rise ** 2)}]
+    set heads [expr {[head_resistance $width] * (1 + [Fact rppd tc1rc] * $rise)}]
+    return [expr {$body + $heads}]
 }
 
 proc platiq::kit::head_resistance {width} {

@@ -43,7 +43,7 @@ proc platiq::netlist::Resistor {name plus minus bulk part} {
 
 proc platiq::netlist::text {cell design} {
     set ports [ports $cell]
-    set lines [list "* $cell: written by bin/platiq netlist $cell from designs/$cell/design.tcl"]
+    set lines [list "* $cell: written by bin/platiq netlist $cell from designs/$cell/sizing.tcl"]
     lappend lines ".subckt $cell [join $ports]"
 
     # Tap control inverters

@@ -5,7 +5,9 @@ namespace eval platiq {
     variable usage {usage: platiq [--kit NAME] COMMAND [ARGUMENTS]
 
 commands:
-  netlist CELL        write netlists/CELL.spice from designs/CELL/design.tcl
+  size CELL           size CELL from designs/CELL/design.tcl, the limits and
+                      the gm/ID tables, and write designs/CELL/sizing.tcl
+  netlist CELL        write netlists/CELL.spice from designs/CELL/sizing.tcl
   benches CELL        write the testbenches of CELL into benches/
   draw CELL           write build/CELL/layout.json and draw build/gds/CELL.gds
   tables [DEVICE [CONDITION]]
@@ -13,6 +15,8 @@ commands:
                       into build/gmid/ (all of them, or those named)
   check-tables        compare the tables with a direct ngspice run of
                       another device size
+  check-predict CELL  compare the predictions in designs/CELL/sizing.tcl
+                      with an ngspice run of netlists/CELL.spice at tt
   lookup DEVICE CONDITION L VGS VDS VSB [W]
                       print the table values at a point
   bias DEVICE CONDITION L GM/ID VDS VSB
@@ -23,7 +27,7 @@ commands:
 table commands the kit that every signoff/*.limits.toml names.}
 }
 
-foreach part {kit design netlist draw bench spice tables} {
+foreach part {kit spec design netlist draw bench spice tables size predict} {
     source [file join $platiq::folder $part.tcl]
 }
 unset part
@@ -76,7 +80,7 @@ proc platiq::main {root arguments} {
             puts $platiq::usage
             return
         }
-        netlist - benches - draw {
+        size - netlist - benches - draw - check-predict {
             Arguments $command $words 1 1 CELL
         }
         tables {
@@ -101,12 +105,24 @@ proc platiq::main {root arguments} {
 
     # Every check comes before the first write
     cd $root
-    if {$command in {netlist benches draw}} {
+    if {$command in {size netlist benches draw check-predict}} {
         set cell [lindex $words 0]
         if {$kit eq ""} {
             set kit [kit::name_of [file join signoff $cell.limits.toml]]
         }
         kit::use $kit
+        if {$command eq "size"} {
+            size::run $cell $root
+            return
+        }
+        if {$command eq "check-predict"} {
+            set misses [predict::run $cell $root]
+            if {$misses} {
+                error "$misses predicted values differ from ngspice by more than their bounds"
+            }
+            puts "every predicted value is within its bound of ngspice"
+            return
+        }
         set design [design::load $cell $root]
         switch -- $command {
             netlist {netlist::write $cell $design $root}

@@ -1,0 +1,204 @@
+# The sizer's predictions against ngspice at the typical corner
+
+namespace eval platiq::predict {
+    # Largest differences allowed, in dB or as a fraction of the simulated value
+    variable bounds {
+        zt_dbohm   {1 dB}
+        bw_mhz     {0.25 fraction}
+        peaking_db {1 dB}
+        device_ff  {0.25 fraction}
+        noise_na   {0.25 fraction}
+        idd_ma     {0.25 fraction}
+    }
+    variable folder build/predict
+    variable Simulated {}
+}
+
+# The predicted values at the typical corner, dark and at the window top.
+# device_ff is the gate and Miller part of C_T, without the photodiode.
+proc platiq::predict::expected {design corner} {
+    set path designs/tia/sizing.tcl
+    set cpd [platiq::design::photodiode_cap $design]
+    set result {}
+    foreach state {dark lit} {
+        foreach key {zt_dbohm bw_mhz peaking_db noise_na ct_pf a0} {
+            set keys [list predicted $corner $state $key]
+            if {![dict exists $design {*}$keys]} {
+                error "$path has no [join $keys], run platiq size tia"
+            }
+            set value [dict get $design {*}$keys]
+            if {![string is double -strict $value]} {
+                error "$path: '[join $keys]' is '$value', not a number"
+            }
+            dict set result $state $key $value
+        }
+        dict set result $state device_ff [expr {([dict get $result $state ct_pf] * 1e-12 - $cpd) * 1e15}]
+    }
+
+    # The supply current is predicted in the dark only
+    set keys [list predicted $corner idd_setting_ma]
+    if {![dict exists $design {*}$keys]} {
+        error "$path has no [join $keys], run platiq size tia"
+    }
+    set value [lindex [dict get $design {*}$keys] 0]
+    if {![string is double -strict $value]} {
+        error "$path: '[join $keys]' starts with '$value', not a number"
+    }
+    dict set result dark idd_ma $value
+    return $result
+}
+
+# One deck per state. The op gives the input device's values for C_T, the ac
+# sweep the transimpedance, bandwidth and peaking as in the ac testbench.
+proc platiq::predict::deck {design corner state} {
+    set photocurrent 0
+    if {$state eq "lit"} {
+        set photocurrent [expr {[lindex [dict get $design window_top_ua] 0] * 1e-6}]
+    }
+    set device [platiq::kit::device nmos]
+    set instance [dict get [platiq::kit::mos $device] instance]
+    set probe "@n.xdut.xminp.$instance"
+    set lines [list \
+        "tia $state: predicted figures against ngspice (written by bin/platiq check-predict tia)" \
+        {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
+            res [dict get $corner res] cap [dict get $corner cap]]] \
+        ".temp [dict get $corner temp]" \
+        ".param vdd = [dict get $corner vdd]" \
+        ".include [file normalize netlists/tia.spice]" \
+        [platiq::bench::circuit $design "dc $photocurrent ac 1" \
+            "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"] \
+        ".control" \
+        "set noaskquit" \
+        "set num_threads=1" \
+        "op"]
+    foreach {name parts} [platiq::kit::operating_point] {
+        if {$name in {id gm gds cgg cgd}} {
+            set terms [lmap part $parts {string cat $probe "\[$part\]"}]
+            lappend lines "let $name = [join $terms { + }]"
+        }
+    }
+    lappend lines \
+        "let vin = v(inp)" \
+        "let vout = v(outp)" \
+        "let idd_ma = -i(vdd) * 1e3" \
+        "print id gm gds cgg cgd vin vout idd_ma" \
+        "ac dec 50 1meg 3g" \
+        "let zt_db = db(mag(v(outp) - v(outn)))" \
+        "let zt_dbohm = zt_db\[0\]" \
+        "let z3 = zt_dbohm - 3" \
+        "meas ac f3db when zt_db = z3 fall = 1" \
+        "let bw_mhz = f3db / 1e6" \
+        "let peaking_db = vecmax(zt_db) - zt_dbohm" \
+        "print zt_dbohm bw_mhz peaking_db" \
+        "noise v(outp, outn) iph dec 20 1 100k" \
+        "setplot previous" \
+        "let power = vecmax(integ(inoise_spectrum^2))" \
+        "set low = \"\$&power\"" \
+        "noise v(outp, outn) iph lin 1200 100k 120meg" \
+        "setplot previous" \
+        "let power = vecmax(integ(inoise_spectrum^2))" \
+        "let noise_na = sqrt(\$low + power) * 1e9" \
+        "print noise_na" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# Simulated figures from the log of one state. The gate and Miller part of
+# C_T uses the device's own gm and gds with the load and feedback resistors
+# at the corner, the load from the drain current in the dark, where no
+# current flows in the feedback.
+proc platiq::predict::simulated {log design corner} {
+    set values [platiq::tables::figures $log {id gm gds cgg cgd vin vout idd_ma zt_dbohm bw_mhz peaking_db noise_na}]
+    set load [expr {1.0 / [platiq::size::Resistance [dict get $design load] $corner]}]
+    set feedback [platiq::size::Resistance [dict get $design feedback] $corner]
+    set a0 [expr {[dict get $values gm] / ([dict get $values gds] + $load + 1.0 / $feedback)}]
+    dict set values a0 $a0
+    dict set values device_ff [expr {([dict get $values cgg] + [dict get $values cgd] * $a0) * 1e15}]
+    return $values
+}
+
+# Difference of a predicted value from the simulated one and whether it is
+# inside its bound
+proc platiq::predict::judge {name predicted simulated} {
+    variable bounds
+    if {![dict exists $bounds $name]} {
+        error "no bound is set for $name"
+    }
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "$name: '$value' is not a number"
+        }
+    }
+    lassign [dict get $bounds $name] bound unit
+    if {$unit eq "dB"} {
+        set difference [expr {$predicted - $simulated}]
+    } else {
+        if {$simulated <= 0} {
+            error "$name: the simulated value $simulated is not positive"
+        }
+        set difference [expr {$predicted / double($simulated) - 1}]
+    }
+    return [list $difference [expr {abs($difference) <= $bound}]]
+}
+
+# Runs both states and prints one line per value; returns the number of
+# values outside their bounds.
+proc platiq::predict::run {cell root} {
+    variable bounds
+    variable folder
+    variable Simulated
+    if {$cell ne "tia"} {
+        error "no predictions are known for cell '$cell', only for tia"
+    }
+    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
+    set corner [platiq::size::Typical [platiq::size::corners $spec]]
+    set name [dict get $corner name]
+    set design [platiq::design::load $cell $root]
+    set expected [expected $design $name]
+    if {![file isfile [file join $root netlists $cell.spice]]} {
+        error "netlists/$cell.spice not found, run platiq netlist $cell"
+    }
+
+    set jobs {}
+    foreach state {dark lit} {
+        lappend jobs [dict create name "$cell $state" state $state deck [deck $design $corner $state]]
+    }
+    set Simulated {}
+    platiq::spice::run_all $jobs [file join $root $folder] [platiq::spice::workers] platiq::predict::Collected
+
+    puts "$cell at $name: the sizer's predictions against ngspice"
+    puts [format "%-6s %-11s %10s %10s %10s %8s  %s" state value predicted ngspice difference bound result]
+    set misses 0
+    foreach state {dark lit} {
+        set values [simulated [dict get $Simulated $state] $design $corner]
+        dict for {key bound} $bounds {
+            if {![dict exists $expected $state $key]} {
+                continue
+            }
+            set predicted [dict get $expected $state $key]
+            set ngspice [dict get $values $key]
+            lassign [judge $key $predicted $ngspice] difference ok
+            if {!$ok} {
+                incr misses
+            }
+            lassign $bound limit unit
+            if {$unit eq "dB"} {
+                set shown [format "%+.2f dB" $difference]
+                set limit "$limit dB"
+            } else {
+                set shown [format "%+.1f%%" [expr {100 * $difference}]]
+                set limit "[expr {round(100 * $limit)}]%"
+            }
+            puts [format "%-6s %-11s %10.4g %10.4g %10s %8s  %s" $state $key $predicted $ngspice \
+                $shown $limit [expr {$ok ? "ok" : "MISS"}]]
+        }
+    }
+    set Simulated {}
+    return $misses
+}
+
+proc platiq::predict::Collected {job folder log} {
+    variable Simulated
+    dict set Simulated [dict get $job state] $log
+}

@@ -1,0 +1,114 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+platiq::kit::use ihp-sg13g2
+set spec [platiq::spec::read [file join $root signoff tia.limits.toml]]
+set choices [platiq::size::choices tia $root]
+set targets [platiq::size::targets $spec $choices]
+
+# Margins
+
+test size-target-1 {a dB margin raises a min row} -body {
+    dict get $targets zt_max_gain bound
+} -result 72.5
+
+test size-target-2 {a percent margin raises a min row} -body {
+    format %.2f [dict get $targets bw_3db bound]
+} -result 134.40
+
+test size-target-3 {a dB margin lowers a max row} -body {
+    dict get $targets peaking bound
+} -result 1.0
+
+test size-target-4 {a percent margin lowers a max row} -body {
+    format %.2f [dict get $targets supply_current bound]
+} -result 4.75
+
+test size-target-5 {rows the sizer cannot predict get no target} -body {
+    lmap name {agc_tap_error input_range psrr offset} {dict exists $targets $name}
+} -result {0 0 0 0}
+
+test size-target-6 {a predicted row without a margin is refused} -body {
+    set broken $choices
+    dict unset broken margins noise_rms
+    platiq::size::targets $spec $broken
+} -returnCodes error -result {designs/tia/design.tcl gives no margin for row noise_rms}
+
+test size-choices-1 {a margin without its unit is refused} -body {
+    set broken $choices
+    dict set broken margins bw_3db 12
+    platiq::size::CheckChoices $broken tia designs/tia/design.tcl
+} -returnCodes error -result {designs/tia/design.tcl: margin of bw_3db is '12', not a number and dB or %}
+
+test size-choices-2 {an empty search range is refused} -body {
+    set broken $choices
+    dict set broken search gm_id {}
+    platiq::size::CheckChoices $broken tia designs/tia/design.tcl
+} -returnCodes error -result {designs/tia/design.tcl: 'search gm_id' lists nothing}
+
+test size-choices-3 {a length between the tables' lengths is refused} -body {
+    set broken $choices
+    dict set broken search lengths {0.45 0.5}
+    platiq::size::search $broken [platiq::size::corners $spec] $targets
+} -returnCodes error -result {search length 0.5 um is not a length of the gm/ID tables (0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5 um)}
+
+# Judging a result
+
+proc result {zt bandwidth} {
+    set worst [dict create zt_dbohm [list $zt {slow_lowr lit}] bw_mhz [list $bandwidth {slow lit}] \
+        peaking_db {0 tt} noise_na {30 slow} idd_ma {4 fast} area_um2 {3000 layout} \
+        bw_worst_tap_mhz [list $bandwidth slow] peaking_worst_tap_db {0 tt} gain_range_db {19 fast}]
+    return [dict create worst $worst]
+}
+
+test size-failures-1 {a result just inside every bound fails nothing} -body {
+    platiq::size::failures [result 72.5 134.5] $targets
+} -result {}
+
+test size-failures-2 {Zt just under its bound fails at its corner} -body {
+    lindex [platiq::size::failures [result 72.49 134.5] $targets] 0
+} -result {zt_max_gain 72.49 72.5 {slow_lowr lit}}
+
+test size-failures-3 {bandwidth just under its bound fails both bandwidth rows} -body {
+    lmap failure [platiq::size::failures [result 72.5 134.3] $targets] {lindex $failure 0}
+} -result {bw_3db bw_every_tap}
+
+test size-failures-4 {a result that could not be predicted fails} -body {
+    platiq::size::failures {error {VSB 1.2 V is outside the table}} $targets
+} -result {{model {VSB 1.2 V is outside the table} {} {}}}
+
+# Least area
+
+test size-least-1 {the smaller of two candidates, smaller first} -body {
+    dict get [platiq::size::least {{name a area_um2 3000} {name b area_um2 3500}}] name
+} -result a
+
+test size-least-2 {the smaller of two candidates, smaller last} -body {
+    dict get [platiq::size::least {{name b area_um2 3500} {name a area_um2 3000}}] name
+} -result a
+
+test size-least-3 {equal areas go to the earlier candidate} -body {
+    dict get [platiq::size::least {{name b area_um2 3000} {name a area_um2 3000}}] name
+} -result b
+
+# Exact second-order response
+
+test size-response-1 {a slow pole gives the first-order bandwidth of equation 6.4} -body {
+    lassign [platiq::size::response 7 1e-15 5000 1.3e-12] bandwidth peaking
+    list [format %.4g [expr {$bandwidth / (8 / (2 * acos(-1) * 5000 * 1.3e-12))}]] $peaking
+} -result {1 0.0}
+
+test size-response-2 {damping of 1/sqrt(2) is the edge of peaking} -body {
+    # with A0 = 1, a1^2 = 2 a2 when tau = Rfb C_T
+    set tau [expr {5000 * 1.3e-12}]
+    list [format %.4f [platiq::size::damping 1 $tau 5000 1.3e-12]] \
+        [format %.4f [lindex [platiq::size::response 1 $tau 5000 1.3e-12] 1]]
+} -result {0.7071 0.0000}
+
+# Area
+
+test size-area-1 {the hand design's estimate matches its drawn cell of 3488.6 um2} -body {
+    set hand [platiq::design::evaluate hand_design.tcl [file join $cases hand_design.tcl]]
+    format %.1f [platiq::size::area $hand]
+} -result 3488.6
+
+finish

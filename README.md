@@ -1,19 +1,21 @@
 # platiq
 
-platiq sizes and lays out the analog front end of a red-light plastic-fibre receiver on IHP SG13G2. It uses the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim). It sweeps the kit's MOS models into gm/ID tables, and from one design file per cell it writes the SPICE netlist, the testbenches and the layout. The machine's `signoff` command judges the result.
+platiq sizes and lays out the analog front end of a red-light plastic-fibre receiver on IHP SG13G2. It uses the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim). It sweeps the kit's MOS models into gm/ID tables, sizes each cell from them against the specification, and from the sizing it writes the SPICE netlist, the testbenches and the layout. The machine's `signoff` command judges the result.
 
 ## Getting started
 
 On a fresh machine, two commands are needed:
 
 ```
-make        # gm/ID tables, then netlist, testbenches and layout of the TIA
-make test   # the same, tests, the tables against ngspice, then sign-off
+make        # gm/ID tables, then sizing, netlist, testbenches and layout of the TIA
+make test   # the same, tests, the tables and predictions against ngspice, then sign-off
 ```
 
 Only the verdict SIGNOFF PASS counts as signed off.
 
-The steps can also be run one at a time with `make tables`, `make netlist`, `make benches`, `make draw`, `make check` (tests only), `make check-tables` and `make signoff`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
+The steps can also be run one at a time with `make tables`, `make size`, `make netlist`, `make benches`, `make draw`, `make check` (tests only), `make check-tables`, `make check-predict` and `make signoff`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
+
+`make size` reads the design choices in `designs/tia/design.tcl` (margins, search ranges, tap rules), the rows of `signoff/tia.limits.toml` and the gm/ID tables, and writes `designs/tia/sizing.tcl` with the chosen sizes and the predicted figures at every corner (doc/tia.md). `make check-predict` compares the predictions at tt with an ngspice run of the netlist.
 
 The gm/ID tables (doc/gmid.md) can be read from the command line:
 
@@ -39,8 +41,8 @@ bin/platiq bias sg13_hv_nmos ss 1 12 1.2 0.5        # VGS and current density fo
 | folder | contents |
 | --- | --- |
 | `bin/` | the `platiq` command |
-| `lib/platiq/` | the Tcl package: kit, ngspice runner, gm/ID tables, design loader, netlist, testbench and layout writers |
-| `designs/<cell>/` | the design file of each cell, a Tcl dict of sizes |
+| `lib/platiq/` | the Tcl package: kit, limits reader, ngspice runner, gm/ID tables, sizer, design loader, netlist, testbench and layout writers, prediction check |
+| `designs/<cell>/` | the design choices of each cell (`design.tcl`) and the sizing that `platiq size` writes from them (`sizing.tcl`) |
 | `netlists/` | netlists written by `platiq netlist` |
 | `benches/` | ngspice testbenches written by `platiq benches` |
 | `layout/` | the KLayout generators |

@@ -1,6 +1,6 @@
 # TIA core
 
-The TIA is two identical common-source shunt-feedback stages, one for the signal photodiode and one for its shielded dummy ("Optical Communication over Plastic Optical Fibers", Sections 6.3 and 7.1.1). Each half is an sg13_hv_nmos input device with an rppd load to vdd and an rppd feedback resistor from drain to gate. The gate sits at one gate-source voltage (0.85 to 1.02 V over the corners, from the `op` testbench) and the bias sets itself through the feedback resistor, so the cell has no bias input and no ideal element. Both halves switch their taps together, so the two outputs match in the dark and the differential output carries only the signal.
+The TIA is two identical common-source shunt-feedback stages, one for the signal photodiode and one for its shielded dummy ("Optical Communication over Plastic Optical Fibers", Sections 6.3 and 7.1.1). Each half is an sg13_hv_nmos input device with an rppd load to vdd and an rppd feedback resistor from drain to gate. The gate sits at one gate-source voltage (0.89 to 1.03 V over the corners at maximum gain, as the sizer predicts it) and the bias sets itself through the feedback resistor, so the cell has no bias input and no ideal element. Both halves switch their taps together, so the two outputs match in the dark and the differential output carries only the signal.
 
 | pin | direction | meaning |
 |---|---|---|
@@ -10,73 +10,100 @@ The TIA is two identical common-source shunt-feedback stages, one for the signal
 | t1, t2, t3 | in | thermometer tap controls (3.3 V logic), high closes a tap |
 | vdd, vss | supply | 3.3 V and ground, vss also ties the substrate |
 
-This document gives the hand sizing that `designs/tia/design.tcl` holds until the sizer replaces it. The numbers were worked from the book's equations with the tt operating point of the input device, then the resistor values were trimmed in ngspice at the five corners.
+`bin/platiq size tia` sizes the cell from the gm/ID tables, the rows of `signoff/tia.limits.toml` and the choices in `designs/tia/design.tcl`, and writes `designs/tia/sizing.tcl`. The netlist, the testbenches and the layout are all made from that file. This document explains how the sizer works and what it chose.
 
 ## Gain taps and the input range
 
-Each half has three more feedback paths, each an rppd in series with a CMOS transmission gate. The resistor sits on the input side and the gate on the output side, where the node moves between about 0.9 V and 1.6 V with the average photocurrent. A thermometer code on `t1` to `t3` closes them one by one, and three inverters in the cell make the gate complements `t1_b` to `t3_b` for both halves. The transmission gates are sized in proportion to the conductance of their tap resistor (2, 4 and 8 um of nmos), so the switch adds about the same share to every tap and the steps stay near 6 dB at every corner.
+Each half has three more feedback paths, each an rppd in series with a CMOS transmission gate. The resistor sits on the input side and the gate on the output side, where the node moves between about 0.9 V and 1.6 V with the average photocurrent. A thermometer code on `t1` to `t3` closes them one by one, and three inverters in the cell make the gate complements `t1_b` to `t3_b` for both halves.
 
-The photocurrent is drawn through the load and comes out of the input device's current. Closing a feedback tap lowers the output excursion but does not give the device more current, so each tap also closes a switched load: an rppd of 6.75 kOhm from the output to an sg13_hv_pmos switch to vdd, driven by the same `tk_b`. Each closed tap adds about 0.27 mA per half at tt, and the supply current stays below 5 mA at every tap and corner (see the results below). We chose switched loads over a DC cancellation source at `inp`, because a cancellation loop driven from the averaged output would remove the very level that the AGC window reads.
+The photocurrent is drawn through the load and comes out of the input device's current. Closing a feedback tap lowers the output excursion but does not give the device more current, so each tap also closes a switched load, an rppd from the output to an sg13_hv_pmos switch to vdd, driven by the same `tk_b`. Each switched load adds 0.32 of the main load's conductance (`load_share` in the design file). We chose switched loads over a DC cancellation source at `inp`, because a cancellation loop driven from the averaged output would remove the very level that the AGC window reads.
 
-## Hand sizing
+## How the sizer works
 
-The photodiode capacitance follows from the 300 um diameter and 0.0158 fF/um2 of Table 5.1, C_PD = pi (150 um)^2 x 0.0158 fF/um2 = 1.1168 pF. The tool computes this value and writes it into every testbench.
+The photodiode capacitance follows from the 300 um diameter and 0.0158 fF/um2 of Table 5.1 ("Optical Communication over Plastic Optical Fibers", Section 5.7), C_PD = pi (150 um)^2 x 0.0158 fF/um2 = 1.1168 pF. The tool computes this value and writes it into every testbench.
 
-**Feedback resistor.** At low frequency equation 6.2 gives Zt = Rfb A0/(A0+1). The transimpedance row asks for 72 dBOhm (3981 Ohm) at every corner, and rppd is lowest at the two low-resistor corners. With the kit's sheet resistance (234 instead of 260 Ohm/sq) and 170 ppm/K, rppd is 0.889 of nominal at fast (-40 C) and 0.909 at slow_lowr (85 C). With A0/(A0+1) near 0.86 this needs Rfb >= 3981 / (0.889 x 0.86) = 5.2 kOhm. We take 5.85 kOhm, which leaves about 0.9 dB at the worst corner.
+Each half is modelled as the book's single-pole amplifier (equation 6.5) in the feedback loop of equation 6.10. At a corner, the input device's bias is solved from the tables so that its drain current equals the load current less the photocurrent, with its gate at the input and its drain at the output. The values at that point give
 
-**Open-loop gain.** A0 = gm (RL || ro || Rfb). The 72 um input device (6 units of 2 fingers, L = 0.45 um) carries 1.1 mA at tt with gm = 6.66 mS and ro = 5.6 kOhm, and the 2.15 kOhm load gives A0 = 6.66 mS x 1.23 kOhm = 8.2. Then Zt = 5850 x 8.2/9.2 = 5.21 kOhm (74.3 dBOhm).
+    A0 = gm (RL || ro || Rf),   tau = A0/gm x (C_load + C_dd + C_switches),   C_T = C_PD + C_gg + C_gd A0
 
-**Bandwidth.** The input node holds C_PD, the gate capacitance (75 fF) and the Miller capacitance (about 15 fF x 9), so C_T is near 1.35 pF, inside the 1.12 + 0.35 pF budget. Equation 6.4 gives (A0+1)/(2 pi C_T Rfb) = 185 MHz. The amplifier pole is 1/(2 pi x 1.23 kOhm x 205 fF) = 630 MHz with the 150 fF load. The exact second-order response of equation 6.10 with the single-pole amplifier of equation 6.5 has
+and the closed loop is
 
-    omega_n^2 = (A0+1) / (tau_A Rfb C_T),   zeta = (tau_A + Rfb C_T) / (2 sqrt((A0+1) tau_A Rfb C_T))
+    Zt(s) = Rf A0/(A0 + 1) / (1 + a1 s + a2 s^2),   a1 = (tau + Rf C_T)/(A0 + 1),   a2 = tau Rf C_T/(A0 + 1)
 
-which gives f_n = 342 MHz and zeta = 0.95, so a -3 dB bandwidth of 235 MHz and no peaking. Note that we use this form and not the damping of equation 6.13, which drops a 1/A0 term and reads low. The slow corner (ss, wcs, 85 C, 3.0 V) binds the bandwidth, because rppd is 11% high there and gm is 25% lower.
+from which the -3 dB bandwidth and the peaking are solved exactly. We do not use the damping of equation 6.13, which drops a 1/A0 term and reads low (DR4). The resistors take the kit's sheet resistance of their corner and its tc1, tc2 and head coefficients, so rppd is 0.894 of its drawn value at fast (-40 C) and 0.911 at slow_lowr (85 C).
 
-**Noise.** Equation 6.26 counted for both halves, because the dummy half's noise appears on `outn`, gives over 120 MHz
+Noise follows equation 6.26. The feedback resistor adds 4kT/Rf, and the drain noise of the device and the load, referred to the gate, reaches the input through 1/Rf and the input capacitance C_PD + C_gg. Flicker noise is taken from the table's 1 Hz value as 1/f. The dummy half's noise adds in power, because it appears on `outn`.
 
-| source | share of the noise power |
-|---|---|
-| both feedback resistors, 2 x 4kT/Rfb | 83% |
-| both input devices, channel noise through C_T | 17% |
-| both loads | below 1% |
+The search works through the channel lengths and gm/ID values listed in the design file.
 
-and 28.6 nA in total at tt, against the 60 nA row.
+1. At tt, `platiq bias` gives the gate voltage and current density for the gm/ID with the drain at the gate voltage, which is the dark bias. That fixes the product of load resistance and device width.
+2. At every corner the dark bias per um of width is solved with that product, scaled by the corner's resistors.
+3. Rfb is the least value that meets the Zt row, with its margin, at both low-resistor corners (slow_lowr and fast, DR1). The width is the least whose exact response meets the bandwidth and peaking rows at both high-resistor corners (slow and fast_highr). Rfb loads the amplifier, so the two are repeated until C_T changes by less than 0.1%. A start that no width can serve is rejected with the bandwidth it reached and the one that equation 6.4 gives.
+4. The width becomes 2-finger units of each finger width in the design file, in the least number of units and one more. The load resistor follows from the product.
+5. The taps are sized at tt in the dark, where no current flows in the feedback paths, so that each step is a third of the gain-range row with its margin. Each tap's nmos switch takes 20% of its path's resistance, and its pmos is twice as wide.
+6. Every candidate is evaluated at the five corners and the four gain settings, in the dark and at the window-top photocurrent of each setting (DR3), and the supply current at 3.3 V. A candidate that misses only Zt gets a larger Rfb, one that misses bandwidth gets more units, and one that misses the gain range gets larger tap steps. It is then evaluated again, at most three times.
+7. Of the candidates that meet every row with margin, the one with the least estimated area wins. The estimate follows the floorplan of `layout/tia.py`, so it gives the drawn cell's bounding box.
 
-**Supply current.** Each half draws (VDD - V_GS)/RL = (3.3 - 0.93)/2150 = 1.1 mA at maximum gain, 2.2 mA for the core. The switched loads add 0.27 mA per half and tap at tt.
+The margins are 0.5 dB on Zt and peaking, 12% on bandwidth, 10% on noise, 5% on supply current and 0.3 dB on the gain range. The bandwidth margin covers the sizer's own error (the exact response reads 4% to 6% high against ngspice) and the wiring added by extraction. If no candidate meets every row, the sizer names the candidate that came closest and each row it missed, with the value, the corner and the shortfall, and it writes nothing.
+
+The search is bounded by a count of candidates (400). With the design file's ranges it evaluates 156 candidates, of which 24 meet every row.
 
 ## Sizes
 
 | device | each half | notes |
 |---|---|---|
-| input nmos | 6 x (W 12 um, 2 fingers), L 0.45 um | the two devices interdigitated in one p+ guard ring |
-| feedback rppd | 5850 Ohm, W 1 um | |
-| load rppd | 2150 Ohm, W 1 um | |
-| tap 1, 2, 3 rppd | 4850, 2540, 1280 Ohm, W 1 um | in parallel with the feedback resistor |
-| tap 1, 2, 3 switch | nmos 2, 4, 8 um at L 0.45 um, pmos 4, 8, 16 um at L 0.40 um | |
-| switched loads | 6750 Ohm, W 1 um, each with a 4 um pmos switch | |
+| input nmos | 5 x (W 12 um, 2 fingers), L 0.45 um | gm/ID 5.5 /V at tt, the two devices interdigitated in one p+ guard ring |
+| feedback rppd | 5870 Ohm, W 1 um | |
+| load rppd | 2082 Ohm, W 1 um | |
+| tap 1, 2, 3 rppd | 4456, 2234, 1161 Ohm, W 1 um | in parallel with the feedback resistor |
+| tap 1, 2, 3 switch | nmos 1.9, 3.85, 7.5 um at L 0.45 um, pmos 3.8, 7.7, 15 um at L 0.40 um | |
+| switched loads | 6506 Ohm, W 1 um, each with a 4 um pmos switch | |
 | inverters (shared) | nmos 1 um, pmos 2 um | |
 
 Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm/sq x L / (W + 0.012 um) + 70 Ohm um / W at 27 C).
 
 ## Results
 
-The first column comes from `signoff sim signoff/tia.toml BENCH --schematic` on the schematic netlist, the second from `signoff run signoff/tia.toml` (signoff 1.6c) on the extracted layout with its RC parasitics. Both cover the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
+The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from `signoff run signoff/tia.toml` (signoff 1.6c) on the extracted layout with its RC parasitics, at the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
 
-| figure | schematic | after extraction | worst corner | limit |
+| figure | predicted | after extraction | worst corner | limit |
 |---|---|---|---|---|
-| Zt at maximum gain | 73.04 dBOhm | 73.04 dBOhm | slow_lowr, at the window top | at least 72 |
-| bandwidth at maximum gain | 140.3 MHz | 139.8 MHz | slow, at the window top | at least 120 |
+| Zt at maximum gain | 73.01 dBOhm | 72.94 dBOhm | slow_lowr, at the window top | at least 72 |
+| bandwidth at maximum gain | 140.3 MHz | 132.1 MHz | slow, at the window top | at least 120 |
 | peaking at maximum gain | 0 dB | 0 dB | every corner | at most 1.5 |
-| input noise, 1 Hz to 120 MHz | 37.8 nA | 38.1 nA | slow_lowr | at most 60 |
-| supply current at 3.3 V | 4.45 mA | 4.39 mA | fast, all taps closed | at most 5 |
-| core area | | 3489 um2 | | at most 20000 |
-| gain range | 18.36 dB | 18.21 dB | slow_lowr | at least 18 |
-| least bandwidth over the taps | 140.3 MHz | 139.8 MHz | slow, maximum gain | at least 120 |
+| input noise, 1 Hz to 120 MHz | 35.4 nA | 38.7 nA | slow_lowr | at most 60 |
+| supply current at 3.3 V | 4.45 mA | 4.45 mA | fast, all taps closed | at most 5 |
+| core area | 3248 um2 | 3248 um2 | | at most 20000 |
+| gain range | 18.33 dB | 18.83 dB | slow_lowr | at least 18 |
+| least bandwidth over the taps | 140.3 MHz | 132.1 MHz | slow, maximum gain | at least 120 |
 
-The hand figures at tt (Zt 74.3 dBOhm, bandwidth 235 MHz, noise 28.6 nA) compare with 74.3 dBOhm, 209 MHz and 30.9 nA from ngspice at tt in the dark. The hand bandwidth reads 12% high, and the output capacitance (205 fF) is its roughest input.
+`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both.
 
-Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped. The closed taps also lower the open-loop gain, because their loads lower the output resistance more than the extra current raises gm.
+| state | Zt | bandwidth | gate and Miller capacitance | noise | supply current |
+|---|---|---|---|---|---|
+| dark | 74.29 against 74.26 dBOhm | 207.3 against 199.8 MHz (+3.7%) | 252.2 against 252.4 fF | 29.98 against 31.30 nA (-4.2%) | 2.245 against 2.240 mA |
+| lit, 100 uA | 74.16 against 74.12 dBOhm | 189.4 against 180.5 MHz (+4.9%) | 224.2 against 224.0 fF | 30.25 against 32.18 nA (-6.0%) | |
+
+The sized design is close to the hand design of the first release, with a narrower input device (60 against 72 um) and smaller tap switches. Both were run through the same `signoff run` on their extracted layouts:
+
+| row | hand design | sized design |
+|---|---|---|
+| Zt, worst (slow_lowr) | 73.04 dBOhm | 72.94 dBOhm |
+| bandwidth, worst (slow) | 139.8 MHz | 132.1 MHz |
+| noise, worst (slow_lowr) | 38.1 nA | 38.7 nA |
+| supply current, worst (fast) | 4.39 mA | 4.45 mA |
+| supply current at maximum gain, tt (predicted) | 2.20 mA | 2.25 mA |
+| area | 3489 um2 | 3248 um2 |
+| gain range, worst (slow_lowr) | 18.21 dB | 18.83 dB |
+
+The sized design gives up bandwidth margin for 7% less area, and its taps step further apart.
+
+Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped.
 
 ## Known limits
 
-Two cases of the design review stay open for this hand design. The lowest tap does not hold data that swings from zero to twice a 500 uA average at the slow corner (second review, case 2), and at maximum gain the output folds back at high light (DR7). `doc/design_review.rst` gives the figures, and both belong to the range and AGC benches, which are not built yet.
+- The sizer takes the on-resistance of each transmission gate from its nmos alone, because the pmos, with about 2 V of body bias, lies outside the tables' VSB range of 0 to 1 V. It therefore overstates the switch and reads the gain range 0.5 dB low at slow_lowr. Where the input rises above 1 V with all loads closed, the nmos is looked up at VSB = 1 V.
+- The load switches and the open switches' capacitance are taken once, at tt.
+- The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
+- The search grid is coarse (gm/ID in steps of 0.5 to 2 /V, three finger widths), so a finer grid may find a smaller cell.
+- The lowest tap does not hold data that swings from zero to twice a 500 uA average at the slow corner (second review, case 2), and at maximum gain the output folds back at high light (DR7). `doc/design_review.rst` gives the figures, and both belong to the range and AGC benches, which are not built yet.
