@@ -76,6 +76,28 @@ test size-failures-4 {a result that could not be predicted fails} -body {
     platiq::size::failures {error {VSB 1.2 V is outside the table}} $targets
 } -result {{model {VSB 1.2 V is outside the table} {} {}}}
 
+# Worst over corners
+
+proc corner_figures {zt noise} {
+    set state [dict create zt_dbohm $zt bw_mhz 150 peaking_db 0 noise_na $noise]
+    return [dict create dark $state lit $state idd_ma 4 gain_range_db 19 \
+        bw_worst_tap_mhz 150 peaking_worst_tap_db 0]
+}
+
+test size-summary-1 {the lower Zt and the higher noise, first corner worst} -body {
+    set result [dict create area_um2 3000 corners [dict create \
+        slow_lowr [corner_figures 72.8 38] fast [corner_figures 73.4 27]]]
+    set worst [dict get [platiq::size::Summary $result] worst]
+    list [dict get $worst zt_dbohm] [dict get $worst noise_na]
+} -result {{72.8 {slow_lowr dark}} {38 {slow_lowr dark}}}
+
+test size-summary-2 {the lower Zt and the higher noise, second corner worst} -body {
+    set result [dict create area_um2 3000 corners [dict create \
+        fast [corner_figures 73.4 27] slow_lowr [corner_figures 72.8 38]]]
+    set worst [dict get [platiq::size::Summary $result] worst]
+    list [dict get $worst zt_dbohm] [dict get $worst noise_na]
+} -result {{72.8 {slow_lowr dark}} {38 {slow_lowr dark}}}
+
 # Least area
 
 test size-least-1 {the smaller of two candidates, smaller first} -body {

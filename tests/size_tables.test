@@ -87,4 +87,12 @@ test size-tables-run-1 {a narrow search writes a sizing that meets every target}
         [expr {[dict get $sizing predicted slow lit bw_mhz] >= 134.4}]
 } -result {0 1 0.45 1 6 1 1}
 
+test size-tables-run-2 {the search stops at its count of candidates} -setup {
+    set folder [sizer_sandbox [list {*}$narrow "candidates 400" "candidates 1"]]
+} -body {
+    set run [platiq_run $folder {} size tia]
+    list [dict get $run status] \
+        [lindex [split [read_text [file join $folder designs tia sizing.tcl]] \n] 1]
+} -result {0 {# Least area of 1 candidates that meet every row with margin, out of 1 evaluated}}
+
 finish

@@ -304,41 +304,6 @@ proc platiq::size::Half {sizing switches corner setting photocurrent {vdd {}}} {
 
 # Switches
 
-# On-resistance of each tap's switch path and switched load, and the
-# capacitance that the open switches add to the output. They are taken once
-# at tt: the nmos of a transmission gate at the dark bias of the typical
-# corner (its pmos, with 2 V of body bias, is left out, which overstates the
-# path a little), the load switch fully on, and the open switches at one
-# off-state point of each table.
-proc platiq::size::switches {sizing bias} {
-    variable nmos
-    variable pmos
-    set switches [dict create tap {} load {} cout 0.0]
-
-    Use $pmos tt
-    set cout 0.0
-    foreach tap {1 2 3} {
-        set parts [dict get $sizing taps $tap]
-        set size [dict get $parts loadswitch]
-        set point [platiq::tables::lookup [dict get $size l] 3.3 0.05 0 [Width $size]]
-        dict set switches load $tap [expr {1.0 / [dict get $point gds]}]
-        set size [dict get $parts pswitch]
-        set point [platiq::tables::lookup [dict get $size l] 0 0.05 1 [Width $size]]
-        set cout [expr {$cout + [dict get $point cdd]}]
-    }
-
-    Use $nmos tt
-    foreach tap {1 2 3} {
-        set size [dict get $sizing taps $tap nswitch]
-        set point [platiq::tables::lookup [dict get $size l] [expr {3.3 - $bias}] 0.05 $bias [Width $size]]
-        dict set switches tap $tap [expr {1.0 / [dict get $point gds]}]
-        set point [platiq::tables::lookup [dict get $size l] 0 0.05 0.5 [Width $size]]
-        set cout [expr {$cout + [dict get $point cdd]}]
-    }
-    dict set switches cout $cout
-    return $switches
-}
-
 proc platiq::size::Width {size} {
     return [expr {[dict get $size w] * [dict get $size m]}]
 }
@@ -675,6 +640,7 @@ proc platiq::size::search {choices corners targets} {
 
     # Width and feedback resistor of each start, until C_T settles
     set candidates {}
+    set left_out 0
     foreach start [dict get $starts starts] {
         if {[catch {Settle $start $choices $corners $targets} sized]} {
             lappend rejected [list [dict get $start length] [dict get $start gm_id] $sized]
@@ -683,8 +649,13 @@ proc platiq::size::search {choices corners targets} {
         foreach candidate [Candidates $sized $choices $step] {
             if {[llength $candidates] < $limit} {
                 lappend candidates $candidate
+            } else {
+                incr left_out
             }
         }
+    }
+    if {$left_out} {
+        puts "size: the search is bounded at $limit candidates, so $left_out more were not evaluated"
     }
     if {[llength $candidates] == 0} {
         error "no candidate is left to evaluate:\n[Rejections $rejected]"
@@ -1040,8 +1011,14 @@ proc platiq::size::Mend {candidate failed targets} {
     return $candidate
 }
 
-# Switch figures for each sizing, and with a step in dB also the taps. The
-# loaded tables go pmos, nmos, pmos at tt, so each is loaded once.
+# On-resistance of the switched loads and of the taps' switch paths, and the
+# capacitance that the open switches add to the output, for each sizing; with
+# taps set, the tap resistors and switches are sized first. All are taken at
+# tt: the load switch fully on, the nmos of a transmission gate at the dark
+# bias of its setting (its pmos, with about 2 V of body bias, lies outside the
+# table and is left out, which overstates the path a little), and the open
+# switches at one off-state point of each table. The tables go pmos, nmos,
+# pmos, so each is loaded once.
 proc platiq::size::prepare {sizings typical {taps 0}} {
     variable nmos
     variable pmos

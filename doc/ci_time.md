@@ -5,14 +5,17 @@ The times below are the wall-clock seconds that `.ci/run` printed for its stages
 | stage | 8 cores | 2 cores |
 |---|---|---|
 | install (nothing was missing) | 0 | 0 |
-| `make tables`: 144 sweeps into six gm/ID tables | 7 | 17 |
-| `make all`: netlist, testbenches, layout | 4 | 4 |
-| `make check`: tcltest suites, one table swept in a sandbox among them | 8 | 9 |
-| `make check-tables`: six direct ngspice runs against the tables | 10 | 10 |
-| `make signoff`: `signoff run signoff/tia.toml`, faults included | 34 | 81 |
-| whole run | 64 | 121 |
+| `make tables`: 144 sweeps into six gm/ID tables | 10 | 20 |
+| `make all`: sizing, netlist, testbenches, layout | 64 | 61 |
+| `make check`: tcltest suites, one table swept in a sandbox and three sizer runs among them | 45 | 45 |
+| `make check-tables`: six direct ngspice runs against the tables | 11 | 12 |
+| `make check-predict`: two ngspice runs of the sized TIA at tt | 1 | 0 |
+| `make signoff`: `signoff run signoff/tia.toml`, faults included | 31 | 69 |
+| whole run | 162 | 208 |
 
-Both runs were of the commit that gave each KLayout run its own temporary folder. The largest resident set of any one process in the two-core run was 411 MB, and it belongs to sign-off.
+Both runs were of the commit that added the TIA sizer (f3430f8), started together on this machine, so the eight-core run shared two of its cores with the other. The largest resident set of any one process in the two-core run was 409 MB, and it belongs to sign-off.
+
+The sizer (`bin/platiq size tia`) takes about 44 s of `make all` on its own. It runs in one process, so it takes as long on two cores as on eight. Most of that time goes into table lookups for the 156 candidates at five corners, four gain settings and three states each.
 
 The tables alone were timed as `/usr/bin/time -v bin/platiq tables`, and on two cores as `taskset -c 0,1 /usr/bin/time -v bin/platiq tables`. That took 10 s on eight cores and 19 s on two, and the largest process stayed at 26 MB, because the sweeps of a table are held only until the table is complete and written. `make check-tables` loads the six tables one after another, and its process peaked at 109 MB.
 
