@@ -15,7 +15,7 @@ The times below are the wall-clock seconds that `.ci/run` printed for its stages
 
 Both runs were of the commit that added the TIA sizer (f3430f8), started together on this machine, so the eight-core run shared two of its cores with the other. The largest resident set of any one process in the two-core run was 409 MB, and it belongs to sign-off.
 
-The sizer (`bin/platiq size tia`) takes about 44 s of `make all` on its own. It runs in one process, so it takes as long on two cores as on eight. Most of that time goes into table lookups for the 156 candidates at five corners, four gain settings and three states each.
+The sizer (`bin/platiq size tia`) takes about 44 s of `make all` on its own. It runs in one process, so it takes as long on two cores as on eight. Most of that time goes into table lookups for the 156 candidates at five corners, four gain settings and three states each. Timed alone with `/usr/bin/time -v bin/platiq size tia` while other runs shared the machine, it took 71 s and peaked at 120 MB, about two tables' worth, since it loads one table at a time as `make check-tables` does.
 
 The tables alone were timed as `/usr/bin/time -v bin/platiq tables`, and on two cores as `taskset -c 0,1 /usr/bin/time -v bin/platiq tables`. That took 10 s on eight cores and 19 s on two, and the largest process stayed at 26 MB, because the sweeps of a table are held only until the table is complete and written. `make check-tables` loads the six tables one after another, and its process peaked at 109 MB.
 
