@@ -120,6 +120,16 @@ test kit-corner-6 {corner without a capacitor section} -body {
     platiq::kit::lib_lines {process tt res typ}
 } -returnCodes error -result {corner {process tt res typ} gives no cap}
 
+# Operating-point probes
+
+test kit-probes-1 {a terminal capacitance is the sum of its PSP outputs} -body {
+    platiq::kit::probes sg13_hv_nmos xdut.xminp cgd
+} -result {{@n.xdut.xminp.nsg13_hv_nmos[cgd]} {@n.xdut.xminp.nsg13_hv_nmos[cgdol]}}
+
+test kit-probes-2 {an unknown value is refused} -body {
+    platiq::kit::probes sg13_hv_pmos xm1 beta
+} -returnCodes error -match glob -result {no operating-point value 'beta' (known: id, gm,*}
+
 # rppd sheet and temperature coefficient
 
 test kit-rppd-sheet-1 {sheet per corner as in cornerRES.lib} -body {

@@ -165,11 +165,25 @@ print bw_worst_tap_mhz peaking_worst_tap_db
     return $text
 }
 
-# ngspice integrates inoise only up to the last point of a dec sweep (112 MHz
-# for a 120 MHz stop) and reads high where the gain rolls off, so the band is
-# split: a dec sweep up to 100 kHz, then a dense lin sweep that ends at 120 MHz.
-# Each part is integrated from the spectrum, because ngspice's own inoise_total
-# came out as nan on the extracted TIA at slow in the dark.
+# Control lines that leave the input-referred noise from 1 Hz to 120 MHz in
+# nA in the vector name. ngspice integrates inoise only up to the last point of
+# a dec sweep (112 MHz for a 120 MHz stop) and reads high where the gain rolls
+# off, so the band is split: a dec sweep up to 100 kHz, then a dense lin sweep
+# that ends at 120 MHz. Each part is integrated from the spectrum, because
+# ngspice's own inoise_total came out as nan on the extracted TIA at slow in
+# the dark.
+proc platiq::bench::noise_lines {name} {
+    return [list \
+        "noise v(outp, outn) iph dec 20 1 100k" \
+        "setplot previous" \
+        "let power = vecmax(integ(inoise_spectrum^2))" \
+        "set low = \"\$&power\"" \
+        "noise v(outp, outn) iph lin 1200 100k 120meg" \
+        "setplot previous" \
+        "let power = vecmax(integ(inoise_spectrum^2))" \
+        "let $name = sqrt(\$low + power) * 1e9"]
+}
+
 proc platiq::bench::noise_deck {design} {
     set text [title tia_noise "input-referred noise current of the TIA at maximum gain"]
     append text "\n.param iph = 0\n"
@@ -182,14 +196,7 @@ set num_threads=1
 foreach current 0 [lindex [window_list $design] 0]
   alterparam iph = \$current
   reset
-  noise v(outp, outn) iph dec 20 1 100k
-  setplot previous
-  let power = vecmax(integ(inoise_spectrum^2))
-  set low = \"\$&power\"
-  noise v(outp, outn) iph lin 1200 100k 120meg
-  setplot previous
-  let power = vecmax(integ(inoise_spectrum^2))
-  let in_rms_na = sqrt(\$low + power) * 1e9
+  [join [noise_lines in_rms_na] "\n  "]
   print in_rms_na
 end
 .endc

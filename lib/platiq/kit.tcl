@@ -311,3 +311,19 @@ proc platiq::kit::mos_lib_line {process} {
 proc platiq::kit::operating_point {} {
     return [Fact psp]
 }
+
+# ngspice vector of one operating-point output of a MOS instance, where path
+# is the instance's hierarchical name in lower case (xm1, xdut.xminp)
+proc platiq::kit::probe {device path output} {
+    set instance [dict get [mos $device] instance]
+    return "@n.$path.$instance\[$output\]"
+}
+
+# The probes whose sum is a table value at that instance
+proc platiq::kit::probes {device path name} {
+    set parts [Fact psp]
+    if {![dict exists $parts $name]} {
+        error "no operating-point value '$name' (known: [join [dict keys $parts] {, }])"
+    }
+    return [lmap part [dict get $parts $name] {probe $device $path $part}]
+}

@@ -56,8 +56,6 @@ proc platiq::predict::deck {design corner state} {
         set photocurrent [expr {[lindex [dict get $design window_top_ua] 0] * 1e-6}]
     }
     set device [platiq::kit::device nmos]
-    set instance [dict get [platiq::kit::mos $device] instance]
-    set probe "@n.xdut.xminp.$instance"
     set lines [list \
         "tia $state: predicted figures against ngspice (written by bin/platiq check-predict tia)" \
         {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
@@ -71,11 +69,8 @@ proc platiq::predict::deck {design corner state} {
         "set noaskquit" \
         "set num_threads=1" \
         "op"]
-    foreach {name parts} [platiq::kit::operating_point] {
-        if {$name in {id gm gds cgg cgd}} {
-            set terms [lmap part $parts {string cat $probe "\[$part\]"}]
-            lappend lines "let $name = [join $terms { + }]"
-        }
+    foreach name {id gm gds cgg cgd} {
+        lappend lines "let $name = [join [platiq::kit::probes $device xdut.xminp $name] { + }]"
     }
     lappend lines \
         "let vin = v(inp)" \
@@ -90,14 +85,7 @@ proc platiq::predict::deck {design corner state} {
         "let bw_mhz = f3db / 1e6" \
         "let peaking_db = vecmax(zt_db) - zt_dbohm" \
         "print zt_dbohm bw_mhz peaking_db" \
-        "noise v(outp, outn) iph dec 20 1 100k" \
-        "setplot previous" \
-        "let power = vecmax(integ(inoise_spectrum^2))" \
-        "set low = \"\$&power\"" \
-        "noise v(outp, outn) iph lin 1200 100k 120meg" \
-        "setplot previous" \
-        "let power = vecmax(integ(inoise_spectrum^2))" \
-        "let noise_na = sqrt(\$low + power) * 1e9" \
+        {*}[platiq::bench::noise_lines noise_na] \
         "print noise_na" \
         ".endc" \
         ".end"

@@ -97,19 +97,14 @@ proc platiq::tables::Circuit {device condition size gate drain bulk} {
         "XM1 d g 0 b $device w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]"]
 }
 
-proc platiq::tables::Probe {device name} {
-    set instance [dict get [platiq::kit::mos $device] instance]
-    return "@n.xm1.$instance\[$name\]"
-}
-
 proc platiq::tables::sweep_deck {device condition length vsb} {
     variable grid
     variable columns
     set polarity [dict get [platiq::kit::mos $device] polarity]
     set saves {v(g) v(d)}
     set lets [list "let vgs = $polarity * v(g)" "let vds = $polarity * v(d)"]
-    dict for {name parts} [platiq::kit::operating_point] {
-        set probes [lmap part $parts {Probe $device $part}]
+    foreach name [dict keys [platiq::kit::operating_point]] {
+        set probes [platiq::kit::probes $device xm1 $name]
         lappend saves {*}$probes
         lappend lets "let $name = [join $probes { + }]"
     }
@@ -633,8 +628,8 @@ proc platiq::tables::check_deck {device condition {size {}} {point {}}} {
         ".control" \
         "set noaskquit" \
         "op" \
-        "let id = [Probe $device ids]" \
-        "let gm = [Probe $device gm]" \
+        "let id = [platiq::kit::probe $device xm1 ids]" \
+        "let gm = [platiq::kit::probe $device xm1 gm]" \
         "print id gm" \
         "ac lin 1 1meg 1meg" \
         "let cgg = -imag(i(vg)) / (2 * pi * 1e6)" \
