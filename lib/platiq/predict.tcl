@@ -98,8 +98,8 @@ proc platiq::predict::deck {design corner state} {
 # current flows in the feedback.
 proc platiq::predict::simulated {log design corner} {
     set values [platiq::tables::figures $log {id gm gds cgg cgd vin vout idd_ma zt_dbohm bw_mhz peaking_db noise_na}]
-    set load [expr {1.0 / [platiq::size::Resistance [dict get $design load] $corner]}]
-    set feedback [platiq::size::Resistance [dict get $design feedback] $corner]
+    set load [expr {1.0 / [platiq::size::resistance [dict get $design load] $corner]}]
+    set feedback [platiq::size::resistance [dict get $design feedback] $corner]
     set a0 [expr {[dict get $values gm] / ([dict get $values gds] + $load + 1.0 / $feedback)}]
     dict set values a0 $a0
     dict set values device_ff [expr {([dict get $values cgg] + [dict get $values cgd] * $a0) * 1e15}]
@@ -140,7 +140,7 @@ proc platiq::predict::run {cell root} {
         error "no predictions are known for cell '$cell', only for tia"
     }
     set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
-    set corner [platiq::size::Typical [platiq::size::corners $spec]]
+    set corner [platiq::size::typical [platiq::size::corners $spec]]
     set name [dict get $corner name]
     set design [platiq::design::load $cell $root]
     set expected [expected $design $name]

@@ -185,7 +185,7 @@ proc platiq::size::damping {a0 tau rfb ct} {
 
 # Resistors at a corner
 
-proc platiq::size::Resistance {part corner} {
+proc platiq::size::resistance {part corner} {
     return [platiq::kit::rppd_resistance [dict get $part ohm] [dict get $part w] \
         [dict get $corner res] [dict get $corner temp]]
 }
@@ -200,13 +200,13 @@ proc platiq::size::Use {device condition} {
 
 # Feedback and load of a half at a gain setting, at a corner
 proc platiq::size::Network {sizing switches corner setting} {
-    set feedback [expr {1.0 / [Resistance [dict get $sizing feedback] $corner]}]
-    set load [expr {1.0 / [Resistance [dict get $sizing load] $corner]}]
+    set feedback [expr {1.0 / [resistance [dict get $sizing feedback] $corner]}]
+    set load [expr {1.0 / [resistance [dict get $sizing load] $corner]}]
     for {set tap 1} {$tap <= $setting} {incr tap} {
         set parts [dict get $sizing taps $tap]
-        set path [expr {[Resistance [dict get $parts feedback] $corner] + [dict get $switches tap $tap]}]
+        set path [expr {[resistance [dict get $parts feedback] $corner] + [dict get $switches tap $tap]}]
         set feedback [expr {$feedback + 1.0 / $path}]
-        set path [expr {[Resistance [dict get $parts load] $corner] + [dict get $switches load $tap]}]
+        set path [expr {[resistance [dict get $parts load] $corner] + [dict get $switches load $tap]}]
         set load [expr {$load + 1.0 / $path}]
     }
     return [list [expr {1.0 / $feedback}] $load]
@@ -619,7 +619,7 @@ proc platiq::size::run {cell root} {
 
 proc platiq::size::search {choices corners targets} {
     variable nmos
-    set typical [Typical $corners]
+    set typical [typical $corners]
 
     # The tables hold a few lengths and a lookup takes the nearest, so a
     # length between them would be drawn other than it was predicted
@@ -717,7 +717,7 @@ proc platiq::size::search {choices corners targets} {
         evaluated [llength $candidates]]
 }
 
-proc platiq::size::Typical {corners} {
+proc platiq::size::typical {corners} {
     dict for {name corner} $corners {
         if {[dict get $corner process] eq "tt" && [dict get $corner res] eq "typ"} {
             return $corner
@@ -1178,7 +1178,7 @@ proc platiq::size::Fingers {width length finger} {
 
 # Predictions for a given sizing, such as a hand design
 proc platiq::size::predict {sizing corners} {
-    set prepared [prepare [list $sizing] [Typical $corners]]
+    set prepared [prepare [list $sizing] [typical $corners]]
     return [lindex [evaluate $prepared $corners] 0]
 }
 
