@@ -7,7 +7,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos
 CONDITIONS := tt ss ff
 TABLES := $(foreach device,$(DEVICES),$(foreach condition,$(CONDITIONS),build/gmid/$(device)_$(condition).tbl))
 
-.PHONY: all tables size netlist benches draw check check-tables check-predict signoff test clean
+.PHONY: all tables size netlist benches draw check check-tables check-predict check-guard check-offset signoff mc test clean
 
 all: tables size netlist benches draw
 
@@ -38,12 +38,26 @@ check-tables: tables
 check-predict:
 	$(PLATIQ) check-predict $(CELL)
 
+# Without the kit on KLAYOUT_PATH no PCell library is loaded, so runs side by
+# side share no temporary files
+check-guard:
+	env -u KLAYOUT_PATH klayout -zz -r layout/check_guard.py -rd gds=build/gds/$(CELL).gds
+
 signoff:
 	signoff run signoff/tia.toml
 
+# The offset samples of the last signoff run against the hand calculation
+check-offset:
+	$(PLATIQ) check-offset $(CELL) build/signoff/$(CELL)/spec/mc
+
+# 300 mismatch samples, outside CI, with a report of the distribution
+mc:
+	signoff sim signoff/$(CELL).toml mc --corner tt --samples 300
+	$(PLATIQ) check-offset $(CELL) build/signoff/$(CELL).sim.mc/spec/mc doc/$(CELL)_offset.md
+
 # Build, tests, then sign-off, each timed; a failed step stops the rest
 test:
-	@for step in tables all check check-tables check-predict signoff; do \
+	@for step in tables all check check-tables check-predict check-guard signoff check-offset; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "time of make $$step: $$(( $$(date +%s) - start )) s"; \

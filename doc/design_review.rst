@@ -33,9 +33,11 @@ First review
        out of the input device's current.
      - Each closed tap also closes a switched rppd load to vdd, and the supply current
        row is judged at every tap.
-     - ``op`` prints the supply current at each of the four settings. The range and
-       4-PAM benches come with the stretch issue (``tia:spec:input_range``,
-       ``tia:spec:pam4_spacing`` in the pending list).
+     - ``op`` prints the supply current at each of the four settings. ``range`` gives
+       the reach of every setting at every corner (470.4 uA at slow, 500 uA elsewhere)
+       and ``pam4`` the level error at the setting the window picks (10.77% at slow).
+       Both miss their stretch rows at slow and stay in the pending list with their
+       figures.
    * - DR3
      - medium
      - Benches run only in the dark miss the bandwidth loss and the PSRR at the
@@ -44,7 +46,8 @@ First review
        maximum gain, twice that per tap below, up to 500 uA), and the sizer judges every
        candidate in both states.
      - ``ac`` and ``noise`` in ``signoff run``, and ``make check-predict`` at the window
-       top. The PSRR bench is pending (``tia:spec:psrr``).
+       top. ``psrr`` reads 89 to 102 dB dark and 19.1 to 41.1 dB lit on the extracted
+       layout, so the stretch row stays pending (``tia:spec:psrr``).
    * - DR4
      - medium
      - Peaking from the damping of equation 6.13 reads low, since equation 6.11 drops a
@@ -69,10 +72,12 @@ First review
      - medium
      - A saturated TIA drives ``inp`` negative and its output folds back into the AGC
        window.
-     - Not built yet. We measured the fold-back of the hand design with a DC sweep at
-       maximum gain: the differential output falls back through 0.4 V at 0.87 mA (slow),
-       1.05 mA (slow_lowr) and 0.98 mA (tt), with ``inp`` near -1.4 V at 1 mA.
-     - Stretch issue, range bench (``tia:spec:input_range`` pending).
+     - ``range`` prints the current at which the output at maximum gain falls back
+       below VH. For the sized design it is 911.4 uA at slow and 999.6 uA at
+       fast_highr, and there is none up to 1 mA at the other corners, so the output
+       reads above VH from below 100 uA to past 500 uA at every corner.
+     - ``range`` in ``signoff run``. ``bench-range-foldback-*`` check the measurement
+       on a stand-in whose peak lies just above and just below VH.
    * - DR8
      - medium
      - Views built from an old run's figures.
@@ -121,14 +126,14 @@ Second review
      - still open
      - The range row treats the average photocurrent as DC, so a tap that clips its data
        peaks passes.
-     - It holds. With a DC sweep the lowest tap keeps its incremental transimpedance
-       within 1 dB up to 681 uA at slow, 807 uA at slow_lowr and 852 uA at tt, so data
-       swinging from zero to twice the average is linear only up to about 340 uA
-       average. With resistive loads the fix does not fit the supply row. Holding 1 mA
-       peaks at slow needs about 1 kOhm of total load per half, which draws about
-       5.2 mA at fast and 3.3 V. The range bench must judge the whole swing, and the
-       tap loads must become current sources or the range must be met another way.
-     - Stretch issue (``tia:spec:input_range`` pending, with this rule).
+     - It held for the hand design, whose lowest tap was linear over a data swing only
+       up to about 340 uA average. The range bench now judges the whole swing, from
+       zero to twice the average, by the chord transimpedance. With its switched loads
+       the sized design reaches 470.4 uA at slow and 500 uA at the other corners.
+       Holding 1 mA peaks at slow with resistive loads costs more supply current than
+       the supply row allows.
+     - ``range`` in ``signoff run`` (``tia:spec:input_range`` pending with its figure).
+       ``bench-range-band-*`` check the 1 dB edge just inside and just past.
    * - 3
      - not built yet
      - The ramp counts only extra changes, so an AGC that never reaches the lowest gain
@@ -157,6 +162,7 @@ Second review
        hold its input capacitance with wiring to 150 fF per side.
      - ``ctle:*`` pending, with this rule.
 
-The DC sweeps for cases 1 and 2 and DR7 were plain ngspice runs of ``netlists/tia.spice``
-at 5 uA and 10 uA steps, outside the project's benches. The range bench of the stretch
-issue replaces them.
+The DC sweeps for case 1 were plain ngspice runs of the hand design's netlist at 5 uA and
+10 uA steps, outside the project's benches. The figures for case 2 and DR7 above come
+from the ``range`` bench in the whole ``signoff run`` on the extracted layout of the sized
+design.

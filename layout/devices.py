@@ -4,6 +4,8 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
+    "PolyRes": (128, 0),
+    "RES": (24, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
     "Metal1": (8, 0),

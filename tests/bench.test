@@ -5,20 +5,28 @@ set design [platiq::design::load tia $root]
 
 # Runs a deck's text on a stand-in TIA from tests/cases in ngspice and
 # returns every name = value line as a dict of lists.
-proc run_deck {text standin} {
+# Parameters for the stand-in go in as name value pairs; lines with Error
+# come back under the key error.
+proc run_deck {text standin {parameters {}}} {
     set folder [file join $::scratch deck-[incr ::sandboxes]]
     file mkdir $folder
     set lines [split $text \n]
-    set deck [join [list [lindex $lines 0] \
-        ".param vdd = 3.3" \
+    set given [list ".param vdd = 3.3"]
+    foreach {name value} $parameters {
+        lappend given ".param $name = $value"
+    }
+    set deck [join [list [lindex $lines 0] {*}$given \
         ".include [file join $::cases $standin]" \
         {*}[lrange $lines 1 end]] \n]
     write_text [file join $folder run.sp] $deck
-    set output [exec env OMP_NUM_THREADS=1 ngspice -b [file join $folder run.sp] 2>@1]
+    set output [exec env OMP_NUM_THREADS=1 HOME=$folder ngspice -b [file join $folder run.sp] 2>@1]
     set figures {}
     foreach line [split $output \n] {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} [string trim $line] -> name value]} {
+        set line [string trim $line]
+        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> name value]} {
             dict lappend figures $name $value
+        } elseif {[string match -nocase *error* $line]} {
+            dict lappend figures error $line
         }
     }
     return $figures
@@ -31,11 +39,11 @@ proc near {value expected tolerance} {
 # Deck text
 
 test bench-text-1 {each deck starts with its title line} -body {
-    lmap name {op ac noise} {
+    lmap name $platiq::bench::names {
         string match "tia_$name: * (written by bin/platiq benches tia from designs/tia/sizing.tcl)" \
             [lindex [split [platiq::bench::${name}_deck $design] \n] 0]
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test bench-text-2 {photodiode capacitance as the tool computes it} -body {
     regexp -line {^\.param cpd = (\S+)$} [platiq::bench::ac_deck $design] -> value
@@ -55,10 +63,10 @@ test bench-text-4 {no benches for another cell} -setup {
 } -result {1 {no testbenches are written for cell 'ctle'} 0}
 
 test bench-current {committed benches are up to date with the design} -body {
-    lmap name {op ac noise} {
+    lmap name $platiq::bench::names {
         expr {[read_text [file join $root benches tia_$name.sp]] eq [platiq::bench::${name}_deck $design]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 # Measurements on stand-ins with known answers
 
@@ -100,6 +108,162 @@ test bench-noise {input noise of a 10 kOhm resistor over 120 MHz is an rms value
     set expected [expr {sqrt(4 * 1.380649e-23 * 300.15 * (120e6 - 1) / 10e3) * 1e9}]
     lmap value [dict get $figures in_rms_na] {near $value $expected [expr {0.005 * $expected}]}
 } -result {1 1}
+
+# Range on a stand-in whose output is zt I exp(-I/i0): the chord falls 1 dB at
+# I = i0 ln(10)/20, and the reach is half of that, or 500 uA at the sweep's end.
+proc expected_reach {i0} {
+    expr {min(0.5 * $i0 * log(10) / 20, 0.5e-3) * 1e6}
+}
+
+proc reaches {figures} {
+    lmap tap {0 1 2 3} {dict get $figures reach_tap${tap}_ua}
+}
+
+proc compressing {i0s {gains {1 1 1 1}}} {
+    set parameters {}
+    foreach tap {0 1 2 3} i0 $i0s gain $gains {
+        lappend parameters i0_$tap $i0 gain_$tap $gain
+    }
+    return $parameters
+}
+
+test bench-range-1 {reach per setting, greatest at the lowest gain} -body {
+    set i0s {1.5e-3 3e-3 6e-3 12e-3}
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing $i0s]]
+    list [lmap value [reaches $figures] i0 $i0s {near $value [expected_reach $i0] [expr {0.01 * [expected_reach $i0]}]}] \
+        [near [dict get $figures max_input_ua] 500 1e-6] [dict exists $figures foldback_ua]
+} -result {{1 1 1 1} 1 0}
+
+test bench-range-2 {greatest reach at setting 1} -body {
+    set i0s {1.5e-3 6e-3 3e-3 2e-3}
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing $i0s]]
+    near [dict get $figures max_input_ua] [expected_reach 6e-3] [expr {0.01 * [expected_reach 6e-3]}]
+} -result 1
+
+test bench-range-3 {small-signal transimpedance of each setting} -body {
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 12e-3}]]
+    lmap tap {0 1 2 3} {
+        near [dict get $figures zt_dc_tap${tap}_dbohm] [expr {20 * log10(4000 / 2 ** $tap)}] 1e-3
+    }
+} -result {1 1 1 1}
+
+# The chord at 1 mA just inside and just past the 1 dB band
+test bench-range-band-1 {0.99 dB at 1 mA holds the whole sweep} -body {
+    set i0 [expr {1e-3 * 20 / log(10) / 0.99}]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 1e-3 1e-3 1e-3 $i0]]]
+    near [dict get $figures max_input_ua] 500 1e-6
+} -result 1
+
+test bench-range-band-2 {1.01 dB at 1 mA stops short of it} -body {
+    set i0 [expr {1e-3 * 20 / log(10) / 1.01}]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 1e-3 1e-3 1e-3 $i0]]]
+    set value [dict get $figures max_input_ua]
+    list [expr {$value < 500}] [near $value [expected_reach $i0] 1.0]
+} -result {1 1}
+
+# Fold-back of zt I exp(-I/i0) below VH, which it passes only when its peak
+# 4000 i0/e is above VH
+proc falling_crossing {i0 vh} {
+    set low $i0
+    set high [expr {20 * $i0}]
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        if {4000 * $middle * exp(-$middle / $i0) > $vh} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {$low * 1e6}
+}
+
+test bench-range-foldback-1 {a peak just above VH folds back} -body {
+    set vh [dict get $design window_high_v]
+    set i0 [expr {1.02 * $vh * exp(1) / 4000}]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
+    near [dict get $figures foldback_ua] [falling_crossing $i0 $vh] 1.0
+} -result 1
+
+test bench-range-foldback-2 {a peak just below VH never passes it} -body {
+    set vh [dict get $design window_high_v]
+    set i0 [expr {0.98 * $vh * exp(1) / 4000}]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
+    dict exists $figures foldback_ua
+} -result 0
+
+test bench-range-flat {a setting with no transimpedance gives an error and no range} -body {
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing {1e-3 1e-3 1e-3 1e-3} {1 0 1 1}]]
+    list [dict exists $figures max_input_ua] [dict exists $figures error]
+} -result {0 1}
+
+# PSRR of a stand-in whose supply gain is 0.01 (1 + I/100 uA) through a filter
+proc expected_psrr {current response} {
+    expr {-20 * log10(0.01 * (1 + $current / 100e-6) * $response)}
+}
+
+proc psrr_values {tops response} {
+    set values {}
+    foreach top $tops {
+        lappend values [expected_psrr 0 $response] [expected_psrr [expr {$top * 1e-6}] $response]
+    }
+    return $values
+}
+
+test bench-psrr-1 {least PSRR at 1 kHz behind a 10 kHz low-pass, dark and lit} -body {
+    set figures [run_deck [platiq::bench::psrr_deck $design] standin_supply_low.spice]
+    set expected [psrr_values [dict get $design window_top_ua] [expr {1 / sqrt(1 + 0.1 ** 2)}]]
+    lmap value [dict get $figures psrr_db] target $expected {near $value $target 0.01}
+} -result {1 1 1 1 1 1 1 1}
+
+test bench-psrr-2 {least PSRR at 10 MHz behind a 1 MHz high-pass} -body {
+    set figures [run_deck [platiq::bench::psrr_deck $design] standin_supply_high.spice]
+    set expected [psrr_values [dict get $design window_top_ua] [expr {10 / sqrt(1 + 10 ** 2)}]]
+    lmap value [dict get $figures psrr_db] target $expected {near $value $target 0.01}
+} -result {1 1 1 1 1 1 1 1}
+
+# 4-PAM
+test bench-pam4-points {the AGC window picks the highest gain whose top the average does not pass} -body {
+    list [platiq::bench::pam4_points $design] \
+        [platiq::bench::pam4_points [dict replace $design window_top_ua {50 75 100 125}]]
+} -result {{25 0 50 0 75 0 100 0 125 1 150 1 175 1 200 1 225 2 250 2 275 2 300 2} {25 0 50 0 75 1 100 2 125 3 150 3 175 3 200 3 225 3 250 3 275 3 300 3}}
+
+proc expected_level_error {average zt i0} {
+    set levels {}
+    foreach step {0 1 2 3} {
+        set current [expr {$step * 2 * $average / 3.0}]
+        lappend levels [expr {$zt * $current * exp(-$current / $i0)}]
+    }
+    set mean [expr {([lindex $levels 3] - [lindex $levels 0]) / 3}]
+    set worst 0
+    foreach step {1 2 3} {
+        set size [expr {[lindex $levels $step] - [lindex $levels $step-1]}]
+        set worst [expr {max($worst, abs($size - $mean))}]
+    }
+    expr {100 * $worst / $mean}
+}
+
+test bench-pam4-1 {level error at each average and its setting} -body {
+    set i0s {1.5e-3 3e-3 6e-3 12e-3}
+    set figures [run_deck [platiq::bench::pam4_deck $design] standin_compressing.spice [compressing $i0s]]
+    set values [dict get $figures level_error_pct]
+    set checks {}
+    foreach {average setting} [platiq::bench::pam4_points $design] value $values {
+        set expected [expected_level_error [expr {$average * 1e-6}] [expr {4000 / 2 ** $setting}] [lindex $i0s $setting]]
+        lappend checks [near $value $expected [expr {0.01 + 0.002 * $expected}]]
+    }
+    list [llength $values] [lsort -unique $checks]
+} -result {12 1}
+
+test bench-pam4-2 {a falling transfer gives a negative error, which a lone maximum does not pass} -body {
+    set figures [run_deck [platiq::bench::pam4_deck $design] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 12e-3} {-1 -1 -1 -1}]]
+    lsort -unique [lmap value [dict get $figures level_error_pct] {expr {$value < 0}}]
+} -result 1
+
+# Offset sign in both orders
+test bench-mc-1 {offset is outp minus outn} -body {
+    list [dict get [run_deck [platiq::bench::mc_deck $design] standin_offset.spice {outp_mv 5 outn_mv 2}] offset_mv] \
+        [dict get [run_deck [platiq::bench::mc_deck $design] standin_offset.spice {outp_mv 2 outn_mv 5}] offset_mv]
+} -match regexp -result {^3(\.0+)?(e\+?0+)? -3(\.0+)?(e\+?0+)?$}
 
 test bench-broken {a stand-in that ngspice cannot read stops the run} -body {
     run_deck [platiq::bench::ac_deck $design] no_such_standin.spice

@@ -7,9 +7,9 @@
 # their bias at high photocurrent. A tap's nmos switch takes share of its
 # path's resistance at tt, and its pmos is ratio times as wide.
 # The window top is the photocurrent that brings the average output to the
-# AGC's upper threshold (0.4 V) at the least allowed Zt of 72 dBOhm, so
-# 100 uA at maximum gain. Each tap halves Zt, and the supported input range
-# ends at 500 uA.
+# AGC's upper threshold VH (window_high_v) at the least allowed Zt of
+# 72 dBOhm, so 100 uA at maximum gain. Each tap halves Zt, and the supported
+# input range ends at 500 uA.
 
 set design {
     cell tia
@@ -53,4 +53,5 @@ set design {
     photodiode {diameter_um 300 cap_ff_per_um2 0.0158}
     output_load_ff 150
     window_top_ua {100 200 400 500}
+    window_high_v 0.4
 }

@@ -40,6 +40,7 @@ set design {
     photodiode {diameter_um 300 cap_ff_per_um2 0.0158}
     output_load_ff 150
     window_top_ua {100 200 400 500}
+    window_high_v 0.4
 
     chosen {length 0.45 gm_id 5.5 finger_um 6 units 5 unit_um 12}
 

@@ -2,17 +2,20 @@
 
 # Every deck sets num_threads=1 in its control block, because ngspice built
 # with OpenMP otherwise runs two threads whatever OMP_NUM_THREADS says.
-namespace eval platiq::bench {}
+namespace eval platiq::bench {
+    variable names {op ac noise range psrr pam4 mc}
+}
 
-# Writes the TIA's op, ac and noise decks into benches/ under root.
+# Writes the TIA's decks into benches/ under root.
 proc platiq::bench::write {cell design root} {
+    variable names
     if {$cell ne "tia"} {
         error "no testbenches are written for cell '$cell'"
     }
-    set decks [dict create \
-        tia_op    [op_deck $design] \
-        tia_ac    [ac_deck $design] \
-        tia_noise [noise_deck $design]]
+    set decks {}
+    foreach name $names {
+        dict set decks tia_$name [${name}_deck $design]
+    }
 
     # Every deck is built before the first one is written
     dict for {name text} $decks {
@@ -26,7 +29,7 @@ proc platiq::bench::title {name what} {
 }
 
 # Photodiode, dummy, output loads and supplies, shared by every deck
-proc platiq::bench::circuit {design photocurrent controls} {
+proc platiq::bench::circuit {design photocurrent controls {supply "{vdd}"}} {
     set capacitance [platiq::design::photodiode_cap $design]
     set load "[dict get $design output_load_ff]e-15"
     set text [string map [list @CPD@ $capacitance @CLOAD@ $load @IPH@ $photocurrent] {
@@ -44,9 +47,10 @@ Cdummy inn vss {cpd}
 Cloadp outp vss {cload}
 Cloadn outn vss {cload}
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 @SUPPLY@
 Vss vss 0 0
 }]
+    set text [string map [list @SUPPLY@ $supply] $text]
     append text $controls
     return $text
 }
@@ -199,6 +203,202 @@ foreach current 0 [lindex [window_list $design] 0]
   [join [noise_lines in_rms_na] "\n  "]
   print in_rms_na
 end
+.endc
+.end
+"
+    return $text
+}
+
+# DC transfer at every setting up to 1 mA, against the small-signal
+# transimpedance from tf at zero current. A setting holds an average
+# photocurrent when the chord transimpedance over the whole on-off swing,
+# from zero to twice the average, stays within 1 dB of its small-signal
+# value, so each setting's reach is half the current where the chord first
+# leaves that band. The fold-back is the current where the output at
+# maximum gain, having passed VH, falls below it again.
+proc platiq::bench::range_deck {design} {
+    set text [title tia_range "input range and fold-back of the TIA from its DC transfer"]
+    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc 0" [tap_sources]]
+    append text "
+.control
+set noaskquit
+set num_threads=1
+let vh = [dict get $design window_high_v]
+let step = 2e-6
+let reach = vector(4)
+let slopes = vector(4)
+let broken = 0
+
+foreach setting 0 1 2 3
+[close_taps {  }]  reset
+  tf v(outp, outn) Iph
+  let slopes\[\$setting\] = transfer_function
+  dc Iph 0 1m 2u
+  let vd = v(outp) - v(outn)
+  let n = length(vd)
+  let current = vector(n) * step
+  let slope = slopes\[\$setting\]
+
+  * first point where the chord leaves the 1 dB band, between grid points
+  let edge = current\[n - 1\]
+  if slope > 0
+    let before = 0
+    let k = 1
+    while k < n
+      let error = abs(db((vd\[k\] - vd\[0\]) / (current\[k\] * slope)))
+      if error > 1
+        let edge = current\[k\] - step * (error - 1) / (error - before)
+        break
+      end
+      let before = error
+      let k = k + 1
+    end
+  else
+    let broken = 1
+  end
+  let reach\[\$setting\] = edge / 2
+
+  if \$setting = 0
+    let k = 1
+    let above = 0
+    let foldback = 0
+    while k < n
+      if above = 0
+        if vd\[k\] >= vh
+          let above = 1
+        end
+      else
+        if vd\[k\] < vh
+          let foldback = current\[k\] - step * (vh - vd\[k\]) / (vd\[k - 1\] - vd\[k\])
+          break
+        end
+      end
+      let k = k + 1
+    end
+    if foldback > 0
+      let foldback_ua = foldback * 1e6
+      print foldback_ua
+    else
+      echo \"no fold-back below VH at maximum gain up to 1000 uA\"
+    end
+  end
+end
+
+if broken = 0
+  let zt_dc_tap0_dbohm = db(slopes\[0\])
+  let zt_dc_tap1_dbohm = db(slopes\[1\])
+  let zt_dc_tap2_dbohm = db(slopes\[2\])
+  let zt_dc_tap3_dbohm = db(slopes\[3\])
+  print zt_dc_tap0_dbohm zt_dc_tap1_dbohm zt_dc_tap2_dbohm zt_dc_tap3_dbohm
+  let reach_tap0_ua = reach\[0\] * 1e6
+  let reach_tap1_ua = reach\[1\] * 1e6
+  let reach_tap2_ua = reach\[2\] * 1e6
+  let reach_tap3_ua = reach\[3\] * 1e6
+  print reach_tap0_ua reach_tap1_ua reach_tap2_ua reach_tap3_ua
+  let max_input_ua = vecmax(reach) * 1e6
+  print max_input_ua
+else
+  echo \"Error: a setting has no positive transimpedance, so the range is not measured\"
+end
+.endc
+.end
+"
+    return $text
+}
+
+# Supply ripple to the differential output, at every setting, dark and at
+# the setting's window-top photocurrent. The halves of the schematic match
+# exactly in the dark, so the ratio gets a floor of 1e-12 (240 dB) to keep
+# db() finite.
+proc platiq::bench::psrr_deck {design} {
+    set text [title tia_psrr "differential supply rejection of the TIA from 1 kHz to 10 MHz"]
+    append text "\n.param iph = 0\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc {iph}" [tap_sources] "dc {vdd} ac 1"]
+    append text "
+.control
+set noaskquit
+set num_threads=1
+compose window_top values [window_list $design]
+
+foreach setting 0 1 2 3
+[close_taps {  }]  let top = window_top\[\$setting\]
+  foreach current 0 \$&top
+    alterparam iph = \$current
+    reset
+    ac dec 20 1k 10meg
+    let psrr_db = vecmin(-db(mag(v(outp) - v(outn)) + 1e-12))
+    print psrr_db
+    destroy ac1
+  end
+end
+.endc
+.end
+"
+    return $text
+}
+
+# Averages for the 4-PAM levels, and the setting that the AGC window picks
+# for each: the highest gain whose window top the average does not pass
+proc platiq::bench::pam4_points {design} {
+    set tops [dict get $design window_top_ua]
+    set points {}
+    for {set average 25} {$average <= 300} {incr average 25} {
+        set setting 0
+        while {$setting < 3 && $average > [lindex $tops $setting]} {
+            incr setting
+        }
+        lappend points $average $setting
+    }
+    return $points
+}
+
+# Four equally spaced levels from zero to twice the average, each step
+# against the mean step. The sweep stops half a step past the top level so
+# that rounding cannot drop it.
+proc platiq::bench::pam4_deck {design} {
+    set text [title tia_pam4 "4-PAM level spacing of the TIA at the setting that the AGC picks"]
+    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc 0" [tap_sources]]
+    append text "
+.control
+set noaskquit
+set num_threads=1
+"
+    foreach {average setting} [pam4_points $design] {
+        set step [format %.6g [expr {2 * $average / 3.0}]]
+        set stop [format %.6g [expr {7 * $average / 3.0}]]
+        foreach tap {1 2 3} {
+            append text "alterparam tap$tap = [expr {$tap <= $setting}]\n"
+        }
+        append text "reset
+dc Iph 0 ${stop}u ${step}u
+let vd = v(outp) - v(outn)
+let mean_step = (vd\[3\] - vd\[0\]) / 3
+let spread = vecmax(abs(vd\[1,3\] - vd\[0,2\] - mean_step))
+let level_error_pct = 100 * spread / mean_step
+echo \"pam4 at ${average} uA average, setting $setting\"
+print level_error_pct
+
+"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# One mismatch sample per run, at maximum gain in the dark
+proc platiq::bench::mc_deck {design} {
+    set text [title tia_mc "differential output offset of the TIA at maximum gain"]
+    append text "\n"
+    set controls "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"
+    append text [circuit $design "dc 0" $controls]
+    append text "
+.control
+set noaskquit
+set num_threads=1
+op
+let offset_mv = (v(outp) - v(outn)) * 1e3
+print offset_mv
 .endc
 .end
 "

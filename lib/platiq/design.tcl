@@ -83,6 +83,7 @@ proc platiq::design::check {design cell path} {
             error "$path: 'window_top_ua' holds '$top', not a positive number"
         }
     }
+    Number $design window_high_v $path
 }
 
 # Value at a key path, with every level checked to be a dict

@@ -1,12 +1,24 @@
 # PDK paths, device names and model corners
 
+# A dict literal holds no comments, so they stand here. mismatch names the
+# files of the local mismatch parameters, .param PREFIX_NAME_mm lines for the
+# MOS devices and the r3_cmc parameters of the rppd model. psp gives each
+# table value from the PSP operating-point outputs. PSP gives the intrinsic
+# capacitances without the overlaps and the drain junction, so the terminal
+# capacitances are sums.
 namespace eval platiq::kit {
     variable known {
         ihp-sg13g2 {
             devices {nmos sg13_hv_nmos pmos sg13_hv_pmos resistor rppd}
             mos {
-                sg13_hv_nmos {kind nmos polarity 1 instance nsg13_hv_nmos minimum_length 0.45}
-                sg13_hv_pmos {kind pmos polarity -1 instance nsg13_hv_pmos minimum_length 0.40}
+                sg13_hv_nmos {kind nmos polarity 1 instance nsg13_hv_nmos minimum_length 0.45 mismatch sg13g2_hv_nmos}
+                sg13_hv_pmos {kind pmos polarity -1 instance nsg13_hv_pmos minimum_length 0.40 mismatch sg13g2_hv_pmos}
+            }
+            mismatch {
+                mos_file sg13g2_moshv_mismatch.lib
+                mos {delvto delvto_mm factuo factuo_mm dw dw_mm dl dl_mm}
+                resistor_file resistors_mod_mismatch.lib
+                resistor {rsh_percent smm_rsh w_um smm_w l_um smm_l}
             }
             pcells {library SG13_dev nmos nmosHV pmos pmosHV resistor rppd ptap ptap1 ntap ntap1}
             technology sg13g2
@@ -18,9 +30,6 @@ namespace eval platiq::kit {
                 res {file cornerRES.lib sections {typ res_typ bcs res_bcs wcs res_wcs}}
                 cap {file cornerCAP.lib sections {typ cap_typ bcs cap_bcs wcs cap_wcs}}
             }
-            # Table values from the PSP operating-point outputs. PSP gives the
-            # intrinsic capacitances without the overlaps and the drain
-            # junction, so the terminal capacitances are sums.
             psp {
                 id ids
                 gm gm
@@ -118,6 +127,25 @@ proc platiq::kit::use {name} {
     set text [Read $path]
     foreach parameter {tc1 tc2 tc1rc} {
         dict set facts rppd $parameter [ModelParameter $text [dict get $facts rppd model] $parameter $path]
+    }
+
+    # Mismatch of each MOS device and of rppd
+    set path [file join $models [dict get $facts mismatch mos_file]]
+    set text [Read $path]
+    dict for {device mos} [dict get $facts mos] {
+        dict for {key suffix} [dict get $facts mismatch mos] {
+            set parameter [dict get $mos mismatch]_$suffix
+            if {![regexp -line "^\\s*\\.param\\s+$parameter\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                    || ![string is double -strict $value] || $value < 0} {
+                error "$path: no usable .param $parameter"
+            }
+            dict set facts mos $device sigma $key $value
+        }
+    }
+    set path [file join $models [dict get $facts mismatch resistor_file]]
+    set text [Read $path]
+    dict for {key parameter} [dict get $facts mismatch resistor] {
+        dict set facts rppd sigma $key [ModelParameter $text [dict get $facts rppd model] $parameter $path]
     }
 
     set current $facts
@@ -246,6 +274,21 @@ proc platiq::kit::sheet_resistance {corner} {
     return [dict get $sheets $corner]
 }
 
+# Local mismatch sigmas of a MOS device: delvto in V um and factuo as a
+# fraction um, both over the square root of the gate area, and dw and dl in m
+# for each instance whatever its size
+proc platiq::kit::mos_mismatch {device} {
+    mos $device
+    return [Fact mos $device sigma]
+}
+
+# Local mismatch sigmas of rppd as r3_cmc reads them: rsh_percent over the
+# square root of the area, w_um over the square root of the length and l_um
+# over the square root of the width, all in um
+proc platiq::kit::rppd_mismatch {} {
+    return [Fact rppd sigma]
+}
+
 # Temperature coefficient of rppd in 1/K
 proc platiq::kit::tc1 {} {
     return [Fact rppd tc1]
@@ -261,6 +304,11 @@ proc platiq::kit::rppd_resistance {ohm width corner temperature} {
     set body [expr {$body * (1 + [Fact rppd tc1] * $rise + [Fact rppd tc2] * $rise ** 2)}]
     set heads [expr {[head_resistance $width] * (1 + [Fact rppd tc1rc] * $rise)}]
     return [expr {$body + $heads}]
+}
+
+# Width in um that the rppd model gives a body drawn w um wide
+proc platiq::kit::rppd_width {width} {
+    return [expr {$width + [Fact rppd width_offset_um]}]
 }
 
 proc platiq::kit::head_resistance {width} {

@@ -17,6 +17,10 @@ commands:
                       another device size
   check-predict CELL  compare the predictions in designs/CELL/sizing.tcl
                       with an ngspice run of netlists/CELL.spice at tt
+  check-offset CELL FOLDER [REPORT]
+                      compare the offset of the mismatch samples that signoff
+                      left in FOLDER with a hand calculation, and write
+                      REPORT (Markdown) when it is given
   lookup DEVICE CONDITION L VGS VDS VSB [W]
                       print the table values at a point
   bias DEVICE CONDITION L GM/ID VDS VSB
@@ -27,7 +31,7 @@ commands:
 table commands the kit that every signoff/*.limits.toml names.}
 }
 
-foreach part {kit spec design netlist draw bench spice tables size predict} {
+foreach part {kit spec design netlist draw bench spice tables size predict offset} {
     source [file join $platiq::folder $part.tcl]
 }
 unset part
@@ -83,6 +87,9 @@ proc platiq::main {root arguments} {
         size - netlist - benches - draw - check-predict {
             Arguments $command $words 1 1 CELL
         }
+        check-offset {
+            Arguments $command $words 2 3 {CELL FOLDER REPORT}
+        }
         tables {
             Arguments $command $words 0 2 {DEVICE CONDITION}
         }
@@ -105,7 +112,7 @@ proc platiq::main {root arguments} {
 
     # Every check comes before the first write
     cd $root
-    if {$command in {size netlist benches draw check-predict}} {
+    if {$command in {size netlist benches draw check-predict check-offset}} {
         set cell [lindex $words 0]
         if {$kit eq ""} {
             set kit [kit::name_of [file join signoff $cell.limits.toml]]
@@ -113,6 +120,15 @@ proc platiq::main {root arguments} {
         kit::use $kit
         if {$command eq "size"} {
             size::run $cell $root
+            return
+        }
+        if {$command eq "check-offset"} {
+            lassign $words cell folder report
+            set result [offset::run $cell $root $folder $report]
+            puts [join [dict get $result summary] \n]
+            if {![dict get $result ok]} {
+                error "the simulated offset differs from the hand calculation by more than a factor of $offset::bound"
+            }
             return
         }
         if {$command eq "check-predict"} {
@@ -175,6 +191,7 @@ proc platiq::Example {command} {
     switch -- $command {
         lookup {return "sg13_hv_nmos tt 0.45 0.9 1.2 0"}
         bias {return "sg13_hv_nmos tt 0.45 10 1.2 0"}
+        check-offset {return "tia build/signoff/tia/spec/mc"}
         default {return tia}
     }
 }

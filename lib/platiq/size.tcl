@@ -84,6 +84,7 @@ proc platiq::size::CheckChoices {choices cell path} {
     if {[llength $tops] != 4} {
         error "$path: 'window_top_ua' must list 4 currents, one for each gain setting"
     }
+    platiq::design::Number $choices window_high_v $path
 }
 
 # Corners and bounds
@@ -952,6 +953,7 @@ proc platiq::size::Candidates {sized choices step} {
                 photodiode [dict get $choices photodiode] \
                 output_load_ff [dict get $choices output_load_ff] \
                 window_top_ua [dict get $choices window_top_ua] \
+                window_high_v [dict get $choices window_high_v] \
                 chosen [dict create length [dict get $sized length] gm_id [dict get $sized gm_id] \
                     finger_um $finger units $units unit_um [Clean $unit]] \
                 plan [dict create product [dict get $sized product] step $step taps [dict get $choices taps]]]
@@ -1211,7 +1213,8 @@ proc platiq::size::text {cell outcome targets} {
     lappend lines "    \}" "" \
         "    photodiode \{[dict get $sizing photodiode]\}" \
         "    output_load_ff [dict get $sizing output_load_ff]" \
-        "    window_top_ua \{[dict get $sizing window_top_ua]\}" "" \
+        "    window_top_ua \{[dict get $sizing window_top_ua]\}" \
+        "    window_high_v [dict get $sizing window_high_v]" "" \
         "    chosen \{$chosen\}" "" \
         "    predicted \{" \
         [format "        area_um2 %.0f" [dict get $result area_um2]]

@@ -1,0 +1,14 @@
+* Stand-in for the TIA in the PSRR tests: the supply reaches the signal output
+* with gain 0.01 (1 + I/100 uA) through a 10 kHz low-pass, so the least PSRR is
+* at 1 kHz.
+.subckt tia inp inn outp outn t1 t2 t3 vdd vss
+Vsense inp vss 0
+Bcouple couple vss v = 0.01 * (1 - i(Vsense) / 100u) * v(vdd)
+Rfilter couple outp 1k
+Cfilter outp vss 15.915494n
+Voutn outn vss 0
+Rdummy inn vss 10k
+Rt1 t1 vss 1meg
+Rt2 t2 vss 1meg
+Rt3 t3 vss 1meg
+.ends tia

@@ -100,10 +100,74 @@ The sized design gives up bandwidth margin for 7% less area, and its taps step f
 
 Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped.
 
+## Input range and linearity
+
+The `range` bench sweeps the photocurrent from 0 to 1 mA in 2 uA steps at each gain setting and compares the chord transimpedance, (V(I) - V(0)) / I of the differential output, with the small-signal value that `tf` gives at zero current. On-off data with an average I swings from zero to 2I, so a setting holds an average when its chord stays within 1 dB up to twice that average. The bench prints this reach for each setting and the largest of the four as `max_input_ua`, which the stretch row `input_range` holds to 500 uA. It also prints the fold-back current, where the output at maximum gain has passed VH (`window_high_v`, 0.4 V) and falls below it again, because the input device has turned off and the photodiode model pulls `inp` negative (DR7).
+
+From the whole `signoff run` on the extracted layout:
+
+| corner | reach, setting 0 | 1 | 2 | 3 | `max_input_ua` | fold-back at maximum gain |
+|---|---|---|---|---|---|---|
+| tt | 172.2 uA | 298.3 | 468.1 | 500 | 500 | none up to 1 mA |
+| slow | 133.0 | 225.4 | 350.0 | 470.4 | 470.4 | 911.4 uA |
+| slow_lowr | 159.6 | 265.3 | 407.7 | 500 | 500 | none up to 1 mA |
+| fast | 219.3 | 387.3 | 500 | 500 | 500 | none up to 1 mA |
+| fast_highr | 181.4 | 324.0 | 500 | 500 | 500 | 999.6 uA |
+
+A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 6%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 470 uA against the 340 uA that the second review found for the hand design without them. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 911 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1) and belongs to the AGC bench.
+
+The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps, each at the setting whose window holds it (the highest gain whose window top the average does not pass). It prints the largest deviation of a level step from the mean step. Within each window the error grows towards the window top, where the top level approaches the setting's 1 dB edge:
+
+| corner | worst level error | where |
+|---|---|---|
+| tt | 2.08% | 100 uA, setting 0 |
+| slow | 10.77% | 200 uA, setting 1 (7.65% at 300 uA, setting 2) |
+| slow_lowr | 3.43% | 200 uA, setting 1 |
+| fast | 1.25% | 300 uA, setting 2 |
+| fast_highr | 1.96% | 300 uA, setting 2 |
+
+The 5% stretch row is missed only at slow, at the top of the windows of settings 1 and 2. A window that ends lower, or more switched-load current per tap, would meet it, and both cost supply current or gain range. We have not re-sized for it.
+
+## Supply rejection
+
+The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's window top. The halves share the supply and match in the dark, where the extracted layout gives 89 to 102 dB. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
+
+| corner | least PSRR, lit, setting 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| tt | 36.6 dB | 31.0 | 27.6 | 30.6 |
+| slow | 31.8 | 23.5 | 19.1 | 22.9 |
+| slow_lowr | 34.0 | 25.2 | 20.7 | 24.1 |
+| fast | 41.1 | 37.5 | 34.5 | 37.2 |
+| fast_highr | 39.1 | 35.8 | 32.8 | 35.7 |
+
+Every corner misses the 40 dB stretch row at some setting, the worst being 19.1 dB at slow on setting 2 at 400 uA. Each half passes roughly vdd / (1 + gm RL) to its output, and the lit half's gm is lower, so the difference grows with the photocurrent. A pseudo-differential pair with resistive loads has no common-mode loop to remove it. A filtered or regulated supply for the TIA, or loads that track each other, would be needed, and neither is in this release.
+
+## Offset
+
+The halves are the same devices drawn as mirror images, so the differential output offset comes from mismatch. The `mc` bench reads it at maximum gain in the dark, and signoff runs it on 30 fixed-seed samples of the kit's mismatch models at tt (`mos_tt_mismatch`, `res_typ_mismatch`) on the extracted layout. `make mc` runs 300 samples and writes the distribution to `doc/tia_offset.md`.
+
+In the dark no current flows in the feedback resistor, so each half's output sits at the gate voltage where the input device takes the load current. An error e at the gate moves the output by e gm / (gm + gds + 1/RL), which is 0.905 at tt. The kit gives four sources of mismatch that matter here:
+
+| source | kit parameter | sigma at the differential output |
+|---|---|---|
+| threshold, Pelgrom over the 27 um2 gate | delvto 7 mV um | 1.72 mV |
+| mobility, Pelgrom | factuo 0.5% um | 0.22 mV |
+| gate length, 3 nm per instance | dl | 1.22 mV |
+| load rppd, sheet, width and length (r3_cmc) | 1.5% um, 0.01 um, 0.01 um | 1.47 mV |
+
+The gate-length term is a property of the kit's model. It draws dl once per instance, not over the area, and VGS moves by 1.0 mV per nm at the bias. Magic extracts each of the ten fingers of an input device as an instance of its own, so the term falls by the square root of ten. On the schematic, where the device is one instance with m = 5, it is 3.98 mV and the offset is nearly twice as large. `bin/platiq check-offset` takes the bias and the length sensitivity from an ngspice operating point of the input device, adds the terms in power, and compares the result with the samples. It fails when the simulated sigma differs from the hand figure by more than a factor of 1.5, and `make test` runs it on signoff's 30 samples.
+
+| run | samples | sigma | 3 sigma about the mean | hand sigma | simulated over hand |
+|---|---|---|---|---|---|
+| `signoff run`, whole | 30 | 3.03 mV | 9.45 mV | 2.58 mV | 1.17 |
+| `make mc` | 300 | 2.45 mV | 7.52 mV | 2.58 mV | 0.95 |
+
+The stretch row allows 15 mV at three sigma, and both runs meet it.
+
 ## Known limits
 
 - The sizer takes the on-resistance of each transmission gate from its nmos alone, because the pmos, with about 2 V of body bias, lies outside the tables' VSB range of 0 to 1 V. It therefore overstates the switch and reads the gain range 0.5 dB low at slow_lowr. Where the input rises above 1 V with all loads closed, the nmos is looked up at VSB = 1 V.
 - The load switches and the open switches' capacitance are taken once, at tt.
 - The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
 - The search grid is coarse (gm/ID in steps of 0.5 to 2 /V, three finger widths), so a finer grid may find a smaller cell.
-- The lowest tap does not hold data that swings from zero to twice a 500 uA average at the slow corner (second review, case 2), and at maximum gain the output folds back at high light (DR7). `doc/design_review.rst` gives the figures, and both belong to the range and AGC benches, which are not built yet.
+- The input range, the 4-PAM spacing and the PSRR miss their stretch rows at slow, as given above. They stay in `signoff/pending` with their figures.

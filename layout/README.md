@@ -29,6 +29,16 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
 
 The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`.
 
+## Guard ring check
+
+signoff does not look at guard rings, so `check_guard.py` does. It finds the two input transistors from the nets of the `inp` and `inn` labels and requires one closed p+ ring (Activ with pSD, outside NWell) whose hole holds the gates of both. The ring must be at least 0.15 um wide everywhere (Act.a), be covered by Metal1, carry contacts and lie on the net of the `vss` label. `make check-guard` runs it on `build/gds/tia.gds`:
+
+```
+klayout -zz -r layout/check_guard.py -rd gds=build/gds/tia.gds
+```
+
+It prints `guard ring: ok` and exits 0, prints one `guard ring: ...` line for each fault and exits 1, or prints `guard ring: cannot check, ...` and exits 2 when the file cannot be read or the input devices cannot be found. The fault `guard_ring_deleted` in `signoff/tia.toml` deletes the ring from the generator and must fail it.
+
 ## Netlist conventions
 
 LVS matches the schematic lines exactly as `bin/platiq netlist` writes them today:
