@@ -28,6 +28,7 @@ let vh = 0.4
 let step = 2e-6
 let reach = vector(4)
 let slopes = vector(4)
+let data_mean = vector(4)
 let broken = 0
 
 foreach setting 0 1 2 3
@@ -67,6 +68,7 @@ foreach setting 0 1 2 3
     let broken = 1
   end
   let reach[$setting] = edge / 2
+  let data_mean[$setting] = (vd[0] + vd[n - 1]) / 2
 
   if $setting = 0
     let k = 1
@@ -105,6 +107,11 @@ if broken = 0
   let reach_tap2_ua = reach[2] * 1e6
   let reach_tap3_ua = reach[3] * 1e6
   print reach_tap0_ua reach_tap1_ua reach_tap2_ua reach_tap3_ua
+  let data_mean_tap0_v = data_mean[0]
+  let data_mean_tap1_v = data_mean[1]
+  let data_mean_tap2_v = data_mean[2]
+  let data_mean_tap3_v = data_mean[3]
+  print data_mean_tap0_v data_mean_tap1_v data_mean_tap2_v data_mean_tap3_v
   let max_input_ua = vecmax(reach) * 1e6
   print max_input_ua
 else

@@ -121,7 +121,10 @@ Second review
        differential output is 0.85 V at 0.5 mA and 0.28 V at 1 mA, so 0/1 mA data
        averages near 0.14 V. The AGC bench must run the burst and ramp with full-depth
        data, and the averaged output at maximum gain must read above VH for such data.
-     - AGC issue (``tia:spec:agc_tap_error`` pending, with this rule).
+     - AGC issue (``tia:spec:agc_tap_error`` pending, with this rule). ``range``
+       prints the quasi-static data mean of every setting at 500 uA. For the sized
+       design at slow it is 0.164, 0.146, 0.185 and 0.254 V at settings 0 to 3, so an
+       averaging detector still fails this case.
    * - 2
      - still open
      - The range row treats the average photocurrent as DC, so a tap that clips its data

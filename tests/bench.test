@@ -140,6 +140,15 @@ test bench-range-2 {greatest reach at setting 1} -body {
     near [dict get $figures max_input_ua] [expected_reach 6e-3] [expr {0.01 * [expected_reach 6e-3]}]
 } -result 1
 
+test bench-range-data {mean of the outputs at 0 and 1 mA for each setting} -body {
+    set i0s {1.5e-3 3e-3 6e-3 12e-3}
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing $i0s]]
+    lmap tap {0 1 2 3} i0 $i0s {
+        set top [expr {4000 / 2 ** $tap * 1e-3 * exp(-1e-3 / $i0)}]
+        near [dict get $figures data_mean_tap${tap}_v] [expr {$top / 2}] [expr {2e-3 * $top}]
+    }
+} -result {1 1 1 1}
+
 test bench-range-3 {small-signal transimpedance of each setting} -body {
     set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 12e-3}]]
     lmap tap {0 1 2 3} {

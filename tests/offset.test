@@ -101,9 +101,10 @@ test offset-judge-3 {garbled sigma} -body {
 
 # Hand terms
 
-# The load rppd of 2082 Ohm, 1 um wide and 7.83 um long, worked by hand with the
-# kit's 1.5% um, 0.01 um and 0.01 um, a modelled width of 1.012 um and 69.2 Ohm
-# of heads: the sheet, width and length terms are 0.533%, 0.353% and 0.127%.
+# The load rppd of 2082 Ohm is 1 um wide and 7.83 um long. With the kit's
+# 1.5% um, 0.01 um and 0.01 um and a modelled width of 1.012 um, the sheet,
+# width and length terms are 0.533%, 0.353% and 0.127%, and the body is 0.966
+# of the total.
 test offset-resistor {sigma of the load resistor} -body {
     set value [platiq::offset::resistor_sigma [dict get $design load]]
     near $value 0.00630 0.00003

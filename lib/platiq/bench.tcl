@@ -215,7 +215,9 @@ end
 # from zero to twice the average, stays within 1 dB of its small-signal
 # value, so each setting's reach is half the current where the chord first
 # leaves that band. The fold-back is the current where the output at
-# maximum gain, having passed VH, falls below it again.
+# maximum gain, having passed VH, falls below it again. The data mean of each
+# setting is the mean of its outputs at 0 and 1 mA, which full-depth on-off
+# data at 500 uA average gives when the TIA follows it without memory.
 proc platiq::bench::range_deck {design} {
     set text [title tia_range "input range and fold-back of the TIA from its DC transfer"]
     append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
@@ -228,6 +230,7 @@ let vh = [dict get $design window_high_v]
 let step = 2e-6
 let reach = vector(4)
 let slopes = vector(4)
+let data_mean = vector(4)
 let broken = 0
 
 foreach setting 0 1 2 3
@@ -258,6 +261,7 @@ foreach setting 0 1 2 3
     let broken = 1
   end
   let reach\[\$setting\] = edge / 2
+  let data_mean\[\$setting\] = (vd\[0\] + vd\[n - 1\]) / 2
 
   if \$setting = 0
     let k = 1
@@ -296,6 +300,11 @@ if broken = 0
   let reach_tap2_ua = reach\[2\] * 1e6
   let reach_tap3_ua = reach\[3\] * 1e6
   print reach_tap0_ua reach_tap1_ua reach_tap2_ua reach_tap3_ua
+  let data_mean_tap0_v = data_mean\[0\]
+  let data_mean_tap1_v = data_mean\[1\]
+  let data_mean_tap2_v = data_mean\[2\]
+  let data_mean_tap3_v = data_mean\[3\]
+  print data_mean_tap0_v data_mean_tap1_v data_mean_tap2_v data_mean_tap3_v
   let max_input_ua = vecmax(reach) * 1e6
   print max_input_ua
 else

@@ -114,7 +114,17 @@ From the whole `signoff run` on the extracted layout:
 | fast | 219.3 | 387.3 | 500 | 500 | 500 | none up to 1 mA |
 | fast_highr | 181.4 | 324.0 | 500 | 500 | 500 | 999.6 uA |
 
-A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 6%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 470 uA against the 340 uA that the second review found for the hand design without them. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 911 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1) and belongs to the AGC bench.
+A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 6%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 470 uA against the 340 uA that the second review found for the hand design without them. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 911 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1). The bench also prints, for each setting, the mean of its outputs at 0 and 1 mA, which is what on-off data at 500 uA average gives when the TIA follows it without memory:
+
+| corner | data mean, setting 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| tt | 0.202 V | 0.310 | 0.439 | 0.252 |
+| slow | 0.164 | 0.146 | 0.185 | 0.254 |
+| slow_lowr | 0.231 | 0.214 | 0.293 | 0.245 |
+| fast | 0.383 | 0.574 | 0.486 | 0.228 |
+| fast_highr | 0.200 | 0.439 | 0.556 | 0.272 |
+
+At maximum gain the data mean lies below VH at every corner (0.164 to 0.383 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, from `signoff sim signoff/tia.toml range` at each corner on the extracted layout, and the AGC bench replaces them with transients.
 
 The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps, each at the setting whose window holds it (the highest gain whose window top the average does not pass). It prints the largest deviation of a level step from the mean step. Within each window the error grows towards the window top, where the top level approaches the setting's 1 dB edge:
 
