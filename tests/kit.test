@@ -89,6 +89,65 @@ foreach {name environment arguments message} [list \
     } -result {1 1 1}
 }
 
+# Mismatch parameters
+
+test kit-mismatch-1 {MOS mismatch as in sg13g2_moshv_mismatch.lib} -body {
+    list [platiq::kit::mos_mismatch sg13_hv_nmos] [platiq::kit::mos_mismatch sg13_hv_pmos]
+} -result {{delvto 0.007 factuo 0.005 dw 3e-9 dl 3e-9} {delvto 0.0045 factuo 0.004 dw 3e-9 dl 3e-9}}
+
+test kit-mismatch-2 {rppd mismatch as in resistors_mod_mismatch.lib} -body {
+    platiq::kit::rppd_mismatch
+} -result {rsh_percent 1.5 w_um 0.01 l_um 0.01}
+
+test kit-mismatch-3 {unknown device} -body {
+    platiq::kit::mos_mismatch nfet
+} -returnCodes error -match glob -result {kit ihp-sg13g2 has no MOS device 'nfet'*}
+
+# A copy of the model files that use reads, with one mismatch line changed
+proc kit_copy {file from to} {
+    set models [platiq::kit::model_folder]
+    set base [file join $::scratch kit-[incr ::sandboxes]]
+    set folder [file join $base ihp-sg13g2 libs.tech ngspice models]
+    file mkdir $folder
+    foreach name {cornerMOShv.lib cornerRES.lib cornerCAP.lib resistors_mod.lib
+            resistors_mod_mismatch.lib sg13g2_moshv_mismatch.lib} {
+        file copy [file join $models $name] $folder
+    }
+    set text [read_text [file join $folder $file]]
+    write_text [file join $folder $file] [string map [list $from $to] $text]
+    return $base
+}
+
+test kit-mismatch-copy {the unchanged copy is a usable kit} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [kit_copy sg13g2_moshv_mismatch.lib {.param} {.param}]
+} -body {
+    platiq::kit::use ihp-sg13g2
+    platiq::kit::mos_mismatch sg13_hv_nmos
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    platiq::kit::use ihp-sg13g2
+} -result {delvto 0.007 factuo 0.005 dw 3e-9 dl 3e-9}
+
+foreach {name file from to message} {
+    delvto sg13g2_moshv_mismatch.lib {sg13g2_hv_nmos_delvto_mm  = 0.007} {sg13g2_hv_nmos_delvto_mm  = seven}
+        {*sg13g2_moshv_mismatch.lib: no usable .param sg13g2_hv_nmos_delvto_mm}
+    dl sg13g2_moshv_mismatch.lib {.param sg13g2_hv_pmos_dl_mm} {* sg13g2_hv_pmos_dl_mm}
+        {*sg13g2_moshv_mismatch.lib: no usable .param sg13g2_hv_pmos_dl_mm}
+    rsh resistors_mod_mismatch.lib {+smm_rsh=1.5} {+smm_rsh=x}
+        {*resistors_mod_mismatch.lib: model res_rppd has no usable smm_rsh}
+} {
+    test kit-mismatch-garbled-$name "a kit whose $name mismatch cannot be read" -setup {
+        set saved $env(PDK_ROOT)
+        set env(PDK_ROOT) [kit_copy $file $from $to]
+    } -body {
+        platiq::kit::use ihp-sg13g2
+    } -cleanup {
+        set env(PDK_ROOT) $saved
+        platiq::kit::use ihp-sg13g2
+    } -returnCodes error -match glob -result $message
+}
+
 # Corner mapping
 
 test kit-corner-1 {slow corner with worst-case passives} -body {
