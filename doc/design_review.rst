@@ -166,6 +166,6 @@ Second review
      - ``ctle:*`` pending, with this rule.
 
 The DC sweeps for case 1 were plain ngspice runs of the hand design's netlist at 5 uA and
-10 uA steps, outside the project's benches. The figures for case 2 and DR7 above come
-from the ``range`` bench in the whole ``signoff run`` on the extracted layout of the sized
-design.
+10 uA steps, outside the project's benches. The figures for DR2, DR3, DR7 and cases 1
+and 2 that name a bench come from the whole ``signoff run`` (signoff 1.6c) of commit
+92574c0 on the extracted layout of the sized design.

@@ -104,7 +104,7 @@ Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole mov
 
 The `range` bench sweeps the photocurrent from 0 to 1 mA in 2 uA steps at each gain setting and compares the chord transimpedance, (V(I) - V(0)) / I of the differential output, with the small-signal value that `tf` gives at zero current. On-off data with an average I swings from zero to 2I, so a setting holds an average when its chord stays within 1 dB up to twice that average. The bench prints this reach for each setting and the largest of the four as `max_input_ua`, which the stretch row `input_range` holds to 500 uA. It also prints the fold-back current, where the output at maximum gain has passed VH (`window_high_v`, 0.4 V) and falls below it again, because the input device has turned off and the photodiode model pulls `inp` negative (DR7).
 
-From the whole `signoff run` on the extracted layout:
+The figures in this section and the next come from the whole `signoff run` (signoff 1.6c) that `.ci/run` made in a clean clone of commit 92574c0, on the extracted layout:
 
 | corner | reach, setting 0 | 1 | 2 | 3 | `max_input_ua` | fold-back at maximum gain |
 |---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The l
 | fast | 0.383 | 0.574 | 0.486 | 0.228 |
 | fast_highr | 0.200 | 0.439 | 0.556 | 0.272 |
 
-At maximum gain the data mean lies below VH at every corner (0.164 to 0.383 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, from `signoff sim signoff/tia.toml range` at each corner on the extracted layout, and the AGC bench replaces them with transients.
+At maximum gain the data mean lies below VH at every corner (0.164 to 0.383 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, and the AGC bench replaces them with transients.
 
 The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps, each at the setting whose window holds it (the highest gain whose window top the average does not pass). It prints the largest deviation of a level step from the mean step. Within each window the error grows towards the window top, where the top level approaches the setting's 1 dB edge:
 
@@ -140,7 +140,7 @@ The 5% stretch row is missed only at slow, at the top of the windows of settings
 
 ## Supply rejection
 
-The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's window top. The halves share the supply and match in the dark, where the extracted layout gives 89 to 102 dB. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
+The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's window top. The halves share the supply and match in the dark, where the extracted layout gives 89 to 102 dB (same run as above). With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
 
 | corner | least PSRR, lit, setting 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
@@ -169,8 +169,8 @@ The gate-length term is a property of the kit's model. It draws dl once per inst
 
 | run | samples | sigma | 3 sigma about the mean | hand sigma | simulated over hand |
 |---|---|---|---|---|---|
-| `signoff run`, whole | 30 | 3.03 mV | 9.45 mV | 2.58 mV | 1.17 |
-| `make mc` | 300 | 2.45 mV | 7.52 mV | 2.58 mV | 0.95 |
+| `signoff run`, whole, 92574c0 | 30 | 3.03 mV | 9.45 mV | 2.58 mV | 1.17 |
+| `make mc`, work tree of 6300b7a | 300 | 2.45 mV | 7.52 mV | 2.58 mV | 0.95 |
 
 The stretch row allows 15 mV at three sigma, and both runs meet it.
 
