@@ -71,6 +71,20 @@ proc platiq::bench::close_taps {indent} {
     return "$indent[join $lines "\n$indent"]\n"
 }
 
+# One figure for each of the four settings, named and computed from a form in
+# which @ stands for the setting, then printed on one line
+proc platiq::bench::per_setting {name form indent} {
+    set lines {}
+    set names {}
+    foreach setting {0 1 2 3} {
+        set figure [string map [list @ $setting] $name]
+        lappend lines "${indent}let $figure = [string map [list @ $setting] $form]"
+        lappend names $figure
+    }
+    lappend lines "${indent}print [join $names]"
+    return [join $lines \n]\n
+}
+
 proc platiq::bench::window_list {design} {
     set currents {}
     foreach microamps [dict get $design window_top_ua] {
@@ -150,12 +164,7 @@ foreach setting 0 1 2 3
   end
 end
 
-let zt_tap0_dbohm = zt_dark\[0\]
-let zt_tap1_dbohm = zt_dark\[1\]
-let zt_tap2_dbohm = zt_dark\[2\]
-let zt_tap3_dbohm = zt_dark\[3\]
-print zt_tap0_dbohm zt_tap1_dbohm zt_tap2_dbohm zt_tap3_dbohm
-let gain_range_db = zt_dark\[0\] - zt_dark\[3\]
+[per_setting zt_tap@_dbohm {zt_dark[@]} {}]let gain_range_db = zt_dark\[0\] - zt_dark\[3\]
 print gain_range_db
 let bw_worst_tap_mhz = vecmin(bw_dark)
 let peaking_worst_tap_db = vecmax(peaking_dark)
@@ -290,22 +299,7 @@ foreach setting 0 1 2 3
 end
 
 if broken = 0
-  let zt_dc_tap0_dbohm = db(slopes\[0\])
-  let zt_dc_tap1_dbohm = db(slopes\[1\])
-  let zt_dc_tap2_dbohm = db(slopes\[2\])
-  let zt_dc_tap3_dbohm = db(slopes\[3\])
-  print zt_dc_tap0_dbohm zt_dc_tap1_dbohm zt_dc_tap2_dbohm zt_dc_tap3_dbohm
-  let reach_tap0_ua = reach\[0\] * 1e6
-  let reach_tap1_ua = reach\[1\] * 1e6
-  let reach_tap2_ua = reach\[2\] * 1e6
-  let reach_tap3_ua = reach\[3\] * 1e6
-  print reach_tap0_ua reach_tap1_ua reach_tap2_ua reach_tap3_ua
-  let data_mean_tap0_v = data_mean\[0\]
-  let data_mean_tap1_v = data_mean\[1\]
-  let data_mean_tap2_v = data_mean\[2\]
-  let data_mean_tap3_v = data_mean\[3\]
-  print data_mean_tap0_v data_mean_tap1_v data_mean_tap2_v data_mean_tap3_v
-  let max_input_ua = vecmax(reach) * 1e6
+[per_setting zt_dc_tap@_dbohm {db(slopes[@])} {  }][per_setting reach_tap@_ua {reach[@] * 1e6} {  }][per_setting data_mean_tap@_v {data_mean[@]} {  }]  let max_input_ua = vecmax(reach) * 1e6
   print max_input_ua
 else
   echo \"Error: a setting has no positive transimpedance, so the range is not measured\"
