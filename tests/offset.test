@@ -47,19 +47,19 @@ test offset-samples-4 {a sample without its log} -setup {
 
 test offset-samples-5 {a log without the figure} -body {
     platiq::offset::samples [sample_folder [list tt_sample_1 "Error: no such vector offset_mv\n"]]
-} -returnCodes error -match glob -result {*has 0 offset_mv lines, expected one}
+} -returnCodes error -match glob -result {*run.log: ngspice printed 0 values of offset_mv, not one}
 
 test offset-samples-6 {a log with the figure twice} -body {
     platiq::offset::samples [sample_folder [list tt_sample_1 "[log_of 1][log_of 2]"]]
-} -returnCodes error -match glob -result {*has 2 offset_mv lines, expected one}
+} -returnCodes error -match glob -result {*run.log: ngspice printed 2 values of offset_mv, not one}
 
 test offset-samples-7 {a garbled value} -body {
     platiq::offset::samples [sample_folder [list tt_sample_1 [log_of 1.2.3]]]
-} -returnCodes error -match glob -result {*garbled line 'offset_mv = 1.2.3'}
+} -returnCodes error -match glob -result {*run.log: ngspice printed offset_mv = 1.2.3, which is not a number}
 
 test offset-samples-8 {a value that is not finite} -body {
     platiq::offset::samples [sample_folder [list tt_sample_1 [log_of nan]]]
-} -returnCodes error -match glob -result {*garbled line 'offset_mv = nan'}
+} -returnCodes error -match glob -result {*run.log: ngspice printed offset_mv = nan, which is not a number}
 
 test offset-samples-9 {a folder that is not a sample} -body {
     platiq::offset::samples [sample_folder [list tt_nominal [log_of 1]]]

@@ -37,16 +37,10 @@ proc platiq::offset::Value {log} {
     set text [read $channel]
     close $channel
 
-    set lines [regexp -all -inline -line {^\s*offset_mv\s*=.*$} $text]
-    if {[llength $lines] != 1} {
-        error "$log has [llength $lines] offset_mv lines, expected one"
+    if {[catch {platiq::tables::figures $text offset_mv} figures]} {
+        error "$log: $figures"
     }
-    set line [string trim [lindex $lines 0]]
-    if {![regexp {^offset_mv\s*=\s*(\S+)$} $line -> value]
-            || ![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
-        error "$log: garbled line '$line'"
-    }
-    return $value
+    return [dict get $figures offset_mv]
 }
 
 # Count, mean, sample sigma, least and greatest of a list of values
