@@ -178,6 +178,19 @@ print bw_worst_tap_mhz peaking_worst_tap_db
     return $text
 }
 
+# Transimpedance at 1 MHz, -3 dB bandwidth and peaking at the current
+# state, as zt_dbohm, bw_mhz and peaking_db
+proc platiq::bench::zt_lines {} {
+    return [list \
+        "ac dec 50 1meg 3g" \
+        "let zt_db = db(mag(v(outp) - v(outn)))" \
+        "let zt_dbohm = zt_db\[0\]" \
+        "let z3 = zt_dbohm - 3" \
+        "meas ac f3db when zt_db = z3 fall = 1" \
+        "let bw_mhz = f3db / 1e6" \
+        "let peaking_db = vecmax(zt_db) - zt_dbohm"]
+}
+
 # Control lines that leave the input-referred noise from 1 Hz to 120 MHz in
 # nA in the vector name. ngspice integrates inoise only up to the last point of
 # a dec sweep (112 MHz for a 120 MHz stop) and reads high where the gain rolls

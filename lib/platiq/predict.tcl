@@ -77,13 +77,7 @@ proc platiq::predict::deck {design corner state} {
         "let vout = v(outp)" \
         "let idd_ma = -i(vdd) * 1e3" \
         "print id gm gds cgg cgd vin vout idd_ma" \
-        "ac dec 50 1meg 3g" \
-        "let zt_db = db(mag(v(outp) - v(outn)))" \
-        "let zt_dbohm = zt_db\[0\]" \
-        "let z3 = zt_dbohm - 3" \
-        "meas ac f3db when zt_db = z3 fall = 1" \
-        "let bw_mhz = f3db / 1e6" \
-        "let peaking_db = vecmax(zt_db) - zt_dbohm" \
+        {*}[platiq::bench::zt_lines] \
         "print zt_dbohm bw_mhz peaking_db" \
         {*}[platiq::bench::noise_lines noise_na] \
         "print noise_na" \
