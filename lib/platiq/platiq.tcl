@@ -10,6 +10,8 @@ commands:
   netlist CELL        write netlists/CELL.spice from designs/CELL/sizing.tcl
   benches CELL        write the testbenches of CELL into benches/
   draw CELL           write build/CELL/layout.json and draw build/gds/CELL.gds
+  extract CELL        extract build/gds/CELL.gds with klayout-pex into
+                      build/pex/CELL.spice (reduced) and CELL.full.spice
   tables [DEVICE [CONDITION]]
                       sweep the MOS devices and write the gm/ID tables
                       into build/gmid/ (all of them, or those named)
@@ -17,6 +19,11 @@ commands:
                       another device size
   check-predict CELL  compare the predictions in designs/CELL/sizing.tcl
                       with an ngspice run of netlists/CELL.spice at tt
+  check-pex CELL      compare the klayout-pex netlist with Magic's extraction
+                      (wiring capacitance, and figures at tt) and with
+                      the unreduced netlist
+  pex-cost CELL       time a transient with data on the schematic, Magic's
+                      and both klayout-pex netlists
   check-offset CELL FOLDER [REPORT]
                       compare the offset of the mismatch samples that signoff
                       left in FOLDER with a hand calculation, and write
@@ -31,7 +38,7 @@ commands:
 table commands the kit that every signoff/*.limits.toml names.}
 }
 
-foreach part {kit spec design netlist draw bench spice tables size predict offset} {
+foreach part {kit spec design netlist draw bench spice tables size predict offset pex} {
     source [file join $platiq::folder $part.tcl]
 }
 unset part
@@ -84,7 +91,7 @@ proc platiq::main {root arguments} {
             puts $platiq::usage
             return
         }
-        size - netlist - benches - draw - check-predict {
+        size - netlist - benches - draw - extract - check-predict - check-pex - pex-cost {
             Arguments $command $words 1 1 CELL
         }
         check-offset {
@@ -112,7 +119,7 @@ proc platiq::main {root arguments} {
 
     # Every check comes before the first write
     cd $root
-    if {$command in {size netlist benches draw check-predict check-offset}} {
+    if {$command in {size netlist benches draw extract check-predict check-pex pex-cost check-offset}} {
         set cell [lindex $words 0]
         if {$kit eq ""} {
             set kit [kit::name_of [file join signoff $cell.limits.toml]]
@@ -130,6 +137,24 @@ proc platiq::main {root arguments} {
                 error "the simulated offset differs from the hand calculation by more than a factor of $offset::bound"
             }
             return
+        }
+        switch -- $command {
+            extract {
+                pex::extract $cell
+                return
+            }
+            check-pex {
+                set misses [pex::check $cell $root]
+                if {$misses} {
+                    error "$misses klayout-pex figures differ from their reference by more than their bounds"
+                }
+                puts "every klayout-pex figure is within its bound"
+                return
+            }
+            pex-cost {
+                pex::cost $cell $root
+                return
+            }
         }
         if {$command eq "check-predict"} {
             set misses [predict::run $cell $root]

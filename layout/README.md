@@ -39,6 +39,17 @@ klayout -zz -r layout/check_guard.py -rd gds=build/gds/tia.gds
 
 It prints `guard ring: ok` and exits 0, prints one `guard ring: ...` line for each fault and exits 1, or prints `guard ring: cannot check, ...` and exits 2 when the file cannot be read or the input devices cannot be found. The fault `guard_ring_deleted` in `signoff/tia.toml` deletes the ring from the generator and must fail it.
 
+## Extraction
+
+`pex.py` starts klayout-pex with one change: it sets the kit LVS deck's `disable_tap_extraction` switch, so that each ntap1 and ptap1 is read as a tie between its contact and its well, as Magic and signoff read it. Without it the deck makes every tap a two-terminal device, and the pmos n-wells end up on a net of their own. `make pex` runs it from the virtual environment in `build/kpex`:
+
+```
+build/kpex/bin/python layout/pex.py extract --pdk ihp-sg13g2 --gds build/gds/tia.gds \
+    --schematic netlists/tia.spice --cell tia --2.5D --mode RC --reduce ticer ...
+```
+
+`bin/platiq extract tia` gives the whole command line and turns the output into `build/pex/tia.spice` (see the TIA core document, section Extraction).
+
 ## Netlist conventions
 
 LVS matches the schematic lines exactly as `bin/platiq netlist` writes them today:
