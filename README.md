@@ -8,12 +8,12 @@ On a fresh machine, two commands are needed:
 
 ```
 make        # gm/ID tables, then sizing, netlist, testbenches and layout of the TIA
-make test   # the same, tests, the tables and predictions against ngspice, then sign-off
+make test   # the same, the klayout-pex extraction, tests, the tables and predictions against ngspice, then sign-off
 ```
 
-Only the verdict SIGNOFF PASS counts as signed off.
+Only the verdict SIGNOFF PASS counts as signed off. signoff judges the TIA on the klayout-pex netlist that `make pex` writes to `build/pex/tia.spice`.
 
-The steps can also be run one at a time with `make tables`, `make size`, `make netlist`, `make benches`, `make draw`, `make check` (tests only), `make check-tables`, `make check-predict`, `make check-guard` (the input guard ring in the GDS), `make signoff` and `make check-offset` (signoff's mismatch samples against a hand calculation). `make mc` runs 300 mismatch samples outside CI and writes `doc/tia_offset.md`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
+The steps can also be run one at a time with `make tables`, `make size`, `make netlist`, `make benches`, `make draw`, `make pex` (klayout-pex extraction), `make check` (tests only), `make check-tables`, `make check-predict`, `make check-guard` (the input guard ring in the GDS), `make check-pex` (the klayout-pex netlist against Magic's extraction and against its own unreduced form), `make signoff` and `make check-offset` (signoff's mismatch samples against a hand calculation). `make pex-cost` times a transient with data on every netlist and runs outside CI. `make mc` runs 300 mismatch samples outside CI and writes `doc/tia_offset.md`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
 
 `make size` reads the design choices in `designs/tia/design.tcl` (margins, search ranges, tap rules), the rows of `signoff/tia.limits.toml` and the gm/ID tables, and writes `designs/tia/sizing.tcl` with the chosen sizes and the predicted figures at every corner (doc/tia.md). `make check-predict` compares the predictions at tt with an ngspice run of the netlist.
 
@@ -35,18 +35,19 @@ bin/platiq bias sg13_hv_nmos ss 1 12 1.2 0.5        # VGS and current density fo
 | KLayout | 0.30 |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command |
+| klayout-pex | 0.6.12, from PyPI into `build/kpex` by `make pex`, with the packages pinned in `layout/pex-requirements.txt` (needs Python 3.12 or newer, Debian's `python3` with `python3-venv`) |
 
 ## Folders
 
 | folder | contents |
 | --- | --- |
 | `bin/` | the `platiq` command |
-| `lib/platiq/` | the Tcl package: kit, limits reader, ngspice runner, gm/ID tables, sizer, design loader, netlist, testbench and layout writers, prediction check |
+| `lib/platiq/` | the Tcl package: kit, limits reader, ngspice runner, gm/ID tables, sizer, design loader, netlist, testbench and layout writers, prediction check, extraction and its comparison with Magic |
 | `designs/<cell>/` | the design choices of each cell (`design.tcl`) and the sizing that `platiq size` writes from them (`sizing.tcl`) |
 | `netlists/` | netlists written by `platiq netlist` |
 | `benches/` | ngspice testbenches written by `platiq benches` |
-| `layout/` | the KLayout generators |
+| `layout/` | the KLayout generators, the guard ring check and the klayout-pex launcher |
 | `signoff/` | sign-off configuration, limits and pending items |
 | `doc/` | design notes |
 | `tests/` | tcltest suites, run by `tests/all.tcl`, with their inputs in `tests/cases/` and the listed misses in `tests/misses` |
-| `build/` | gm/ID tables, generated layout parameters, GDS and sign-off reports (not kept in git) |
+| `build/` | gm/ID tables, generated layout parameters, GDS, the klayout-pex environment and netlists, and sign-off reports (not kept in git) |
