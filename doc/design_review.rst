@@ -3,7 +3,8 @@ Design review
 
 The first review of the plan found ten faults (DR1 to DR10). A second review of the plan
 and the specification added six cases, which were read, not simulated, and we ran the
-shortest simulation for each one that bears on a built block. This table keeps both, with
+shortest simulation for each one that bears on a built block. A review of the plan changes
+after the first landing found four more (DR11 to DR14). These tables keep all of them, with
 the fix or the reason for none and the test or run that covers each.
 
 First review
@@ -164,6 +165,59 @@ Second review
      - The equalizer's benches must carry a stated driver input load, and a check must
        hold its input capacitance with wiring to 150 fF per side.
      - ``ctle:*`` pending, with this rule.
+
+Review of the plan changes after the first landing
+--------------------------------------------------
+
+Sign-off moved from Magic's extraction to klayout-pex after the first landing, and this
+review found four faults in that move (DR11 to DR14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR11
+     - high
+     - signoff simulates a project's own netlist as written, and the unreduced
+       klayout-pex netlist makes every transient several times slower than Magic's.
+     - ``make pex`` reduces the RC network with klayout-pex's TICER at 0.1 ps, which
+       leaves 327 of 3,086 resistors. ``make check-pex`` holds the reduced netlist's
+       Zt to 0.1 dB and bandwidth to 2% of the unreduced one at tt, dark and lit (both
+       agree to 0.001 dB and 0.01%).
+     - ``make check-pex`` in ``make test``. ``make pex-cost`` times a 1 us transient
+       with 100 Mb/s data on every netlist, outside CI. In the work tree of feba941 it
+       took 4.96 s per simulated us on the schematic, 51.45 s on Magic's netlist,
+       52.46 s on the reduced and 369.39 s on the unreduced klayout-pex netlist. The
+       AGC issue sets its bench lengths from these figures.
+   * - DR12
+     - high
+     - With full-depth data the lower taps fold back too, so the loop can stop two taps
+       short of the right one.
+     - Not built yet. It belongs to the AGC issue.
+     - AGC issue (``tia:spec:agc_tap_error`` pending).
+   * - DR13
+     - medium
+     - klayout-pex leaves the models' ``pre_layout=1``, which adds an estimate of the
+       overlap and fringe capacitance on top of the extracted wiring.
+     - ``bin/platiq extract`` writes ``pre_layout=0`` on every sg13_hv MOS.
+       ``pex-extract-pre-layout`` checks each MOS line. At tt the bandwidth on the
+       klayout-pex netlist is within 1.6% of Magic's, where a scratch run of the same
+       deck with ``pre_layout`` left at 1 read 7.3% lower than with 0.
+     - ``make check-pex`` holds the klayout-pex bandwidth at tt within 4% of Magic's,
+       dark and lit.
+   * - DR14
+     - medium
+     - A fault that changes the schematic or layout leaves a stale klayout-pex netlist,
+       which signoff refuses, so the row ends in an error and the fault is not caught.
+     - Both TIA faults run ``make pex`` in their ``build`` line.
+     - ``faults`` in ``signoff run``: in the run of feba941 with ``extracted`` set,
+       ``feedback_halved`` fails ``zt_max_gain`` (66.64 dBOhm at slow_lowr) and
+       ``feedback_shorted`` fails ``lvs`` (inp shorted to outp, inn to outn).
 
 The DC sweeps for case 1 were plain ngspice runs of the hand design's netlist at 5 uA and
 10 uA steps, outside the project's benches. The figures for DR2, DR3, DR7 and cases 1

@@ -2,18 +2,20 @@
 
 The times below are the wall-clock seconds that `.ci/run` printed for its stages, in a fresh clone with an empty HOME and no standard input. The first run used all eight cores of this machine. The second was started as `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, which holds it to two cores as on a CI machine and also gives the peak memory.
 
-| stage | 8 cores, f3430f8 | 2 cores, f3430f8 | 2 cores, 6300b7a |
-|---|---|---|---|
-| install (nothing was missing) | 0 | 0 | 0 |
-| `make tables`: 144 sweeps into six gm/ID tables | 10 | 20 | 17 |
-| `make all`: sizing, netlist, testbenches, layout | 64 | 61 | 54 |
-| `make check`: tcltest suites, one table swept in a sandbox and three sizer runs among them | 45 | 45 | 107 |
-| `make check-tables`: six direct ngspice runs against the tables | 11 | 12 | 9 |
-| `make check-predict`: two ngspice runs of the sized TIA at tt | 1 | 0 | 1 |
-| `make check-guard`: the guard ring check on the TIA's GDS | | | 2 |
-| `make signoff`: `signoff run signoff/tia.toml`, faults included | 31 | 69 | 119 |
-| `make check-offset`: one ngspice operating point and the 30 samples | | | 0 |
-| whole run | 162 | 208 | 309 |
+| stage | 8 cores, f3430f8 | 2 cores, f3430f8 | 2 cores, 6300b7a | 2 cores, feba941 |
+|---|---|---|---|---|
+| install (nothing was missing) | 0 | 0 | 0 | 0 |
+| `make tables`: 144 sweeps into six gm/ID tables | 10 | 20 | 17 | 20 |
+| `make all`: sizing, netlist, testbenches, layout | 64 | 61 | 54 | 80 |
+| `make pex`: the klayout-pex environment and the extraction | | | | 85 |
+| `make check`: tcltest suites, one table swept in a sandbox and three sizer runs among them | 45 | 45 | 107 | 119 |
+| `make check-tables`: six direct ngspice runs against the tables | 11 | 12 | 9 | 12 |
+| `make check-predict`: two ngspice runs of the sized TIA at tt | 1 | 0 | 1 | 1 |
+| `make check-guard`: the guard ring check on the TIA's GDS | | | 2 | 4 |
+| `make check-pex`: Magic's extraction and eight ngspice runs at tt | | | | 38 |
+| `make signoff`: `signoff run signoff/tia.toml`, faults included | 31 | 69 | 119 | 198 |
+| `make check-offset`: one ngspice operating point and the 30 samples | | | 0 | 0 |
+| whole run | 162 | 208 | 309 | 557 |
 
 The first two runs were of the commit that added the TIA sizer (f3430f8), started together on this machine, so the eight-core run shared two of its cores with the other. The third was of the commit that added the range, PSRR, 4-PAM and mismatch benches and the guard ring check (6300b7a), run alone. The largest resident set of any one process in both two-core runs was 409 MB, and it belongs to sign-off.
 
@@ -25,4 +27,19 @@ The tables alone were timed as `/usr/bin/time -v bin/platiq tables`, and on two 
 
 Two settings keep the table runs this short. ngspice built with OpenMP runs two threads per simulation whatever OMP_NUM_THREADS says, and two such runs on two cores spun against each other until one 0.25 s sweep took 24 s. Every run folder's `.spiceinit` and every generated testbench therefore sets `num_threads=1`. GNU nproc follows OMP_NUM_THREADS too, which `.ci/run` sets to 1, so platiq asks it for the core count without that variable. Before that change the table build ran one sweep at a time in CI and took 43 s on eight cores.
 
-The first TIA landing measured 44 s on eight cores and 100 s on two, before the tables. The AGC co-simulation, the slowest bench in the plan, and the klayout-pex extraction are not built yet.
+The first TIA landing measured 44 s on eight cores and 100 s on two, before the tables. The AGC co-simulation, the slowest bench in the plan, is not built yet.
+
+## Extraction
+
+The fourth run was of the commit that moved sign-off onto the klayout-pex netlist (feba941), started as above in a clean clone, alone on the machine. It took 9 min 17 s in all and its largest process stayed at 409 MB. `make pex` took 85 s. Of that, the virtual environment and its packages take about 20 s (21 s when timed alone on eight cores), and klayout-pex itself 60 to 100 s on one thread, about half of it in writing out the RC netlist. The faults group of sign-off took 95 s, because both TIA faults run `make pex` on their copies, side by side. The spec group took 102 s against 31 s for the same benches on eight cores.
+
+A transient on the signed-off netlist costs about as much as on Magic's. `make pex-cost` ran 1 us of 100 Mb/s PRBS7 data at 100 uA average at tt on each netlist, one at a time, in the work tree of feba941 on eight idle cores:
+
+| netlist | seconds per simulated us |
+|---|---|
+| schematic | 4.96 |
+| Magic's extraction | 51.45 |
+| klayout-pex, reduced by TICER at 0.1 ps (signed off) | 52.46 |
+| klayout-pex, unreduced | 369.39 |
+
+These are the figures that the AGC bench lengths are to be derived from.

@@ -64,18 +64,18 @@ Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm
 
 ## Results
 
-The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from `signoff run signoff/tia.toml` (signoff 1.6c) on the extracted layout with its RC parasitics, at the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
+The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from the whole `signoff run signoff/tia.toml` (signoff 1.6c) that `.ci/run` made in a clean clone of commit feba941, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
 
 | figure | predicted | after extraction | worst corner | limit |
 |---|---|---|---|---|
-| Zt at maximum gain | 73.01 dBOhm | 72.94 dBOhm | slow_lowr, at the window top | at least 72 |
-| bandwidth at maximum gain | 140.3 MHz | 132.1 MHz | slow, at the window top | at least 120 |
+| Zt at maximum gain | 73.01 dBOhm | 72.95 dBOhm | slow_lowr, at the window top | at least 72 |
+| bandwidth at maximum gain | 140.3 MHz | 133.3 MHz | slow, at the window top | at least 120 |
 | peaking at maximum gain | 0 dB | 0 dB | every corner | at most 1.5 |
-| input noise, 1 Hz to 120 MHz | 35.4 nA | 38.7 nA | slow_lowr | at most 60 |
-| supply current at 3.3 V | 4.45 mA | 4.45 mA | fast, all taps closed | at most 5 |
+| input noise, 1 Hz to 120 MHz | 35.4 nA | 38.8 nA | slow_lowr | at most 60 |
+| supply current at 3.3 V | 4.45 mA | 4.42 mA | fast, all taps closed | at most 5 |
 | core area | 3248 um2 | 3248 um2 | | at most 20000 |
-| gain range | 18.33 dB | 18.83 dB | slow_lowr | at least 18 |
-| least bandwidth over the taps | 140.3 MHz | 132.1 MHz | slow, maximum gain | at least 120 |
+| gain range | 18.33 dB | 18.79 dB | slow_lowr | at least 18 |
+| least bandwidth over the taps | 140.3 MHz | 133.3 MHz | slow, maximum gain | at least 120 |
 
 `make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both.
 
@@ -99,6 +99,73 @@ The sized design is close to the hand design of the first release, with a narrow
 The sized design gives up bandwidth margin for 7% less area, and its taps step further apart.
 
 Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped.
+
+## Extraction
+
+signoff judges the TIA on a netlist that klayout-pex extracts from the layout. `make pex` runs klayout-pex 0.6.12 (2.5D engine, RC mode, one thread) on `build/gds/tia.gds` through `layout/pex.py`, and `bin/platiq extract tia` writes two netlists from its output:
+
+| file | contents |
+|---|---|
+| `build/pex/tia.spice` | the netlist that signoff simulates (the `extracted` key in `signoff/tia.toml`), reduced by TICER at 0.1 ps |
+| `build/pex/tia.full.spice` | the same extraction unreduced, kept for the comparison below |
+
+klayout-pex writes the ports in its own order (`inp inn outp outn vdd t1 t2 t3 vss`), so they are mapped by name to the schematic's. Every sg13_hv MOS gets `pre_layout=0`, because the extracted wiring already holds the overlap and fringe capacitance that the model would otherwise estimate on top (DR13). The step stops, and leaves neither file behind, when klayout-pex exits non-zero or writes no netlist, or when its netlist lacks the `tia` subcircuit, its `.ends`, a port of the schematic or any MOS.
+
+### Well ties
+
+klayout-pex finds devices and nets with the kit's own KLayout LVS deck. By default that deck extracts each ntap1 and ptap1 as a two-terminal device between the tie and its well, so the n-well under all fifteen pmos devices became a net of its own, tied to vdd only through an `ntap1` instance, and signoff refused the netlist ("port vdd lacks 15 sg13_hv_pmos body"). The layout was not at fault. The tie is the kit's ntap1 PCell, contacted and strapped to the vdd rail in Metal1, and Magic and signoff both read it as a wire. The deck has a switch for this (`disable_tap_extraction`) that connects each tie to its well, but klayout-pex passes a fixed set of deck parameters that leaves it out, so `layout/pex.py` sets it before klayout-pex starts. `bin/platiq extract` refuses a netlist that still holds a tap device.
+
+klayout-pex's own LVS step still prints "Netlists don't match". Its reader takes MOS and rppd devices only from CDL lines (M and R), and our schematic is written for ngspice with X lines, so it reads the 24 nets of the schematic and no device. It also runs without combining parallel devices. The RC network is built from the layout's connectivity, which that comparison does not change, and signoff's `lvs` check matches the klayout-pex netlist with the schematic (42 devices and 9 ports).
+
+### Reduction
+
+Unreduced, the netlist holds 3,086 resistors and 6,235 capacitors, and a transient costs about seven times as much as on Magic's netlist. TICER at 0.1 ps leaves 327 resistors and 3,309 capacitors. `make pex-cost` times 1 us of 100 Mb/s PRBS7 on-off light at 100 uA average at tt, one ngspice run at a time, in the work tree of commit feba941:
+
+| netlist | resistors | seconds per simulated us |
+|---|---|---|
+| schematic | 0 | 4.96 |
+| Magic's extraction | 433 | 51.45 |
+| klayout-pex, reduced (signed off) | 327 | 52.46 |
+| klayout-pex, unreduced | 3,086 | 369.39 |
+
+The reduced netlist costs 1.02 times Magic's, inside the factor of two that the AGC benches can afford (DR11), and the output swing agrees with the unreduced netlist to 0.1 mV.
+
+### Against Magic
+
+`make check-pex` has `signoff extract` write Magic's extraction of the same GDS (`-D pex_netlist=` empties the `extracted` key), and compares three things:
+
+- the wiring capacitance of `inp` and `outp`, summed over every capacitor with one terminal on the net, must agree with Magic's within a factor of 1.5 either way;
+- Zt and bandwidth at tt, dark and lit, on the reduced netlist must lie within 0.1 dB and 2% of the unreduced one;
+- the bandwidth at tt, dark and lit, on the reduced netlist must lie within 4% of Magic's. A scratch run of the same deck with `pre_layout` left at 1 read 7.3% lower, so this catches DR13.
+
+The figures below are from `make check-pex` in the work tree of commit feba941.
+
+| net | klayout-pex | Magic | ratio |
+|---|---|---|---|
+| `inp` | 9.64 fF | 10.98 fF | 1.14 |
+| `outp` | 19.43 fF | 22.97 fF | 1.18 |
+
+| netlist at tt | Zt dark | Zt lit | bandwidth dark | bandwidth lit | noise dark | noise lit |
+|---|---|---|---|---|---|---|
+| schematic | 74.26 dBOhm | 74.12 dBOhm | 199.8 MHz | 180.5 MHz | 31.30 nA | 32.18 nA |
+| Magic's extraction | 74.26 dBOhm | 74.12 dBOhm | 199.1 MHz | 179.6 MHz | 31.46 nA | 32.36 nA |
+| klayout-pex, reduced | 74.27 dBOhm | 74.12 dBOhm | 202.2 MHz | 181.9 MHz | 31.54 nA | 32.46 nA |
+| klayout-pex, unreduced | 74.27 dBOhm | 74.12 dBOhm | 202.2 MHz | 181.9 MHz | 31.54 nA | 32.46 nA |
+
+Over all of its wiring klayout-pex finds 143.5 fF against Magic's 217.4 fF (signoff's `pex` figure), above the half that signoff requires. The signal nets agree within 18%, and the rest of the difference lies on the supply and control nets. With `pre_layout=0` on both, the klayout-pex netlist reads 1.3% to 1.5% more bandwidth than Magic's.
+
+The six binding rows on both netlists, each the worst over the five corners, dark and lit:
+
+| row | klayout-pex (signed off) | Magic | corner |
+|---|---|---|---|
+| Zt at maximum gain | 72.95 dBOhm | 72.94 dBOhm | slow_lowr |
+| bandwidth | 133.3 MHz | 132.1 MHz | slow |
+| peaking | 0 dB | 0 dB | every corner |
+| noise | 38.81 nA | 38.71 nA | slow_lowr |
+| supply current | 4.421 mA | 4.452 mA | fast |
+| core area | 3248 um2 | 3248 um2 | |
+
+The klayout-pex column comes from the whole `signoff run` that `.ci/run` made in a clean clone of commit feba941 on two cores, and the Magic column from `signoff run signoff/tia.toml -D pex_netlist= --only lvs,pex,spec` in the same clone right after it. The stretch rows move as little: gain range 18.79 against 18.83 dB, input range 468.7 against 470.4 uA, 4-PAM spacing 11.04% against 10.77% and offset 9.00 against 9.45 mV (three sigma of 30). The dark PSRR at tt falls from 91 to 101 dB on Magic's netlist to 63 to 67 dB on klayout-pex's, because the two halves' extracted wiring differs slightly, while the lit figures, which set the row, agree within 0.3 dB.
 
 ## Input range and linearity
 
@@ -175,6 +242,10 @@ The gate-length term is a property of the kit's model. It draws dl once per inst
 The stretch row allows 15 mV at three sigma, and both runs meet it.
 
 ## Known limits
+
+- klayout-pex's own LVS comparison reads no device from our schematic, so its "Netlists don't match" is not used. The match is signoff's `lvs` check on the klayout-pex netlist.
+- `layout/pex.py` sets the tie switch in klayout-pex's LVS runner, which is not an option of its command line. A klayout-pex that renames the runner stops with a Python error, and one that drops the parameter writes taps as devices, which `bin/platiq extract` refuses. `layout/pex-requirements.txt` pins 0.6.12.
+- The costs per simulated microsecond are the analysis times of one run each on a shared machine. They are recorded, not checked in CI.
 
 - The sizer takes the on-resistance of each transmission gate from its nmos alone, because the pmos, with about 2 V of body bias, lies outside the tables' VSB range of 0 to 1 V. It therefore overstates the switch and reads the gain range 0.5 dB low at slow_lowr. Where the input rises above 1 V with all loads closed, the nmos is looked up at VSB = 1 V.
 - The load switches and the open switches' capacitance are taken once, at tt.
