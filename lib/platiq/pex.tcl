@@ -312,13 +312,18 @@ proc platiq::pex::netlists {cell} {
             hint "run platiq extract $cell"]]
 }
 
-proc platiq::pex::Require {netlists names} {
-    foreach name $names {
-        set path [dict get $netlists $name path]
-        if {![file isfile $path]} {
-            error "$path not found, [dict get $netlists $name hint]"
+# Every netlist, the typical corner and the design, or an error naming the
+# first netlist that is missing
+proc platiq::pex::Inputs {cell root} {
+    set netlists [netlists $cell]
+    dict for {name netlist} $netlists {
+        if {![file isfile [dict get $netlist path]]} {
+            error "[dict get $netlist path] not found, [dict get $netlist hint]"
         }
     }
+    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
+    set corner [platiq::size::typical [platiq::size::corners $spec]]
+    return [list $netlists $corner [platiq::design::load $cell $root]]
 }
 
 proc platiq::pex::Header {corner title} {
@@ -365,11 +370,7 @@ proc platiq::pex::check {cell root} {
     variable magic_bounds
     variable Logs
 
-    set netlists [netlists $cell]
-    Require $netlists [dict keys $netlists]
-    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
-    set corner [platiq::size::typical [platiq::size::corners $spec]]
-    set design [platiq::design::load $cell $root]
+    lassign [Inputs $cell $root] netlists corner design
     set top [lindex [platiq::bench::window_list $design] 0]
     set misses 0
 
@@ -480,11 +481,7 @@ proc platiq::pex::cost_deck {cell design corner netlist label} {
 proc platiq::pex::cost {cell root} {
     variable data
     variable Logs
-    set netlists [netlists $cell]
-    Require $netlists [dict keys $netlists]
-    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
-    set corner [platiq::size::typical [platiq::size::corners $spec]]
-    set design [platiq::design::load $cell $root]
+    lassign [Inputs $cell $root] netlists corner design
     set microseconds [expr {[dict get $data bits] * [dict get $data bit_ns] / 1000.0}]
 
     set jobs {}
