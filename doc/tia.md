@@ -115,7 +115,7 @@ klayout-pex writes the ports in its own order (`inp inn outp outn vdd t1 t2 t3 v
 
 klayout-pex finds devices and nets with the kit's own KLayout LVS deck. By default that deck extracts each ntap1 and ptap1 as a two-terminal device between the tie and its well, so the n-well under all fifteen pmos devices became a net of its own, tied to vdd only through an `ntap1` instance, and signoff refused the netlist ("port vdd lacks 15 sg13_hv_pmos body"). The layout was not at fault. The tie is the kit's ntap1 PCell, contacted and strapped to the vdd rail in Metal1, and Magic and signoff both read it as a wire. The deck has a switch for this (`disable_tap_extraction`) that connects each tie to its well, but klayout-pex passes a fixed set of deck parameters that leaves it out, so `layout/pex.py` sets it before klayout-pex starts. `bin/platiq extract` refuses a netlist that still holds a tap device.
 
-klayout-pex's own LVS step still prints "Netlists don't match". Its reader takes MOS and rppd devices only from CDL lines (M and R), and our schematic is written for ngspice with X lines, so it reads the 24 nets of the schematic and no device. It also runs without combining parallel devices. The RC network is built from the layout's connectivity, which that comparison does not change, and signoff's `lvs` check matches the klayout-pex netlist with the schematic (42 devices and 9 ports).
+klayout-pex's own LVS step still prints "Netlists don't match". The deck's reader builds MOS and resistor devices from CDL element lines (M and R), and our schematic is written for ngspice with X lines, so the schematic in its LVS database holds the 24 nets and no device. It also runs without combining parallel devices. The RC network is built from the layout's connectivity, which that comparison does not change, and signoff's `lvs` check matches the klayout-pex netlist with the schematic (42 devices and 9 ports).
 
 ### Reduction
 
