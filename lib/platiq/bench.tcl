@@ -178,6 +178,18 @@ print bw_worst_tap_mhz peaking_worst_tap_db
     return $text
 }
 
+# Opening lines of a deck that runs a netlist of the TIA at one corner at
+# maximum gain, up to its .control block
+proc platiq::bench::corner_head {title corner netlist design photocurrent} {
+    return [list $title \
+        {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
+            res [dict get $corner res] cap [dict get $corner cap]]] \
+        ".temp [dict get $corner temp]" \
+        ".param vdd = [dict get $corner vdd]" \
+        ".include [file normalize $netlist]" \
+        [circuit $design $photocurrent "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"]]
+}
+
 # Transimpedance at 1 MHz, -3 dB bandwidth and peaking at the current
 # state, as zt_dbohm, bw_mhz and peaking_db
 proc platiq::bench::zt_lines {} {

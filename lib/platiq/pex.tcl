@@ -326,22 +326,14 @@ proc platiq::pex::Inputs {cell root} {
     return [list $netlists $corner [platiq::design::load $cell $root]]
 }
 
-proc platiq::pex::Header {corner title} {
-    return [list $title \
-        {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
-            res [dict get $corner res] cap [dict get $corner cap]]] \
-        ".temp [dict get $corner temp]" \
-        ".param vdd = [dict get $corner vdd]"]
-}
 
 # Transimpedance, bandwidth and noise of one netlist at maximum gain, dark
 # or at the window-top photocurrent
 proc platiq::pex::figure_deck {cell design corner netlist label photocurrent} {
-    set lines [Header $corner "$cell $label: transimpedance, bandwidth and noise at [dict get $corner name] (written by bin/platiq check-pex $cell)"]
+    set lines [platiq::bench::corner_head \
+        "$cell $label: transimpedance, bandwidth and noise at [dict get $corner name] (written by bin/platiq check-pex $cell)" \
+        $corner $netlist $design "dc $photocurrent ac 1"]
     lappend lines \
-        ".include [file normalize $netlist]" \
-        [platiq::bench::circuit $design "dc $photocurrent ac 1" \
-            "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"] \
         ".control" \
         "set noaskquit" \
         "set num_threads=1" \
@@ -459,11 +451,10 @@ proc platiq::pex::data_source {bits bit_ns edge_ns average_ua} {
 proc platiq::pex::cost_deck {cell design corner netlist label} {
     variable data
     set stop [expr {[dict get $data bits] * [dict get $data bit_ns]}]
-    set lines [Header $corner "$cell $label: cost of a transient with PRBS7 data (written by bin/platiq pex-cost $cell)"]
+    set lines [platiq::bench::corner_head \
+        "$cell $label: cost of a transient with PRBS7 data (written by bin/platiq pex-cost $cell)" \
+        $corner $netlist $design [data_source {*}[dict values $data]]]
     lappend lines \
-        ".include [file normalize $netlist]" \
-        [platiq::bench::circuit $design [data_source {*}[dict values $data]] \
-            "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"] \
         ".control" \
         "set noaskquit" \
         "set num_threads=1" \

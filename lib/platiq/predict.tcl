@@ -56,19 +56,14 @@ proc platiq::predict::deck {design corner state} {
         set photocurrent [expr {[lindex [dict get $design window_top_ua] 0] * 1e-6}]
     }
     set device [platiq::kit::device nmos]
-    set lines [list \
+    set lines [platiq::bench::corner_head \
         "tia $state: predicted figures against ngspice (written by bin/platiq check-predict tia)" \
-        {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
-            res [dict get $corner res] cap [dict get $corner cap]]] \
-        ".temp [dict get $corner temp]" \
-        ".param vdd = [dict get $corner vdd]" \
-        ".include [file normalize netlists/tia.spice]" \
-        [platiq::bench::circuit $design "dc $photocurrent ac 1" \
-            "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"] \
+        $corner netlists/tia.spice $design "dc $photocurrent ac 1"]
+    lappend lines \
         ".control" \
         "set noaskquit" \
         "set num_threads=1" \
-        "op"]
+        "op"
     foreach name {id gm gds cgg cgd} {
         lappend lines "let $name = [join [platiq::kit::probes $device xdut.xminp $name] { + }]"
     }
