@@ -1,5 +1,6 @@
 tia_noise: input-referred noise current of the TIA at maximum gain (written by bin/platiq benches tia from designs/tia/sizing.tcl)
 .param iph = 0
+.param tap1 = 0 tap2 = 0 tap3 = 0
 
 .param cpd = 1.1168361883511716e-12
 .param cload = 150e-15
@@ -17,14 +18,54 @@ Cloadn outn vss {cload}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vt1 t1 vss 0
-Vt2 t2 vss 0
-Vt3 t3 vss 0
+Vt1 t1 vss {tap1*vdd}
+Vt2 t2 vss {tap2*vdd}
+Vt3 t3 vss {tap3*vdd}
 
 .control
 set noaskquit
 set num_threads=1
-foreach current 0 100e-6
+
+* step-down edges of the gain settings
+let vh = 0.4
+let detector_offset = 0.02
+let upper = vh + detector_offset
+let lower = vh - detector_offset
+let edges = vector(4) * 0 + 500e-6
+let early_edges = vector(4) * 0 + 500e-6
+foreach setting 0
+  if $setting = 1
+    alterparam tap1 = 1
+  end
+  if $setting = 2
+    alterparam tap2 = 1
+  end
+  if $setting = 3
+    alterparam tap3 = 1
+  end
+  reset
+  dc Iph 0 1m 1u
+  let vd = v(outp) - v(outn)
+  if vd[0] >= lower
+    echo "Error: setting $setting reads above VH less the detector offset with no light"
+    quit 1
+  end
+  if vecmax(vd) < upper
+    echo "Error: setting $setting never reaches VH plus the detector offset up to 1 mA"
+    quit 1
+  end
+  meas dc crossing when vd = upper rise = 1
+  let edges[$setting] = crossing
+  meas dc crossing when vd = lower rise = 1
+  let early_edges[$setting] = crossing
+  destroy $curplot
+end
+alterparam tap1 = 0
+alterparam tap2 = 0
+alterparam tap3 = 0
+
+let top = edges[0]
+foreach current 0 $&top
   alterparam iph = $current
   reset
   noise v(outp, outn) iph dec 20 1 100k

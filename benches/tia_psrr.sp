@@ -25,7 +25,44 @@ Vt3 t3 vss {tap3*vdd}
 .control
 set noaskquit
 set num_threads=1
-compose window_top values 100e-6 200e-6 400e-6 500e-6
+
+* step-down edges of the gain settings
+let vh = 0.4
+let detector_offset = 0.02
+let upper = vh + detector_offset
+let lower = vh - detector_offset
+let edges = vector(4) * 0 + 500e-6
+let early_edges = vector(4) * 0 + 500e-6
+foreach setting 0 1 2
+  if $setting = 1
+    alterparam tap1 = 1
+  end
+  if $setting = 2
+    alterparam tap2 = 1
+  end
+  if $setting = 3
+    alterparam tap3 = 1
+  end
+  reset
+  dc Iph 0 1m 1u
+  let vd = v(outp) - v(outn)
+  if vd[0] >= lower
+    echo "Error: setting $setting reads above VH less the detector offset with no light"
+    quit 1
+  end
+  if vecmax(vd) < upper
+    echo "Error: setting $setting never reaches VH plus the detector offset up to 1 mA"
+    quit 1
+  end
+  meas dc crossing when vd = upper rise = 1
+  let edges[$setting] = crossing
+  meas dc crossing when vd = lower rise = 1
+  let early_edges[$setting] = crossing
+  destroy $curplot
+end
+alterparam tap1 = 0
+alterparam tap2 = 0
+alterparam tap3 = 0
 
 foreach setting 0 1 2 3
   if $setting = 1
@@ -37,7 +74,10 @@ foreach setting 0 1 2 3
   if $setting = 3
     alterparam tap3 = 1
   end
-  let top = window_top[$setting]
+  let top = edges[$setting]
+  if top > edges[3]
+    let top = edges[3]
+  end
   foreach current 0 $&top
     alterparam iph = $current
     reset

@@ -24,7 +24,52 @@ Vt3 t3 vss {tap3*vdd}
 .control
 set noaskquit
 set num_threads=1
+
+* step-down edges of the gain settings
 let vh = 0.4
+let detector_offset = 0.02
+let upper = vh + detector_offset
+let lower = vh - detector_offset
+let edges = vector(4) * 0 + 500e-6
+let early_edges = vector(4) * 0 + 500e-6
+foreach setting 0 1 2
+  if $setting = 1
+    alterparam tap1 = 1
+  end
+  if $setting = 2
+    alterparam tap2 = 1
+  end
+  if $setting = 3
+    alterparam tap3 = 1
+  end
+  reset
+  dc Iph 0 1m 1u
+  let vd = v(outp) - v(outn)
+  if vd[0] >= lower
+    echo "Error: setting $setting reads above VH less the detector offset with no light"
+    quit 1
+  end
+  if vecmax(vd) < upper
+    echo "Error: setting $setting never reaches VH plus the detector offset up to 1 mA"
+    quit 1
+  end
+  meas dc crossing when vd = upper rise = 1
+  let edges[$setting] = crossing
+  meas dc crossing when vd = lower rise = 1
+  let early_edges[$setting] = crossing
+  destroy $curplot
+end
+alterparam tap1 = 0
+alterparam tap2 = 0
+alterparam tap3 = 0
+
+let edge_tap0_ua = edges[0] * 1e6
+let early_edge_tap0_ua = early_edges[0] * 1e6
+let edge_tap1_ua = edges[1] * 1e6
+let early_edge_tap1_ua = early_edges[1] * 1e6
+let edge_tap2_ua = edges[2] * 1e6
+let early_edge_tap2_ua = early_edges[2] * 1e6
+print edge_tap0_ua early_edge_tap0_ua edge_tap1_ua early_edge_tap1_ua edge_tap2_ua early_edge_tap2_ua
 let step = 2e-6
 let reach = vector(4)
 let slopes = vector(4)

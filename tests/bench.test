@@ -6,7 +6,7 @@ set design [platiq::design::load tia $root]
 # Runs a deck's text on a stand-in TIA from tests/cases in ngspice and
 # returns every name = value line as a dict of lists.
 # Parameters for the stand-in go in as name value pairs; lines with Error
-# come back under the key error.
+# come back under the key error, and a non-zero exit status under exit.
 proc run_deck {text standin {parameters {}}} {
     set folder [file join $::scratch deck-[incr ::sandboxes]]
     file mkdir $folder
@@ -19,8 +19,12 @@ proc run_deck {text standin {parameters {}}} {
         ".include [file join $::cases $standin]" \
         {*}[lrange $lines 1 end]] \n]
     write_text [file join $folder run.sp] $deck
-    set output [exec env OMP_NUM_THREADS=1 HOME=$folder ngspice -b [file join $folder run.sp] 2>@1]
     set figures {}
+    try {
+        set output [exec env OMP_NUM_THREADS=1 HOME=$folder ngspice -b [file join $folder run.sp] 2>@1]
+    } trap CHILDSTATUS {output options} {
+        dict set figures exit [lindex [dict get $options -errorcode] 2]
+    }
     foreach line [split $output \n] {
         set line [string trim $line]
         if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> name value]} {
@@ -50,11 +54,9 @@ test bench-text-2 {photodiode capacitance as the tool computes it} -body {
     expr {$value == [platiq::design::photodiode_cap $design]}
 } -result 1
 
-test bench-text-3 {window top needs four currents} -body {
-    set short $design
-    dict set short window_top_ua {100 200 400}
-    platiq::bench::ac_deck $short
-} -returnCodes error -result {window_top_ua must give one current for each of the four gain settings}
+test bench-text-3 {the edges need the detector offset} -body {
+    platiq::bench::ac_deck [dict remove $design detector_offset_v]
+} -returnCodes error -result {the design has no detector_offset_v, so the window edges are not known}
 
 test bench-text-4 {no benches for another cell} -setup {
     set folder [file join $scratch nocell]
@@ -159,13 +161,13 @@ test bench-range-3 {small-signal transimpedance of each setting} -body {
 # The chord at 1 mA just inside and just past the 1 dB band
 test bench-range-band-1 {0.99 dB at 1 mA holds the whole sweep} -body {
     set i0 [expr {1e-3 * 20 / log(10) / 0.99}]
-    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 1e-3 1e-3 1e-3 $i0]]]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 3e-3 3e-3 3e-3 $i0]]]
     near [dict get $figures max_input_ua] 500 1e-6
 } -result 1
 
 test bench-range-band-2 {1.01 dB at 1 mA stops short of it} -body {
     set i0 [expr {1e-3 * 20 / log(10) / 1.01}]
-    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 1e-3 1e-3 1e-3 $i0]]]
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list 3e-3 3e-3 3e-3 $i0]]]
     set value [dict get $figures max_input_ua]
     list [expr {$value < 500}] [near $value [expected_reach $i0] 1.0]
 } -result {1 1}
@@ -189,52 +191,143 @@ proc falling_crossing {i0 vh} {
 test bench-range-foldback-1 {a peak just above VH folds back} -body {
     set vh [dict get $design window_high_v]
     set i0 [expr {1.02 * $vh * exp(1) / 4000}]
-    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
+    set narrow [dict replace $design detector_offset_v 0.001]
+    set figures [run_deck [platiq::bench::range_deck $narrow] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
     near [dict get $figures foldback_ua] [falling_crossing $i0 $vh] 1.0
 } -result 1
 
-test bench-range-foldback-2 {a peak just below VH never passes it} -body {
+test bench-range-foldback-2 {a peak just below VH has no edge, so an error and no fold-back} -body {
     set vh [dict get $design window_high_v]
     set i0 [expr {0.98 * $vh * exp(1) / 4000}]
-    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
-    dict exists $figures foldback_ua
-} -result 0
+    set narrow [dict replace $design detector_offset_v 0.001]
+    set figures [run_deck [platiq::bench::range_deck $narrow] standin_compressing.spice [compressing [list $i0 3e-3 6e-3 12e-3]]]
+    list [dict exists $figures foldback_ua] [dict exists $figures error]
+} -result {0 1}
 
 test bench-range-flat {a setting with no transimpedance gives an error and no range} -body {
     set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing {1e-3 1e-3 1e-3 1e-3} {1 0 1 1}]]
     list [dict exists $figures max_input_ua] [dict exists $figures error]
 } -result {0 1}
 
+# Step-down edges on the compressing stand-in: the first crossing of VH plus
+# the detector offset, and of VH less it, solved here by bisection
+proc crossing {zt i0 level} {
+    set low 0.0
+    set high $i0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {$zt * $middle * exp(-$middle / $i0) < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {$low * 1e6}
+}
+
+proc expected_edges {i0s level} {
+    lmap setting {0 1 2} {crossing [expr {4000.0 / 2 ** $setting}] [lindex $i0s $setting] $level}
+}
+
+test bench-edge-1 {edges of each setting at VH plus and less the detector offset} -body {
+    set i0s {1.5e-3 3e-3 6e-3 12e-3}
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice [compressing $i0s]]
+    set vh [dict get $design window_high_v]
+    set offset [dict get $design detector_offset_v]
+    set checks {}
+    foreach setting {0 1 2} late [expected_edges $i0s [expr {$vh + $offset}]] \
+            early [expected_edges $i0s [expr {$vh - $offset}]] {
+        lappend checks [near [dict get $figures edge_tap${setting}_ua] $late 0.05] \
+            [near [dict get $figures early_edge_tap${setting}_ua] $early 0.05]
+    }
+    list [dict exists $figures error] $checks
+} -result {0 {1 1 1 1 1 1}}
+
+test bench-edge-2 {a larger detector offset moves the edge up} -body {
+    set wide [dict replace $design detector_offset_v 0.05]
+    set figures [run_deck [platiq::bench::range_deck $wide] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 12e-3}]]
+    near [dict get $figures edge_tap0_ua] [crossing 4000.0 1.5e-3 [expr {[dict get $design window_high_v] + 0.05}]] 0.05
+} -result 1
+
+test bench-edge-never {a setting that never reaches VH gives an error and no figure} -body {
+    set figures [run_deck [platiq::bench::range_deck $design] standin_compressing.spice \
+        [compressing {1.5e-3 3e-3 6e-3 12e-3} {1 0.05 1 1}]]
+    list [lsearch -glob -inline [dict get $figures error] {*setting 1 never reaches VH*}] \
+        [dict exists $figures edge_tap0_ua] [dict exists $figures max_input_ua]
+} -match glob -result {{*setting 1 never reaches VH plus the detector offset up to 1 mA*} 0 0}
+
+test bench-edge-dark {an output above the threshold with no light gives an error and no figure} -body {
+    set figures [run_deck [platiq::bench::ac_deck $design] standin_offset.spice {outp_mv 500 outn_mv 0}]
+    list [lsearch -glob -inline [dict get $figures error] {*setting 0 reads above VH*}] \
+        [dict exists $figures zt_dbohm]
+} -match glob -result {{*setting 0 reads above VH less the detector offset with no light*} 0}
+
+test bench-ac-lit {lit transimpedance at the step-down edge of maximum gain} -body {
+    set figures [run_deck [platiq::bench::ac_deck $design] standin_lit.spice]
+    set level [expr {[dict get $design window_high_v] + [dict get $design detector_offset_v]}]
+    set edge [expr {[crossing 4000.0 1.5e-3 $level] * 1e-6}]
+    set expected [expr {20 * log10(4000 * exp(-$edge / 1.5e-3) * (1 - $edge / 1.5e-3))}]
+    lassign [dict get $figures zt_dbohm] dark lit
+    list [near $dark [expr {20 * log10(4000)}] 0.01] [near $lit $expected 0.02]
+} -result {1 1}
+
 # PSRR of a stand-in whose supply gain is 0.01 (1 + I/100 uA) through a filter
 proc expected_psrr {current response} {
     expr {-20 * log10(0.01 * (1 + $current / 100e-6) * $response)}
 }
 
-proc psrr_values {tops response} {
+# Lit at each setting's edge, where the output at DC crosses VH plus the
+# detector offset, and the last setting at the end of the range
+proc psrr_values {edges response} {
     set values {}
-    foreach top $tops {
-        lappend values [expected_psrr 0 $response] [expected_psrr [expr {$top * 1e-6}] $response]
+    foreach edge $edges {
+        lappend values [expected_psrr 0 $response] [expected_psrr [expr {min($edge, 500e-6)}] $response]
     }
     return $values
 }
 
+set threshold [expr {[dict get $design window_high_v] + [dict get $design detector_offset_v]}]
+
 test bench-psrr-1 {least PSRR at 1 kHz behind a 10 kHz low-pass, dark and lit} -body {
     set figures [run_deck [platiq::bench::psrr_deck $design] standin_supply_low.spice]
-    set expected [psrr_values [dict get $design window_top_ua] [expr {1 / sqrt(1 + 0.1 ** 2)}]]
+    set edges [lmap setting {0 1 2} {expr {($threshold - 0.033) / (1.0e3 / 2 ** $setting + 0.033 / 100e-6)}}]
+    set expected [psrr_values [list {*}$edges 1] [expr {1 / sqrt(1 + 0.1 ** 2)}]]
     lmap value [dict get $figures psrr_db] target $expected {near $value $target 0.01}
 } -result {1 1 1 1 1 1 1 1}
 
-test bench-psrr-2 {least PSRR at 10 MHz behind a 1 MHz high-pass} -body {
+test bench-psrr-2 {least PSRR at 10 MHz behind a 1 MHz high-pass, the third edge past the range} -body {
     set figures [run_deck [platiq::bench::psrr_deck $design] standin_supply_high.spice]
-    set expected [psrr_values [dict get $design window_top_ua] [expr {10 / sqrt(1 + 10 ** 2)}]]
-    lmap value [dict get $figures psrr_db] target $expected {near $value $target 0.01}
-} -result {1 1 1 1 1 1 1 1}
+    set edges [lmap setting {0 1 2} {expr {$threshold / (2.0e3 / 2 ** $setting)}}]
+    set expected [psrr_values [list {*}$edges 1] [expr {10 / sqrt(1 + 10 ** 2)}]]
+    list [expr {[lindex $edges 2] > 500e-6}] \
+        [lmap value [dict get $figures psrr_db] target $expected {near $value $target 0.01}]
+} -result {1 {1 1 1 1 1 1 1 1}}
 
-# 4-PAM
-test bench-pam4-points {the AGC window picks the highest gain whose top the average does not pass} -body {
-    list [platiq::bench::pam4_points $design] \
-        [platiq::bench::pam4_points [dict replace $design window_top_ua {50 75 100 125}]]
-} -result {{25 0 50 0 75 0 100 0 125 1 150 1 175 1 200 1 225 2 250 2 275 2 300 2} {25 0 50 0 75 1 100 2 125 3 150 3 175 3 200 3 225 3 250 3 275 3 300 3}}
+# 4-PAM at the settings that the loop holds: the 25 uA grid, then the edges
+# up to 300 uA, each on the setting whose edge it does not pass
+proc expected_pam4 {i0s level} {
+    set edges [lmap value [expected_edges $i0s $level] {expr {$value * 1e-6}}]
+    set points {}
+    for {set average 25} {$average <= 300} {incr average 25} {
+        lappend points [expr {$average * 1e-6}]
+    }
+    foreach edge $edges {
+        if {$edge <= 300e-6} {
+            lappend points $edge
+        }
+    }
+    set result {}
+    foreach average $points {
+        set setting 0
+        foreach edge $edges {
+            if {$average > $edge} {
+                incr setting
+            }
+        }
+        lappend result $average $setting
+    }
+    return $result
+}
 
 proc expected_level_error {average zt i0} {
     set levels {}
@@ -251,22 +344,23 @@ proc expected_level_error {average zt i0} {
     expr {100 * $worst / $mean}
 }
 
-test bench-pam4-1 {level error at each average and its setting} -body {
+test bench-pam4-1 {level error at each average and the setting that the loop holds} -body {
     set i0s {1.5e-3 3e-3 6e-3 12e-3}
     set figures [run_deck [platiq::bench::pam4_deck $design] standin_compressing.spice [compressing $i0s]]
     set values [dict get $figures level_error_pct]
     set checks {}
-    foreach {average setting} [platiq::bench::pam4_points $design] value $values {
-        set expected [expected_level_error [expr {$average * 1e-6}] [expr {4000 / 2 ** $setting}] [lindex $i0s $setting]]
+    set points [expected_pam4 $i0s $threshold]
+    foreach {average setting} $points value $values {
+        set expected [expected_level_error $average [expr {4000 / 2 ** $setting}] [lindex $i0s $setting]]
         lappend checks [near $value $expected [expr {0.01 + 0.002 * $expected}]]
     }
-    list [llength $values] [lsort -unique $checks]
-} -result {12 1}
+    list [llength $values] [expr {[llength $points] / 2}] [lsort -unique $checks]
+} -result {14 14 1}
 
-test bench-pam4-2 {a falling transfer gives a negative error, which a lone maximum does not pass} -body {
+test bench-pam4-2 {a falling transfer has no edge, so an error and no figure} -body {
     set figures [run_deck [platiq::bench::pam4_deck $design] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 12e-3} {-1 -1 -1 -1}]]
-    lsort -unique [lmap value [dict get $figures level_error_pct] {expr {$value < 0}}]
-} -result 1
+    list [llength [dict get $figures error]] [dict exists $figures level_error_pct]
+} -result {1 0}
 
 # Offset sign in both orders
 test bench-mc-1 {offset is outp minus outn} -body {
@@ -274,8 +368,15 @@ test bench-mc-1 {offset is outp minus outn} -body {
         [dict get [run_deck [platiq::bench::mc_deck $design] standin_offset.spice {outp_mv 2 outn_mv 5}] offset_mv]
 } -match regexp -result {^3(\.0+)?(e\+?0+)? -3(\.0+)?(e\+?0+)?$}
 
+test bench-mc-2 {offset at every setting, rising and falling with the taps} -body {
+    lmap step {2 -2} {
+        set figures [run_deck [platiq::bench::mc_deck $design] standin_tap_offset.spice [list base_mv 1 step_mv $step]]
+        list [dict get $figures offset_mv] {*}[lmap tap {0 1 2 3} {dict get $figures offset_tap${tap}_mv}]
+    }
+} -match regexp -result {^\{1(\.0+)?(e\+?0+)? 1\S* 3\S* 5\S* 7\S*\} \{1\S* 1\S* -1\S* -3\S* -5\S*\}$}
+
 test bench-broken {a stand-in that ngspice cannot read stops the run} -body {
-    run_deck [platiq::bench::ac_deck $design] no_such_standin.spice
-} -returnCodes error -match glob -result *
+    dict exists [run_deck [platiq::bench::ac_deck $design] no_such_standin.spice] exit
+} -result 1
 
 finish

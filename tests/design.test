@@ -60,9 +60,9 @@ foreach {name keys value message} {
     flat {inverter} 3 {'inverter' is not a dict}
     odd {load} {ohm 2150 w} {'load' is not a dict}
     extra {taps 4} {} {taps are '1 2 3 4', expected exactly '1 2 3'}
-    window {window_top_ua} {100 200 400} {'window_top_ua' must list 4 currents, one for each gain setting}
-    current {window_top_ua} {100 200 x 500} {'window_top_ua' holds 'x', not a positive number}
     threshold {window_high_v} -0.4 {'window_high_v' is '-0.4', not a positive number}
+    offset {detector_offset_v} 20m {'detector_offset_v' is '20m', not a positive number}
+    end {range_end_ua} {} {'range_end_ua' is '', not a positive number}
 } {
     test design-key-$name "design with $keys = '$value'" -body {
         set design $good

@@ -6,10 +6,12 @@
 # load_share times the main load's conductance, so the low settings keep
 # their bias at high photocurrent. A tap's nmos switch takes share of its
 # path's resistance at tt, and its pmos is ratio times as wide.
-# The window top is the photocurrent that brings the average output to the
-# AGC's upper threshold VH (window_high_v) at the least allowed Zt of
-# 72 dBOhm, so 100 uA at maximum gain. Each tap halves Zt, and the supported
-# input range ends at 500 uA.
+# The AGC loop leaves a setting where the averaged output reaches its upper
+# threshold VH (window_high_v), give or take the detector's offset, so the
+# sizer and the benches find each setting's step-down edge at every corner
+# and judge the lit figures there. The offset assumed until the detector is
+# built is 20 mV: a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at 3 sigma
+# from the kit's delvto of 7 mV um, and the rest is left for its load.
 
 set design {
     cell tia
@@ -52,6 +54,6 @@ set design {
 
     photodiode {diameter_um 300 cap_ff_per_um2 0.0158}
     output_load_ff 150
-    window_top_ua {100 200 400 500}
     window_high_v 0.4
+    detector_offset_v 0.02
 }

@@ -73,6 +73,10 @@ proc platiq::bench::close_taps {indent} {
 
 # One figure for each of the four settings, named and computed from a form in
 # which @ stands for the setting, then printed on one line
+proc platiq::bench::open_taps {{indent {}}} {
+    return "${indent}alterparam tap1 = 0\n${indent}alterparam tap2 = 0\n${indent}alterparam tap3 = 0\n"
+}
+
 proc platiq::bench::per_setting {name form indent} {
     set lines {}
     set names {}
@@ -85,15 +89,59 @@ proc platiq::bench::per_setting {name form indent} {
     return [join $lines \n]\n
 }
 
-proc platiq::bench::window_list {design} {
-    set currents {}
-    foreach microamps [dict get $design window_top_ua] {
-        lappend currents ${microamps}e-6
+# The loop leaves a setting where the averaged output reaches VH, and that
+# current moves with the corner, so each deck finds it in its own run. The
+# detector may trip anywhere within its offset of VH, so the step-down edge
+# of a setting is the first rising crossing of VH plus the offset, the most
+# light that the setting can hold; the crossing of VH less the offset is the
+# earliest step. The lowest setting holds everything above the edge of
+# setting 2, up to the end of the supported range. A setting that never
+# reaches the threshold by 1 mA ends the run with an error and no figure.
+# Leaves the vectors edges and early_edges in A, four entries each, with
+# every tap open again.
+proc platiq::bench::edge_lines {design {settings {0 1 2}}} {
+    foreach key {window_high_v detector_offset_v range_end_ua} {
+        if {![dict exists $design $key]} {
+            error "the design has no $key, so the window edges are not known"
+        }
     }
-    if {[llength $currents] != 4} {
-        error "window_top_ua must give one current for each of the four gain settings"
-    }
-    return $currents
+    set vh [dict get $design window_high_v]
+    set offset [dict get $design detector_offset_v]
+    set end [dict get $design range_end_ua]e-6
+    set text "
+* step-down edges of the gain settings
+let vh = $vh
+let detector_offset = $offset
+let upper = vh + detector_offset
+let lower = vh - detector_offset
+let edges = vector(4) * 0 + $end
+let early_edges = vector(4) * 0 + $end
+foreach setting [join $settings]
+[close_taps {  }]  reset
+  dc Iph 0 1m 1u
+  let vd = v(outp) - v(outn)
+  if vd\[0\] >= lower
+    echo \"Error: setting \$setting reads above VH less the detector offset with no light\"
+    quit 1
+  end
+  if vecmax(vd) < upper
+    echo \"Error: setting \$setting never reaches VH plus the detector offset up to 1 mA\"
+    quit 1
+  end
+  meas dc crossing when vd = upper rise = 1
+  let edges\[\$setting\] = crossing
+  meas dc crossing when vd = lower rise = 1
+  let early_edges\[\$setting\] = crossing
+  destroy \$curplot
+end
+[open_taps]"
+    return $text
+}
+
+# Photocurrent at which a setting is judged lit: its step-down edge, within
+# the supported range
+proc platiq::bench::lit_current {indent} {
+    return "${indent}let top = edges\[\$setting\]\n${indent}if top > edges\[3\]\n${indent}  let top = edges\[3\]\n${indent}end\n"
 }
 
 proc platiq::bench::op_deck {design} {
@@ -120,7 +168,7 @@ end
 }
 
 # Binding figures at maximum gain, and the worst over the four settings,
-# each dark and at the setting's own window-top photocurrent.
+# each dark and at the setting's own step-down edge.
 proc platiq::bench::ac_deck {design} {
     set text [title tia_ac "transimpedance, bandwidth and peaking of the TIA"]
     append text "\n.param iph = 0\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
@@ -129,7 +177,7 @@ proc platiq::bench::ac_deck {design} {
 .control
 set noaskquit
 set num_threads=1
-compose window_top values [window_list $design]
+[edge_lines $design]
 let zt_dark = vector(4)
 let bw_dark = vector(4)
 let bw_lit = vector(4)
@@ -137,8 +185,7 @@ let peaking_dark = vector(4)
 let peaking_lit = vector(4)
 
 foreach setting 0 1 2 3
-[close_taps {  }]  let top = window_top\[\$setting\]
-  foreach current 0 \$&top
+[close_taps {  }][lit_current {  }]  foreach current 0 \$&top
     alterparam iph = \$current
     reset
     ac dec 50 1meg 3g
@@ -178,8 +225,8 @@ print bw_worst_tap_mhz peaking_worst_tap_db
     return $text
 }
 
-# Opening lines of a deck that runs a netlist of the TIA at one corner at
-# maximum gain, up to its .control block
+# Opening lines of a deck that runs a netlist of the TIA at one corner, at
+# maximum gain until its taps are closed, up to its .control block
 proc platiq::bench::corner_head {title corner netlist design photocurrent} {
     return [list $title \
         {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
@@ -187,7 +234,8 @@ proc platiq::bench::corner_head {title corner netlist design photocurrent} {
         ".temp [dict get $corner temp]" \
         ".param vdd = [dict get $corner vdd]" \
         ".include [file normalize $netlist]" \
-        [circuit $design $photocurrent "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"]]
+        ".param tap1 = 0 tap2 = 0 tap3 = 0" \
+        [circuit $design $photocurrent [tap_sources]]]
 }
 
 # Transimpedance at 1 MHz, -3 dB bandwidth and peaking at the current
@@ -224,14 +272,15 @@ proc platiq::bench::noise_lines {name} {
 
 proc platiq::bench::noise_deck {design} {
     set text [title tia_noise "input-referred noise current of the TIA at maximum gain"]
-    append text "\n.param iph = 0\n"
-    set controls "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"
-    append text [circuit $design "dc {iph} ac 1" $controls]
+    append text "\n.param iph = 0\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc {iph} ac 1" [tap_sources]]
     append text "
 .control
 set noaskquit
 set num_threads=1
-foreach current 0 [lindex [window_list $design] 0]
+[edge_lines $design 0]
+let top = edges\[0\]
+foreach current 0 \$&top
   alterparam iph = \$current
   reset
   [join [noise_lines in_rms_na] "\n  "]
@@ -241,6 +290,19 @@ end
 .end
 "
     return $text
+}
+
+# Step-down edges of settings 0 to 2 in uA, latest and earliest
+proc platiq::bench::edge_prints {} {
+    set lines {}
+    set names {}
+    foreach setting {0 1 2} {
+        lappend lines "let edge_tap${setting}_ua = edges\[$setting\] * 1e6" \
+            "let early_edge_tap${setting}_ua = early_edges\[$setting\] * 1e6"
+        lappend names edge_tap${setting}_ua early_edge_tap${setting}_ua
+    }
+    lappend lines "print [join $names]"
+    return [join $lines \n]
 }
 
 # DC transfer at every setting up to 1 mA, against the small-signal
@@ -260,7 +322,8 @@ proc platiq::bench::range_deck {design} {
 .control
 set noaskquit
 set num_threads=1
-let vh = [dict get $design window_high_v]
+[edge_lines $design]
+[edge_prints]
 let step = 2e-6
 let reach = vector(4)
 let slopes = vector(4)
@@ -336,7 +399,7 @@ end
 }
 
 # Supply ripple to the differential output, at every setting, dark and at
-# the setting's window-top photocurrent. The halves of the schematic match
+# the setting's step-down edge. The halves of the schematic match
 # exactly in the dark, so the ratio gets a floor of 1e-12 (240 dB) to keep
 # db() finite.
 proc platiq::bench::psrr_deck {design} {
@@ -347,11 +410,9 @@ proc platiq::bench::psrr_deck {design} {
 .control
 set noaskquit
 set num_threads=1
-compose window_top values [window_list $design]
-
+[edge_lines $design]
 foreach setting 0 1 2 3
-[close_taps {  }]  let top = window_top\[\$setting\]
-  foreach current 0 \$&top
+[close_taps {  }][lit_current {  }]  foreach current 0 \$&top
     alterparam iph = \$current
     reset
     ac dec 20 1k 10meg
@@ -366,68 +427,85 @@ end
     return $text
 }
 
-# Averages for the 4-PAM levels, and the setting that the AGC window picks
-# for each: the highest gain whose window top the average does not pass
-proc platiq::bench::pam4_points {design} {
-    set tops [dict get $design window_top_ua]
-    set points {}
+# Four equally spaced levels from zero to twice the average, each step
+# against the mean step, for averages up to 300 uA on a 25 uA grid and at
+# every step-down edge up to 300 uA. Each is judged at the setting that the
+# loop holds there, the highest gain whose edge the average does not pass,
+# so an edge itself is judged on its own setting. The sweep stops half a step
+# past the top level so that rounding cannot drop it.
+proc platiq::bench::pam4_deck {design} {
+    set text [title tia_pam4 "4-PAM level spacing of the TIA at the setting that the AGC loop holds"]
+    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc 0" [tap_sources]]
+    set grid {}
     for {set average 25} {$average <= 300} {incr average 25} {
-        set setting 0
-        while {$setting < 3 && $average > [lindex $tops $setting]} {
-            incr setting
-        }
-        lappend points $average $setting
+        lappend grid ${average}e-6
     }
-    return $points
+    set count [expr {[llength $grid] + 3}]
+    append text "
+.control
+set noaskquit
+set num_threads=1
+[edge_lines $design]
+compose averages values [join $grid] 0 0 0
+let averages\[[llength $grid]\] = edges\[0\]
+let averages\[[expr {[llength $grid] + 1}]\] = edges\[1\]
+let averages\[[expr {[llength $grid] + 2}]\] = edges\[2\]
+let point = 0
+while point < $count
+  let average = averages\[point\]
+  if average le 300e-6
+    let setting = (average gt edges\[0\]) + (average gt edges\[1\]) + (average gt edges\[2\])
+[open_taps {    }]    if setting > 0.5
+      alterparam tap1 = 1
+    end
+    if setting > 1.5
+      alterparam tap2 = 1
+    end
+    if setting > 2.5
+      alterparam tap3 = 1
+    end
+    reset
+    let stop = 7 * average / 3
+    let step = 2 * average / 3
+    dc Iph 0 \$&stop \$&step
+    let vd = v(outp) - v(outn)
+    let mean_step = (vd\[3\] - vd\[0\]) / 3
+    let spread = vecmax(abs(vd\[1,3\] - vd\[0,2\] - mean_step))
+    let level_error_pct = 100 * spread / mean_step
+    let average_ua = average * 1e6
+    echo \"pam4 at \$&average_ua uA average, setting \$&setting\"
+    print level_error_pct
+    destroy \$curplot
+  end
+  let point = point + 1
+end
+.endc
+.end
+"
+    return $text
 }
 
-# Four equally spaced levels from zero to twice the average, each step
-# against the mean step. The sweep stops half a step past the top level so
-# that rounding cannot drop it.
-proc platiq::bench::pam4_deck {design} {
-    set text [title tia_pam4 "4-PAM level spacing of the TIA at the setting that the AGC picks"]
+# One mismatch sample per run, in the dark: the offset at maximum gain, and
+# at every setting, because the AGC decides at every tap
+proc platiq::bench::mc_deck {design} {
+    set text [title tia_mc "differential output offset of the TIA at every gain setting"]
     append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
     append text [circuit $design "dc 0" [tap_sources]]
     append text "
 .control
 set noaskquit
 set num_threads=1
-"
-    foreach {average setting} [pam4_points $design] {
-        set step [format %.6g [expr {2 * $average / 3.0}]]
-        set stop [format %.6g [expr {7 * $average / 3.0}]]
-        foreach tap {1 2 3} {
-            append text "alterparam tap$tap = [expr {$tap <= $setting}]\n"
-        }
-        append text "reset
-dc Iph 0 ${stop}u ${step}u
-let vd = v(outp) - v(outn)
-let mean_step = (vd\[3\] - vd\[0\]) / 3
-let spread = vecmax(abs(vd\[1,3\] - vd\[0,2\] - mean_step))
-let level_error_pct = 100 * spread / mean_step
-echo \"pam4 at ${average} uA average, setting $setting\"
-print level_error_pct
-
-"
-    }
-    append text ".endc\n.end\n"
-    return $text
-}
-
-# One mismatch sample per run, at maximum gain in the dark
-proc platiq::bench::mc_deck {design} {
-    set text [title tia_mc "differential output offset of the TIA at maximum gain"]
-    append text "\n"
-    set controls "Vt1 t1 vss 0\nVt2 t2 vss 0\nVt3 t3 vss 0\n"
-    append text [circuit $design "dc 0" $controls]
-    append text "
-.control
-set noaskquit
-set num_threads=1
-op
-let offset_mv = (v(outp) - v(outn)) * 1e3
+let offsets = vector(4)
+foreach setting 0 1 2 3
+[close_taps {  }]  reset
+  op
+  let offsets\[\$setting\] = (v(outp) - v(outn)) * 1e3
+  destroy \$curplot
+end
+let offset_mv = offsets\[0\]
 print offset_mv
-.endc
+[per_setting offset_tap@_mv {offsets[@]} {}].endc
 .end
 "
     return $text

@@ -72,18 +72,9 @@ proc platiq::design::check {design cell path} {
     Number $design "photodiode cap_ff_per_um2" $path
     Number $design output_load_ff $path
 
-    # One window top for each gain setting, from no tap closed to all three
-    set settings [expr {[llength $taps] + 1}]
-    set tops [Value $design window_top_ua $path]
-    if {[catch {llength $tops} count] || $count != $settings} {
-        error "$path: 'window_top_ua' must list $settings currents, one for each gain setting"
-    }
-    foreach top $tops {
-        if {![Positive $top]} {
-            error "$path: 'window_top_ua' holds '$top', not a positive number"
-        }
-    }
     Number $design window_high_v $path
+    Number $design detector_offset_v $path
+    Number $design range_end_ua $path
 }
 
 # Value at a key path, with every level checked to be a dict

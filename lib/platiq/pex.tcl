@@ -328,7 +328,7 @@ proc platiq::pex::Inputs {cell root} {
 
 
 # Transimpedance, bandwidth and noise of one netlist at maximum gain, dark
-# or at the window-top photocurrent
+# or at the sizer's predicted step-down edge of maximum gain
 proc platiq::pex::figure_deck {cell design corner netlist label photocurrent} {
     set lines [platiq::bench::corner_head \
         "$cell $label: transimpedance, bandwidth and noise at [dict get $corner name] (written by bin/platiq check-pex $cell)" \
@@ -363,7 +363,7 @@ proc platiq::pex::check {cell root} {
     variable Logs
 
     lassign [Inputs $cell $root] netlists corner design
-    set top [lindex [platiq::bench::window_list $design] 0]
+    set top [expr {[dict get [platiq::predict::expected $design [dict get $corner name]] lit iph_ua] * 1e-6}]
     set misses 0
 
     puts "$cell: wiring capacitance, klayout-pex against Magic"

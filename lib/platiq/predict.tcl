@@ -9,19 +9,23 @@ namespace eval platiq::predict {
         device_ff  {0.25 fraction}
         noise_na   {0.25 fraction}
         idd_ma     {0.25 fraction}
+        edge_tap0_ua {0.1 fraction}
+        edge_tap1_ua {0.1 fraction}
+        edge_tap2_ua {0.1 fraction}
     }
     variable folder build/predict
     variable Simulated {}
 }
 
-# The predicted values at the typical corner, dark and at the window top.
+# The predicted values at the typical corner, dark and at the step-down
+# edge of maximum gain.
 # device_ff is the gate and Miller part of C_T, without the photodiode.
 proc platiq::predict::expected {design corner} {
     set path designs/tia/sizing.tcl
     set cpd [platiq::design::photodiode_cap $design]
     set result {}
     foreach state {dark lit} {
-        foreach key {zt_dbohm bw_mhz peaking_db noise_na ct_pf a0} {
+        foreach key {zt_dbohm bw_mhz peaking_db noise_na ct_pf a0 iph_ua} {
             set keys [list predicted $corner $state $key]
             if {![dict exists $design {*}$keys]} {
                 error "$path has no [join $keys], run platiq size tia"
@@ -35,7 +39,19 @@ proc platiq::predict::expected {design corner} {
         dict set result $state device_ff [expr {([dict get $result $state ct_pf] * 1e-12 - $cpd) * 1e15}]
     }
 
-    # The supply current is predicted in the dark only
+    # The step-down edges and the supply current are predicted in the dark
+    set keys [list predicted $corner edges_ua]
+    if {![dict exists $design {*}$keys] || [llength [dict get $design {*}$keys]] != 3} {
+        error "$path has no [join $keys] with three edges, run platiq size tia"
+    }
+    foreach setting {0 1 2} value [dict get $design {*}$keys] {
+        if {![string is double -strict $value]} {
+            error "$path: '[join $keys]' holds '$value', not a number"
+        }
+        dict set result dark edge_tap${setting}_ua $value
+    }
+
+    # Supply current
     set keys [list predicted $corner idd_setting_ma]
     if {![dict exists $design {*}$keys]} {
         error "$path has no [join $keys], run platiq size tia"
@@ -53,7 +69,7 @@ proc platiq::predict::expected {design corner} {
 proc platiq::predict::deck {design corner state} {
     set photocurrent 0
     if {$state eq "lit"} {
-        set photocurrent [expr {[lindex [dict get $design window_top_ua] 0] * 1e-6}]
+        set photocurrent [expr {[dict get [expected $design [dict get $corner name]] lit iph_ua] * 1e-6}]
     }
     set device [platiq::kit::device nmos]
     set lines [platiq::bench::corner_head \
@@ -62,8 +78,11 @@ proc platiq::predict::deck {design corner state} {
     lappend lines \
         ".control" \
         "set noaskquit" \
-        "set num_threads=1" \
-        "op"
+        "set num_threads=1"
+    if {$state eq "dark"} {
+        lappend lines [platiq::bench::edge_lines $design] [platiq::bench::edge_prints]
+    }
+    lappend lines "op"
     foreach name {id gm gds cgg cgd} {
         lappend lines "let $name = [join [platiq::kit::probes $device xdut.xminp $name] { + }]"
     }
@@ -85,8 +104,12 @@ proc platiq::predict::deck {design corner state} {
 # C_T uses the device's own gm and gds with the load and feedback resistors
 # at the corner, the load from the drain current in the dark, where no
 # current flows in the feedback.
-proc platiq::predict::simulated {log design corner} {
-    set values [platiq::tables::figures $log {id gm gds cgg cgd vin vout idd_ma zt_dbohm bw_mhz peaking_db noise_na}]
+proc platiq::predict::simulated {log design corner {state lit}} {
+    set names {id gm gds cgg cgd vin vout idd_ma zt_dbohm bw_mhz peaking_db noise_na}
+    if {$state eq "dark"} {
+        lappend names edge_tap0_ua edge_tap1_ua edge_tap2_ua
+    }
+    set values [platiq::tables::figures $log $names]
     set load [expr {1.0 / [platiq::size::resistance [dict get $design load] $corner]}]
     set feedback [platiq::size::resistance [dict get $design feedback] $corner]
     set a0 [expr {[dict get $values gm] / ([dict get $values gds] + $load + 1.0 / $feedback)}]
@@ -148,7 +171,7 @@ proc platiq::predict::run {cell root} {
     puts [format "%-6s %-11s %10s %10s %10s %8s  %s" state value predicted ngspice difference bound result]
     set misses 0
     foreach state {dark lit} {
-        set values [simulated [dict get $Simulated $state] $design $corner]
+        set values [simulated [dict get $Simulated $state] $design $corner $state]
         dict for {key bound} $bounds {
             if {![dict exists $expected $state $key]} {
                 continue

@@ -80,11 +80,8 @@ proc platiq::size::CheckChoices {choices cell path} {
     platiq::design::Number $choices {photodiode diameter_um} $path
     platiq::design::Number $choices {photodiode cap_ff_per_um2} $path
     platiq::design::Number $choices output_load_ff $path
-    set tops [platiq::design::Value $choices window_top_ua $path]
-    if {[llength $tops] != 4} {
-        error "$path: 'window_top_ua' must list 4 currents, one for each gain setting"
-    }
     platiq::design::Number $choices window_high_v $path
+    platiq::design::Number $choices detector_offset_v $path
 }
 
 # Corners and bounds
@@ -199,15 +196,18 @@ proc platiq::size::Use {device condition} {
     platiq::tables::select $device $condition
 }
 
-# Feedback and load of a half at a gain setting, at a corner
-proc platiq::size::Network {sizing switches corner setting} {
+# Feedback and load of a half at a gain setting, at a corner. The closed
+# switches count with their resistance for the DC solution (dc, the chord
+# V/I at their operating point) or for small signals (ac, 1/gds there).
+proc platiq::size::Network {sizing switches corner setting {use dc}} {
     set feedback [expr {1.0 / [resistance [dict get $sizing feedback] $corner]}]
     set load [expr {1.0 / [resistance [dict get $sizing load] $corner]}]
+    set suffix [expr {$use eq "ac" ? "_ac" : ""}]
     for {set tap 1} {$tap <= $setting} {incr tap} {
         set parts [dict get $sizing taps $tap]
-        set path [expr {[resistance [dict get $parts feedback] $corner] + [dict get $switches tap $tap]}]
+        set path [expr {[resistance [dict get $parts feedback] $corner] + [dict get $switches tap$suffix $tap]}]
         set feedback [expr {$feedback + 1.0 / $path}]
-        set path [expr {[resistance [dict get $parts load] $corner] + [dict get $switches load $tap]}]
+        set path [expr {[resistance [dict get $parts load] $corner] + [dict get $switches load$suffix $tap]}]
         set load [expr {$load + 1.0 / $path}]
     }
     return [list [expr {1.0 / $feedback}] $load]
@@ -271,9 +271,10 @@ proc platiq::size::Half {sizing switches corner setting photocurrent {vdd {}}} {
     set input [dict get $sizing input]
     set length [dict get $input l]
     set width [expr {[dict get $input w] * [dict get $input m]}]
-    lassign [Network $sizing $switches $corner $setting] rf load
-    lassign [Bias $length $width $rf $load $vdd $photocurrent] vin vout
+    lassign [Network $sizing $switches $corner $setting] rf_dc load_dc
+    lassign [Bias $length $width $rf_dc $load_dc $vdd $photocurrent] vin vout
     set point [platiq::tables::lookup $length $vin $vout 0 $width]
+    lassign [Network $sizing $switches $corner $setting ac] rf load
 
     set gm [dict get $point gm]
     set rout [expr {1.0 / ($load + [dict get $point gds] + 1.0 / $rf)}]
@@ -298,9 +299,9 @@ proc platiq::size::Half {sizing switches corner setting photocurrent {vdd {}}} {
         + $thermal * (($band - 1) / $rf ** 2 + $omega2 * ($band ** 3 - 1) / 3)
         + $flicker * (log($band) / $rf ** 2 + $omega2 * ($band ** 2 - 1) / 2)}]
 
-    return [dict create vin $vin vout $vout id [dict get $point id] gm $gm a0 $a0 \
+    return [dict create vdd $vdd vin $vin vout $vout id [dict get $point id] gm $gm a0 $a0 \
         rf $rf tau $tau ct $ct zt_ohm $zt bandwidth $bandwidth peaking $peaking \
-        noise_power $power idd [expr {($vdd - $vout) * $load}]]
+        noise_power $power idd [expr {($vdd - $vout) * $load_dc}]]
 }
 
 # Switches
@@ -363,19 +364,29 @@ proc platiq::size::evaluate {sizings corners} {
 
 proc platiq::size::Corner {sizing corner} {
     variable settings
-    set tops [dict get $sizing window_top_ua]
+    set threshold [expr {[dict get $sizing window_high_v] + [dict get $sizing detector_offset_v]}]
+    set end [expr {[dict get $sizing range_end_ua] * 1e-6}]
     set states {}
+    set edges {}
+    set switches [dict get $sizing switches]
     foreach setting $settings {
-        # In the dark no current flows in the taps, so the bias comes first
-        # and the switches of the setting are looked up at it
-        set switches [dict get $sizing switches]
-        set vin [dict get [Half $sizing $switches $corner $setting 0] vin]
-        set switches [CornerSwitches $sizing $switches $corner $setting $vin]
+        lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
+        dict set states $setting dark $dark
+        dict set states $setting supply [lindex [Operating $sizing $corner $setting 0 3.3 $switches] 0]
 
-        set top [expr {[lindex $tops $setting] * 1e-6}]
-        dict set states $setting dark [Half $sizing $switches $corner $setting 0]
-        dict set states $setting lit [Half $sizing $switches $corner $setting $top]
-        dict set states $setting supply [Half $sizing $switches $corner $setting 0 3.3]
+        # Each setting is judged lit at its step-down edge, the last at the
+        # end of the supported range
+        set top $end
+        if {$setting < [lindex $settings end]} {
+            lassign [Edge $sizing $corner $setting $dark $switches $threshold] edge lit
+            lappend edges [expr {$edge * 1e6}]
+            if {$edge > $end} {
+                set lit [lindex [Operating $sizing $corner $setting $end {} $switches] 0]
+            }
+        } else {
+            set lit [lindex [Operating $sizing $corner $setting $top {} $switches] 0]
+        }
+        dict set states $setting lit $lit
     }
 
     # The dummy half stays dark, and its noise adds in power
@@ -390,7 +401,8 @@ proc platiq::size::Corner {sizing corner} {
             noise_na [expr {sqrt([dict get $half noise_power] + $dummy) * 1e9}] \
             ct_pf [expr {[dict get $half ct] * 1e12}] \
             a0 [dict get $half a0] \
-            vin_v [dict get $half vin] vout_v [dict get $half vout]]
+            vin_v [dict get $half vin] vout_v [dict get $half vout] \
+            iph_ua [expr {[dict get $half photocurrent] * 1e6}]]
     }
     set zt {}
     set bandwidths {}
@@ -404,6 +416,7 @@ proc platiq::size::Corner {sizing corner} {
         }
         lappend currents [expr {2e3 * [dict get $states $setting supply idd]}]
     }
+    dict set figures edges_ua $edges
     dict set figures zt_setting_dbohm $zt
     dict set figures idd_setting_ma $currents
     dict set figures idd_ma [tcl::mathfunc::max {*}$currents]
@@ -413,16 +426,152 @@ proc platiq::size::Corner {sizing corner} {
     return $figures
 }
 
-# On-resistance of the closed taps' nmos switches at a corner's own bias.
-# The nmos table of the corner is loaded.
-proc platiq::size::CornerSwitches {sizing switches corner setting vin} {
-    for {set tap 1} {$tap <= $setting} {incr tap} {
-        set size [dict get $sizing taps $tap nswitch]
-        set point [platiq::tables::lookup [dict get $size l] [expr {min([dict get $corner vdd], 3.3) - $vin}] \
-            0.05 [Body $vin] [Width $size]]
-        dict set switches tap $tap [expr {1.0 / [dict get $point gds]}]
+# A half with every closed switch at its own operating point: the half is
+# solved with the switches' last resistances, the switches are looked up at
+# the voltages and currents that gives, and this repeats until no switch
+# moves by more than 0.2%. Returns the half and the switches. The nmos
+# table of the corner is loaded on return.
+proc platiq::size::Operating {sizing corner setting photocurrent vdd switches} {
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set half [Half $sizing $switches $corner $setting $photocurrent $vdd]
+        set next [Switches $sizing $corner $setting $half $switches]
+        if {[Settled $switches $next $setting]} {
+            dict set half photocurrent $photocurrent
+            return [list $half $next]
+        }
+        set switches $next
     }
+    error "the switch resistances of setting $setting at [format %.4g [expr {$photocurrent * 1e6}]] uA did not settle in 8 passes"
+}
+
+proc platiq::size::Settled {before after setting} {
+    for {set tap 1} {$tap <= $setting} {incr tap} {
+        foreach kind {tap load tap_ac load_ac} {
+            set old [dict get $before $kind $tap]
+            set new [dict get $after $kind $tap]
+            if {abs($new - $old) > 0.002 * $new} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Resistances of the closed switches of a setting at the operating point of
+# a half, from the currents that the last resistances give. A tap's nmos
+# switch sits between the output and its resistor, with its gate at vdd, so
+# the path current drops across it from the output side. A load switch is a
+# pmos with its source and gate fully on at vdd. Each gives its chord V/I
+# for the DC solution and 1/gds for small signals. The tables start at a
+# VDS of 50 mV, below which a switch is taken at 50 mV. Both devices of a
+# transmission gate can see more than the table's last VSB of 1 V (the nmos
+# source near the output, the pmos source that far below vdd), and there they
+# are looked up at 1 V, which understates the gate's resistance.
+proc platiq::size::Switches {sizing corner setting half switches} {
+    variable nmos
+    variable pmos
+    set vdd [dict get $half vdd]
+    set vin [dict get $half vin]
+    set vout [dict get $half vout]
+    set condition [dict get $corner condition]
+    set gate [expr {min($vdd, 3.3)}]
+
+    for {set tap 1} {$tap <= $setting} {incr tap} {
+        set parts [dict get $sizing taps $tap]
+        set size [dict get $parts nswitch]
+        set resistor [resistance [dict get $parts feedback] $corner]
+        set current [expr {($vout - $vin) / ($resistor + [dict get $switches tap $tap])}]
+        set drop [expr {$current * [dict get $switches tap $tap]}]
+        set source [expr {$vout - $drop}]
+        lassign [Chord $nmos $condition $size [expr {min($vdd - $source, 3.3)}] $drop [Body $source]] chord small
+        lassign [Chord $pmos $condition [dict get $parts pswitch] [expr {min($vout, 3.3)}] $drop [Body [expr {$vdd - $vout}]]] other other_small
+        dict set switches tap $tap [expr {1.0 / (1.0 / $chord + 1.0 / $other)}]
+        dict set switches tap_ac $tap [expr {1.0 / (1.0 / $small + 1.0 / $other_small)}]
+
+        set size [dict get $parts loadswitch]
+        set resistor [resistance [dict get $parts load] $corner]
+        set current [expr {($vdd - $vout) / ($resistor + [dict get $switches load $tap])}]
+        set drop [expr {$current * [dict get $switches load $tap]}]
+        lassign [Chord $pmos $condition $size $gate $drop 0] chord small
+        dict set switches load $tap $chord
+        dict set switches load_ac $tap $small
+    }
+    Use $nmos $condition
     return $switches
+}
+
+# Resistance of a closed transmission gate with both sides at a voltage and
+# no current through it, as in the dark. The nmos table is loaded on return.
+proc platiq::size::Gate {nswitch pswitch condition vdd voltage} {
+    variable nmos
+    variable pmos
+    set nside [lindex [Chord $nmos $condition $nswitch [expr {min($vdd - $voltage, 3.3)}] 0 [Body $voltage]] 0]
+    set pside [lindex [Chord $pmos $condition $pswitch [expr {min($voltage, 3.3)}] 0 [Body [expr {$vdd - $voltage}]]] 0]
+    Use $nmos $condition
+    return [expr {1.0 / (1.0 / $nside + 1.0 / $pside)}]
+}
+
+# Chord resistance and 1/gds of a switch at a VGS, VDS and VSB
+proc platiq::size::Chord {device condition size vgs vds vsb} {
+    Use $device $condition
+    set vds [expr {max(abs($vds), 0.05)}]
+    set point [platiq::tables::lookup [dict get $size l] $vgs $vds $vsb [Width $size]]
+    return [list [expr {$vds / [dict get $point id]}] [expr {1.0 / [dict get $point gds]}]]
+}
+
+# Step-down edge of a setting: the photocurrent at which the differential
+# output, the signal half against the dark dummy, first reaches the
+# threshold. The search brackets the crossing from the dark and solves it by
+# regula falsi with the Illinois step; the switches follow the operating
+# point as the search goes. Returns the edge and the settled half there.
+proc platiq::size::Edge {sizing corner setting dark switches threshold} {
+    set reference [dict get $dark vout]
+    set low 0.0
+    set f_low [expr {-$threshold}]
+    set high [expr {1.2 * $threshold / [dict get $dark zt_ohm]}]
+    while 1 {
+        if {$high > 1e-3} {
+            error [format "setting %d never reaches VH plus the detector offset (%.3f V) up to 1 mA at %s" \
+                $setting $threshold [dict get $corner name]]
+        }
+        set half [Half $sizing $switches $corner $setting $high]
+        set switches [Switches $sizing $corner $setting $half $switches]
+        set f_high [expr {[dict get $half vout] - $reference - $threshold}]
+        if {$f_high >= 0} {
+            break
+        }
+        set low $high
+        set f_low $f_high
+        set high [expr {min(1.5 * $high, 1.0001e-3)}]
+    }
+
+    set side 0
+    for {set step 0} {$step < 40} {incr step} {
+        set current [expr {$high - $f_high * ($high - $low) / ($f_high - $f_low)}]
+        set half [Half $sizing $switches $corner $setting $current]
+        set switches [Switches $sizing $corner $setting $half $switches]
+        set f [expr {[dict get $half vout] - $reference - $threshold}]
+        if {abs($f) < 1e-5 || $high - $low < 1e-9} {
+            lassign [Operating $sizing $corner $setting $current {} $switches] half
+            return [list $current $half]
+        }
+        if {$f > 0} {
+            set high $current
+            set f_high $f
+            if {$side == 1} {
+                set f_low [expr {$f_low / 2}]
+            }
+            set side 1
+        } else {
+            set low $current
+            set f_low $f
+            if {$side == -1} {
+                set f_high [expr {$f_high / 2}]
+            }
+            set side -1
+        }
+    }
+    error "the step-down edge of setting $setting at [dict get $corner name] did not settle in 40 steps"
 }
 
 # Worst value of each figure over corners and states, with where it falls
@@ -604,6 +753,7 @@ proc platiq::size::run {cell root} {
     }
     set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
     set choices [choices $cell $root]
+    dict set choices range_end_ua [range_end $spec]
     set corners [corners $spec]
     set targets [targets $spec $choices]
 
@@ -716,6 +866,11 @@ proc platiq::size::search {choices corners targets} {
         switches [dict get $best switches] result [dict get $best result] \
         chosen [dict get $best chosen] passing [llength $passing] \
         evaluated [llength $candidates]]
+}
+
+# End of the supported input range in uA, the input range row's limit
+proc platiq::size::range_end {spec} {
+    return [dict get [platiq::spec::row $spec range.max_input_ua] min]
 }
 
 proc platiq::size::typical {corners} {
@@ -952,8 +1107,9 @@ proc platiq::size::Candidates {sized choices step} {
                 inverter [dict get $choices inverter] \
                 photodiode [dict get $choices photodiode] \
                 output_load_ff [dict get $choices output_load_ff] \
-                window_top_ua [dict get $choices window_top_ua] \
                 window_high_v [dict get $choices window_high_v] \
+                detector_offset_v [dict get $choices detector_offset_v] \
+                range_end_ua [dict get $choices range_end_ua] \
                 chosen [dict create length [dict get $sized length] gm_id [dict get $sized gm_id] \
                     finger_um $finger units $units unit_um [Clean $unit]] \
                 plan [dict create product [dict get $sized product] step $step taps [dict get $choices taps]]]
@@ -1032,12 +1188,15 @@ proc platiq::size::prepare {sizings typical {taps 0}} {
         if {$taps} {
             set sizing [LoadTaps $sizing]
         }
-        set switches [dict create tap {} load {} cout 0.0]
+        set switches [dict create tap {} tap_ac {} load {} load_ac {} cout 0.0]
         foreach tap {1 2 3} {
             set size [dict get $sizing taps $tap loadswitch]
             set point [platiq::tables::lookup [dict get $size l] [dict get $typical vdd] 0.05 0 [Width $size]]
-            dict set switches load $tap [expr {1.0 / [dict get $point gds]}]
+            foreach kind {load load_ac} {
+                dict set switches $kind $tap [expr {1.0 / [dict get $point gds]}]
+            }
             dict set switches tap $tap 0.0
+            dict set switches tap_ac $tap 0.0
         }
         dict set sizing switches $switches
         lappend prepared $sizing
@@ -1113,8 +1272,10 @@ proc platiq::size::TapSwitches {sizing typical} {
     foreach tap {1 2 3} {
         set vin [SettingBias $sizing $typical $tap]
         set size [dict get $sizing taps $tap nswitch]
-        set point [platiq::tables::lookup [dict get $size l] [expr {[dict get $typical vdd] - $vin}] 0.05 [Body $vin] [Width $size]]
-        dict set sizing switches tap $tap [expr {1.0 / [dict get $point gds]}]
+        set on [Gate $size [dict get $sizing taps $tap pswitch] [dict get $typical condition] [dict get $typical vdd] $vin]
+        foreach kind {tap tap_ac} {
+            dict set sizing switches $kind $tap $on
+        }
         set point [platiq::tables::lookup [dict get $size l] 0 0.05 0.5 [Width $size]]
         dict set sizing switches cout [expr {[dict get $sizing switches cout] + [dict get $point cdd]}]
     }
@@ -1152,8 +1313,7 @@ proc platiq::size::SizeTaps {sizing typical step} {
         set nswitch [Fingers $wanted [dict get $nrule l] [dict get $nrule finger_um]]
         set prule [dict get $rules pswitch]
         set pswitch [Fingers [expr {[dict get $prule ratio] * [Width $nswitch]}] [dict get $prule l] [dict get $nrule finger_um]]
-        set point [platiq::tables::lookup [dict get $nrule l] [expr {$vdd - $vin}] 0.05 [Body $vin] [Width $nswitch]]
-        set on [expr {1.0 / [dict get $point gds]}]
+        set on [Gate $nswitch $pswitch [dict get $typical condition] $vdd $vin]
         set ohm [expr {int(round($path - $on))}]
         if {$ohm <= 200} {
             error "tap $tap leaves [format %.0f $ohm] Ohm beside its switch"
@@ -1163,6 +1323,7 @@ proc platiq::size::SizeTaps {sizing typical step} {
         dict set sizing taps $tap nswitch $nswitch
         dict set sizing taps $tap pswitch $pswitch
         dict set sizing switches tap $tap $on
+        dict set sizing switches tap_ac $tap $on
         set point [platiq::tables::lookup [dict get $nrule l] 0 0.05 0.5 [Width $nswitch]]
         dict set sizing switches cout [expr {[dict get $sizing switches cout] + [dict get $point cdd]}]
         set previous [lindex [Network $sizing [dict get $sizing switches] $typical $tap] 0]
@@ -1213,8 +1374,9 @@ proc platiq::size::text {cell outcome targets} {
     lappend lines "    \}" "" \
         "    photodiode \{[dict get $sizing photodiode]\}" \
         "    output_load_ff [dict get $sizing output_load_ff]" \
-        "    window_top_ua \{[dict get $sizing window_top_ua]\}" \
-        "    window_high_v [dict get $sizing window_high_v]" "" \
+        "    window_high_v [dict get $sizing window_high_v]" \
+        "    detector_offset_v [dict get $sizing detector_offset_v]" \
+        "    range_end_ua [dict get $sizing range_end_ua]" "" \
         "    chosen \{$chosen\}" "" \
         "    predicted \{" \
         [format "        area_um2 %.0f" [dict get $result area_um2]]
@@ -1227,7 +1389,7 @@ proc platiq::size::text {cell outcome targets} {
             }
             lappend lines "            $state \{$values\}"
         }
-        foreach key {zt_setting_dbohm idd_setting_ma} {
+        foreach key {edges_ua zt_setting_dbohm idd_setting_ma} {
             lappend lines "            $key \{[lmap value [dict get $figures $key] {Round $value}]\}"
         }
         foreach key {gain_range_db bw_worst_tap_mhz peaking_worst_tap_db} {

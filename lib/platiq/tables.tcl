@@ -431,7 +431,13 @@ proc platiq::tables::select {device condition {where {}}} {
     }
     set path [file join $where [file_name $device $condition]]
     if {$table eq "" || [dict get $table path] ne $path} {
-        load $path
+        variable Kept
+        if {[info exists Kept($path)]} {
+            set table $Kept($path)
+        } else {
+            load $path
+            set Kept($path) $table
+        }
     }
 
     # A table under another name, or from another kit, is not used

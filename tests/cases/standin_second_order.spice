@@ -3,7 +3,7 @@
 * peaking 1.249 dB and f_3dB = 254.4 MHz.
 .subckt tia inp inn outp outn t1 t2 t3 vdd vss
 Vsense inp vss 0
-Hgain drive vss Vsense 1k
+Hgain drive vss Vsense -1k
 Rseries drive mid 795.77
 Lseries mid outp 633.26n
 Cshunt outp vss 850f

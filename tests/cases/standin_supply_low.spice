@@ -1,9 +1,10 @@
 * Stand-in for the TIA in the PSRR tests: the supply reaches the signal output
 * with gain 0.01 (1 + I/100 uA) through a 10 kHz low-pass, so the least PSRR is
-* at 1 kHz.
+* at 1 kHz. At DC the output is also 1 kOhm times I, halved by each closed tap.
 .subckt tia inp inn outp outn t1 t2 t3 vdd vss
 Vsense inp vss 0
-Bcouple couple vss v = 0.01 * (1 - i(Vsense) / 100u) * v(vdd)
+Bcount count vss v = (v(t1) + v(t2) + v(t3)) / 3.3
+Bcouple couple vss v = 0.01 * (1 - i(Vsense) / 100u) * v(vdd) - 1k * pow(2, -v(count)) * i(Vsense)
 Rfilter couple outp 1k
 Cfilter outp vss 15.915494n
 Voutn outn vss 0

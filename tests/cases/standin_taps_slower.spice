@@ -3,7 +3,7 @@
 * and the most peaking at maximum gain.
 .subckt tia inp inn outp outn t1 t2 t3 vdd vss
 Vsense inp vss 0
-Hgain drive vss Vsense 1k
+Hgain drive vss Vsense -1k
 Rseries drive mid 795.77
 Lseries mid outp 633.26n
 Cshunt outp vss 850f
