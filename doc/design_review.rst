@@ -218,6 +218,13 @@ review found four faults in that move (DR11 to DR14).
      - ``faults`` in ``signoff run``: in the run of feba941 with ``extracted`` set,
        ``feedback_halved`` fails ``zt_max_gain`` (66.64 dBOhm at slow_lowr) and
        ``feedback_shorted`` fails ``lvs`` (inp shorted to outp, inn to outn).
+       That ``feedback_halved`` edited a line of the sizing file and would no longer
+       apply once the sizer chose another design. The patch now halves the main
+       feedback resistor of both halves where platiq reads the sizing for the
+       netlist, testbenches and layout (``platiq::design::load``), and leaves the
+       taps and the sizer alone. ``tests/faults.test`` checks the halved XRFBP,
+       XRFBN and layout length for the committed sizing and a second one. The new
+       patch has not been through a ``signoff run`` yet.
 
 The DC sweeps for case 1 were plain ngspice runs of the hand design's netlist at 5 uA and
 10 uA steps, outside the project's benches. The figures for DR2, DR3, DR7 and cases 1
