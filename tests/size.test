@@ -98,6 +98,28 @@ test size-summary-2 {the lower Zt and the higher noise, second corner worst} -bo
     list [dict get $worst zt_dbohm] [dict get $worst noise_na]
 } -result {{72.8 {slow_lowr dark}} {38 {slow_lowr dark}}}
 
+# Step-down edges over the corners
+
+test size-edges-1 {least and greatest edge of each setting, in both orders} -body {
+    lmap order {{slow fast} {fast slow}} {
+        set corners {}
+        foreach name $order {
+            dict set corners $name edges_ua [expr {$name eq "slow" ? {76.5 148.8 307.2} : {90.8 196.8 424.1}}]
+        }
+        platiq::size::edge_extremes [dict create corners $corners]
+    }
+} -result {{0 {76.5 slow 90.8 fast} 1 {148.8 slow 196.8 fast} 2 {307.2 slow 424.1 fast}} {0 {76.5 slow 90.8 fast} 1 {148.8 slow 196.8 fast} 2 {307.2 slow 424.1 fast}}}
+
+test size-edges-2 {a corner that is least at one setting and greatest at another} -body {
+    platiq::size::edge_extremes [dict create corners [dict create \
+        tt {edges_ua {82.9 172.5 367.1}} fast_highr {edges_ua {73.7 180.0 350.7}}]]
+} -result {0 {73.7 fast_highr 82.9 tt} 1 {172.5 tt 180.0 fast_highr} 2 {350.7 fast_highr 367.1 tt}}
+
+test size-edges-3 {equal edges go to the earlier corner} -body {
+    platiq::size::edge_extremes [dict create corners [dict create \
+        slow {edges_ua {80 150 300}} fast {edges_ua {80 150 300}}]]
+} -result {0 {80 slow 80 slow} 1 {150 slow 150 slow} 2 {300 slow 300 slow}}
+
 # Least area
 
 test size-least-1 {the smaller of two candidates, smaller first} -body {

@@ -37,6 +37,82 @@ test size-tables-rfb-2 {the same design at Rfb = 5.85 kOhm meets Zt with margin}
     zt_failure $hand
 } -result passes
 
+# Window edges are results: window tops, which the sizer no longer reads,
+# change neither its predictions nor the benches
+
+test size-tables-tops-1 {two lists of window tops give the same predictions and decks} -body {
+    set results {}
+    set decks {}
+    foreach tops {{100 200 400 500} {100 175 275 500}} {
+        set design [dict replace $hand window_top_ua $tops]
+        lappend results [platiq::size::predict $design $corners]
+        lappend decks [lmap name $platiq::bench::names {platiq::bench::${name}_deck $design}]
+    }
+    list [expr {[lindex $results 0] eq [lindex $results 1]}] [expr {[lindex $decks 0] eq [lindex $decks 1]}] \
+        [dict exists [lindex $results 0] error]
+} -result {1 1 0}
+
+# Edges of the hand design
+
+test size-tables-edge-1 {a small threshold crosses where the small-signal Zt says} -body {
+    set corner [dict get $corners tt]
+    set switches [dict get [lindex [platiq::size::prepare [list $hand] $corner] 0] switches]
+    platiq::tables::select sg13_hv_nmos [dict get $corner condition]
+    lassign [platiq::size::Operating $hand $corner 0 0 {} $switches] dark
+    lassign [platiq::size::Edge $hand $corner 0 $dark $switches 0.001] edge
+    expr {abs($edge * [dict get $dark zt_ohm] / 0.001 - 1) < 0.005}
+} -result 1
+
+test size-tables-edge-2 {a threshold that no setting reaches gives an error and no figure} -body {
+    set result [platiq::size::predict [dict replace $hand window_high_v 5] $corners]
+    list [dict exists $result corners tt edges_ua] [dict get $result error]
+} -result {0 {setting 0 never reaches VH plus the detector offset (5.020 V) up to 1 mA at tt}}
+
+test size-tables-edge-3 {edges rise with the setting at every corner} -body {
+    set result [platiq::size::predict $hand $corners]
+    lsort -unique [dict values [dict map {name figures} [dict get $result corners] {
+        set edges [dict get $figures edges_ua]
+        expr {[lindex $edges 0] < [lindex $edges 1] && [lindex $edges 1] < [lindex $edges 2]}
+    }]]
+} -result 1
+
+# Switches at their own operating point (DR18): the hand design at slow,
+# setting 3, 480 uA, against an ngspice operating point of its schematic
+
+proc switch_point {design corner photocurrent} {
+    set folder [file join $::scratch switches-[incr ::sandboxes]]
+    file mkdir $folder
+    set netlist [file join $folder tia.spice]
+    write_text $netlist [platiq::netlist::text tia $design]
+    set lines [platiq::bench::corner_head "tia switches at slow" $corner $netlist $design "dc $photocurrent"]
+    set nmos [platiq::kit::probe sg13_hv_nmos xdut.xmswn3p ids]
+    set pmos [platiq::kit::probe sg13_hv_pmos xdut.xmswp3p ids]
+    set load [platiq::kit::probe sg13_hv_pmos xdut.xmlsw3p ids]
+    lappend lines .control "set noaskquit" "set num_threads=1" \
+        "alterparam tap1 = 1" "alterparam tap2 = 1" "alterparam tap3 = 1" "reset" "op" \
+        "let gate_ohm = (v(outp) - v(xdut.tap3_p)) / abs($nmos + $pmos)" \
+        "let load_ohm = (v(vdd) - v(xdut.load3_p)) / abs($load)" \
+        "let vout = v(outp)" \
+        "print gate_ohm load_ohm vout" .endc .end
+    set ::Switched {}
+    platiq::spice::run_all [list [dict create name switches deck [join $lines \n]\n]] $folder 1 \
+        {apply {{job folder log} {set ::Switched [platiq::tables::figures $log {gate_ohm load_ohm vout}]}}}
+    return $::Switched
+}
+
+test size-tables-switch-1 {load switch and tap 3 gate at slow against ngspice} -body {
+    set corner [dict get $corners slow]
+    set simulated [switch_point $hand $corner 480e-6]
+    set switches [dict get [lindex [platiq::size::prepare [list $hand] [platiq::size::typical $corners]] 0] switches]
+    platiq::tables::select sg13_hv_nmos [dict get $corner condition]
+    lassign [platiq::size::Operating $hand $corner 3 480e-6 {} $switches] half settled
+    set load [dict get $settled load 3]
+    set gate [dict get $settled tap 3]
+    list [expr {abs($load / [dict get $simulated load_ohm] - 1) < 0.05}] \
+        [expr {abs($gate / [dict get $simulated gate_ohm] - 1) < 0.1}] \
+        [expr {$load > 1.4 * [dict get $switches load 3]}]
+} -result {1 1 1}
+
 # Refusals
 
 # Sandbox whose sizer sees the project's tables and a changed design file

@@ -433,7 +433,10 @@ proc platiq::size::Corner {sizing corner} {
 # table of the corner is loaded on return.
 proc platiq::size::Operating {sizing corner setting photocurrent vdd switches} {
     for {set pass 0} {$pass < 8} {incr pass} {
-        set half [Half $sizing $switches $corner $setting $photocurrent $vdd]
+        if {[catch {Half $sizing $switches $corner $setting $photocurrent $vdd} half]} {
+            error [format "setting %d at %.1f uA at %s: %s" $setting [expr {$photocurrent * 1e6}] \
+                [dict get $corner name] $half]
+        }
         set next [Switches $sizing $corner $setting $half $switches]
         if {[Settled $switches $next $setting]} {
             dict set half photocurrent $photocurrent
@@ -529,12 +532,24 @@ proc platiq::size::Edge {sizing corner setting dark switches threshold} {
     set low 0.0
     set f_low [expr {-$threshold}]
     set high [expr {1.2 * $threshold / [dict get $dark zt_ohm]}]
+
+    # Past the last bias point the bracket closes back towards the last
+    # current that had one
+    set limit Inf
     while 1 {
         if {$high > 1e-3} {
             error [format "setting %d never reaches VH plus the detector offset (%.3f V) up to 1 mA at %s" \
                 $setting $threshold [dict get $corner name]]
         }
-        set half [Half $sizing $switches $corner $setting $high]
+        if {[catch {Half $sizing $switches $corner $setting $high} half]} {
+            set limit $high
+            if {$limit - $low < 1e-7} {
+                error [format "setting %d at %s has no bias point past %.1f uA, below VH plus the detector offset (%s)" \
+                    $setting [dict get $corner name] [expr {$low * 1e6}] $half]
+            }
+            set high [expr {($low + $high) / 2}]
+            continue
+        }
         set switches [Switches $sizing $corner $setting $half $switches]
         set f_high [expr {[dict get $half vout] - $reference - $threshold}]
         if {$f_high >= 0} {
@@ -542,7 +557,7 @@ proc platiq::size::Edge {sizing corner setting dark switches threshold} {
         }
         set low $high
         set f_low $f_high
-        set high [expr {min(1.5 * $high, 1.0001e-3)}]
+        set high [expr {min(1.5 * $high, ($high + $limit) / 2, 1.0001e-3)}]
     }
 
     set side 0
@@ -603,6 +618,33 @@ proc platiq::size::Summary {result} {
     }
     dict set result worst $worst
     return $result
+}
+
+# Least and greatest step-down edge of each setting over the corners, as
+# {least corner greatest corner} in uA; a tie goes to the earlier corner
+proc platiq::size::edge_extremes {result} {
+    set extremes {}
+    dict for {name figures} [dict get $result corners] {
+        set setting 0
+        foreach edge [dict get $figures edges_ua] {
+            if {![dict exists $extremes $setting]} {
+                dict set extremes $setting [list $edge $name $edge $name]
+            } else {
+                lassign [dict get $extremes $setting] least low greatest high
+                if {$edge < $least} {
+                    set least $edge
+                    set low $name
+                }
+                if {$edge > $greatest} {
+                    set greatest $edge
+                    set high $name
+                }
+                dict set extremes $setting [list $least $low $greatest $high]
+            }
+            incr setting
+        }
+    }
+    return $extremes
 }
 
 # Rows a result fails against the targets, each as {row value bound where}
@@ -765,6 +807,15 @@ proc platiq::size::run {cell root} {
         $path [dict get $chosen length] [dict get $chosen gm_id] [dict get $chosen units] \
         [dict get $chosen unit_um] [lindex [dict get $outcome result worst area_um2] 0] \
         [dict get $outcome passing] [dict get $outcome evaluated]]
+    if {[dict get $outcome unpredicted]} {
+        puts "size: [dict get $outcome unpredicted] candidates had no prediction (no bias point or no edge at some corner)"
+    }
+    set spans {}
+    dict for {setting extremes} [edge_extremes [dict get $outcome result]] {
+        lassign $extremes least low greatest high
+        lappend spans [format "setting %d %.1f (%s) to %.1f (%s)" $setting $least $low $greatest $high]
+    }
+    puts "size: step-down edges in uA over the corners, [join $spans {, }]"
     return $path
 }
 
@@ -840,8 +891,12 @@ proc platiq::size::search {choices corners targets} {
 
     set passing {}
     set closest {}
+    set unpredicted 0
     foreach candidate $candidates result $results {
         set failed [failures $result $targets]
+        if {[dict exists $result error]} {
+            incr unpredicted
+        }
         if {[llength $failed] == 0} {
             lappend passing [dict merge $candidate [dict create result $result \
                 area_um2 [dict get $result area_um2]]]
@@ -865,7 +920,7 @@ proc platiq::size::search {choices corners targets} {
     return [dict create sizing [dict remove $best result area_um2 switches chosen plan] \
         switches [dict get $best switches] result [dict get $best result] \
         chosen [dict get $best chosen] passing [llength $passing] \
-        evaluated [llength $candidates]]
+        evaluated [llength $candidates] unpredicted $unpredicted]
 }
 
 # End of the supported input range in uA, the input range row's limit

@@ -38,6 +38,7 @@ set design {
 
     photodiode {diameter_um 300 cap_ff_per_um2 0.0158}
     output_load_ff 150
-    window_top_ua {100 200 400 500}
+    detector_offset_v 0.02
+    range_end_ua 500
     window_high_v 0.4
 }
