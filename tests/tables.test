@@ -6,8 +6,8 @@ set columns $platiq::tables::columns
 # A small table with known values. id goes with the square of VGS and gm
 # with VGS, so gm/ID is 2/VGS at every grid point, and the other values are
 # linear in VGS, VDS and VSB, so interpolation must give them exactly. The
-# longer length carries half the current.
-proc synthetic {path {edit {}}} {
+# longer length carries half the current, and current scales id and gm.
+proc synthetic {path {edit {}} {current 1e-4}} {
     set header [list \
         "# synthetic gm/ID table for the tests" \
         "kit ihp-sg13g2" "device sg13_hv_nmos" "condition tt" \
@@ -24,7 +24,7 @@ proc synthetic {path {edit {}}} {
                     set vgs [expr {$step / 10.0}]
                     set scale [expr {1.0 / $length * (1 + 0.1 * $vds) * (1 - 0.2 * $vsb)}]
                     set values [list $vgs $vds \
-                        [expr {1e-4 * $vgs * $vgs * $scale}] [expr {2e-4 * $vgs * $scale}] \
+                        [expr {$current * $vgs * $vgs * $scale}] [expr {2 * $current * $vgs * $scale}] \
                         [expr {1e-6 * $vds + 1e-7 * $vsb}] [expr {1e-5 * $vgs}] \
                         [expr {1e-14 * (1 + $vgs + 0.5 * $vds + 0.25 * $vsb)}] \
                         [expr {8e-15 * (1 + $vgs)}] [expr {2e-15 * (1 + $vds)}] \
@@ -85,6 +85,24 @@ test tables-lookup-5 {width scales current, conductance, capacitance and noise, 
     }] [expr {[dict get $wide vth] == [dict get $narrow vth]}] \
         [expr {[dict get $wide vdsat] == [dict get $narrow vdsat]}]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test tables-lookup-clamp {a point less than 1 nV outside the grid takes the values on its edge} -body {
+    set result {}
+    foreach {outside edge} [list [expr {0.1 - 5e-10}] 0.1 [expr {1.0 + 5e-10}] 1.0] {
+        set point [platiq::tables::lookup 1 $outside 1.0 0.5]
+        lappend result [expr {[dict get $point id] == [dict get [platiq::tables::lookup 1 $edge 1.0 0.5] id]}]
+    }
+    set result
+} -result {1 1}
+
+# The sums must add the points in their order. 1e16 + 1 rounds back to
+# 1e16, so the two orders give unequal sums.
+test tables-summer-order {weighted sums add the points from 0.0 in their order} -body {
+    set summer [platiq::tables::Summer 3]
+    list [apply $summer 1.0 {1.0 0.25} 1.0 {1e16 0.5} 1.0 {-1e16 0.125}] \
+        [apply $summer 1.0 {-1e16 0.125} 1.0 {1e16 0.5} 1.0 {1.0 0.25}] \
+        [apply [platiq::tables::Summer 2] 0.5 {2.0 -4.0} 0.25 {8.0 4.0}]
+} -result {{0.0 0.875} {1.0 0.875} {3.0 -1.0}}
 
 test tables-lookup-6 {zero width} -body {
     platiq::tables::lookup 1 0.5 1.0 0 0
@@ -239,6 +257,111 @@ test tables-select-other {a table under another name is refused} -setup {
 } -cleanup {
     platiq::tables::load $table
 } -result {1 {FOLDER/sg13_hv_nmos_ss.tbl holds condition tt, not ss} {}}
+
+# One read per table, then only switches
+
+# Synthetic tables in one folder, each under its own device and condition
+# and with its own current
+proc table_set {name tables} {
+    set folder [file join $::scratch $name]
+    foreach {device condition current} $tables {
+        set names [list {device sg13_hv_nmos} "device $device" {condition tt} "condition $condition"]
+        synthetic [file join $folder ${device}_$condition.tbl] "string map {$names} \$text" $current
+    }
+    return $folder
+}
+
+proc current_at_half {} {
+    format %.4g [dict get [platiq::tables::lookup 1 0.5 1.0 0] id]
+}
+
+test tables-select-once {a table selected twice is read once, the second time without its file} -setup {
+    set folder [table_set once {sg13_hv_nmos tt 1e-4}]
+} -body {
+    set before $platiq::tables::loads
+    platiq::tables::select sg13_hv_nmos tt $folder
+    file delete [file join $folder sg13_hv_nmos_tt.tbl]
+    platiq::tables::select sg13_hv_nmos tt $folder
+    list [expr {$platiq::tables::loads - $before}] [platiq::tables::Name] [current_at_half]
+} -cleanup {
+    platiq::tables::load $table
+} -result {1 {sg13_hv_nmos at tt} 2.75e-05}
+
+test tables-select-alternate {two tables alternated keep their own values, in both orders} -setup {
+    set folder [table_set alternate {sg13_hv_nmos tt 1e-4 sg13_hv_nmos ss 3e-4}]
+} -body {
+    set before $platiq::tables::loads
+    set currents {}
+    foreach condition {tt ss tt ss ss tt} {
+        platiq::tables::select sg13_hv_nmos $condition $folder
+        lappend currents $condition [current_at_half]
+    }
+    list $currents [expr {$platiq::tables::loads - $before}]
+} -cleanup {
+    platiq::tables::load $table
+} -result {{tt 2.75e-05 ss 8.25e-05 tt 2.75e-05 ss 8.25e-05 ss 8.25e-05 tt 2.75e-05} 2}
+
+test tables-select-truncated {a truncated table is refused again after another select and after mending} -setup {
+    set folder [table_set truncated {sg13_hv_nmos tt 1e-4 sg13_hv_pmos tt 2e-4}]
+    set path [file join $folder sg13_hv_nmos_tt.tbl]
+    set whole [read_text $path]
+    write_text $path [string range $whole 0 end-4]
+} -body {
+    set result {}
+    lappend result [catch {platiq::tables::select sg13_hv_nmos tt $folder} message] \
+        [string map [list $folder FOLDER] $message] $platiq::tables::table
+    platiq::tables::select sg13_hv_pmos tt $folder
+    lappend result [current_at_half]
+    write_text $path $whole
+    lappend result [catch {platiq::tables::select sg13_hv_nmos tt $folder} message] \
+        [string map [list $folder FOLDER] $message] $platiq::tables::table
+} -cleanup {
+    platiq::tables::load $table
+} -result [list \
+    1 {FOLDER/sg13_hv_nmos_tt.tbl is truncated or has lines after its last sweep (no single 'end' line at its end)} {} \
+    5.5e-05 \
+    1 {FOLDER/sg13_hv_nmos_tt.tbl is truncated or has lines after its last sweep (no single 'end' line at its end)} {}]
+
+test tables-select-kit {a table of another kit is refused on every select} -setup {
+    set folder [table_set kit {sg13_hv_nmos tt 1e-4}]
+    set path [file join $folder sg13_hv_nmos_tt.tbl]
+    set whole [read_text $path]
+    write_text $path [string map {{kit ihp-sg13g2} {kit nokit}} $whole]
+} -body {
+    set result {}
+    lappend result [catch {platiq::tables::select sg13_hv_nmos tt $folder} message] \
+        [string map [list $folder FOLDER] $message] $platiq::tables::table
+    write_text $path $whole
+    lappend result [catch {platiq::tables::select sg13_hv_nmos tt $folder} message] \
+        [string map [list $folder FOLDER] $message] $platiq::tables::table
+} -cleanup {
+    platiq::tables::load $table
+} -result {1 {FOLDER/sg13_hv_nmos_tt.tbl holds kit nokit, not ihp-sg13g2} {} 1 {FOLDER/sg13_hv_nmos_tt.tbl holds kit nokit, not ihp-sg13g2} {}}
+
+test tables-select-missing {a missing table is looked for again on the next select} -body {
+    set folder [file join $scratch missing]
+    set first [catch {platiq::tables::select sg13_hv_nmos tt $folder} message]
+    table_set missing {sg13_hv_nmos tt 1e-4}
+    platiq::tables::select sg13_hv_nmos tt $folder
+    list $first [string map [list $folder FOLDER] $message] [platiq::tables::Name]
+} -cleanup {
+    platiq::tables::load $table
+} -result {1 {gm/ID table FOLDER/sg13_hv_nmos_tt.tbl not found (make tables builds it)} {sg13_hv_nmos at tt}}
+
+test tables-select-rewritten {a table written again by a build is read again} -setup {
+    set folder [table_set rewritten {sg13_hv_nmos tt 1e-4}]
+} -body {
+    platiq::tables::select sg13_hv_nmos tt $folder
+    set currents [list [current_at_half]]
+    table_set rewritten {sg13_hv_nmos tt 3e-4}
+    platiq::tables::select sg13_hv_nmos tt $folder
+    lappend currents [current_at_half]
+    platiq::tables::Forget [file join $folder sg13_hv_nmos_tt.tbl]
+    platiq::tables::select sg13_hv_nmos tt $folder
+    lappend currents [current_at_half]
+} -cleanup {
+    platiq::tables::load $table
+} -result {2.75e-05 2.75e-05 8.25e-05}
 
 test tables-file-12 {header alone} -body {
     refused header_only {string range $text 0 [expr {[string first "sweep 1 0" $text] - 1}]}

@@ -25,8 +25,20 @@ namespace eval platiq::tables {
     # Values that grow with width; the rest are per device
     variable extensive {id gm gds gmbs cgg cgs cgd cdd sid sfl}
 
-    # The loaded table: header, values and one flat list per sweep
+    # One flag per value after VGS and VDS, set where it grows with width
+    variable Scaled [apply {{columns extensive} {
+        lmap name [lrange $columns 2 end] {expr {$name in $extensive}}
+    }} $columns $extensive]
+
+    # The selected table: header, values and one flat list per sweep
     variable table {}
+
+    # Every table read in this run and every refusal, by normalized path.
+    # A table is read once, so a sizer that alternates between devices and
+    # conditions only switches between them.
+    variable tables {}
+    variable refusals {}
+    variable loads 0
 
     variable folder build/gmid
 }
@@ -290,20 +302,24 @@ proc platiq::tables::Collect {job folder log} {
     append text "end\n"
     set path [file join [dict get $Build folder] [file_name $device $condition]]
     platiq::write_file $path $text
+    Forget $path
     dict unset Build sweeps $device $condition
     dict lappend Build written $path
     puts "[expr {[dict get $Build terminal] ? "\r" : ""}]$progress, wrote $path"
     flush stdout
 }
 
-# Loads one table, replacing the one loaded before. Anything short of a
-# whole table is refused.
+# Reads one table and selects it, replacing any copy read before.
+# Anything short of a whole table is refused.
 proc platiq::tables::load {path} {
     variable columns
     variable table
+    variable tables
+    variable refusals
+    variable loads
 
     if {![file isfile $path]} {
-        error "gm/ID table $path not found (make tables builds it)"
+        throw {PLATIQ TABLE MISSING} "gm/ID table $path not found (make tables builds it)"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -418,32 +434,67 @@ proc platiq::tables::load {path} {
     }
 
     set table [dict create path $path header $header sweeps $sweeps \
-        vgs $vgs_values vds $vds_values]
+        vgs $vgs_values vds $vds_values vsb [dict get $header vsb] \
+        lengths [dict get $header lengths] width [expr {double([dict get $header width])}]]
+    incr loads
+    set key [file normalize $path]
+    dict set tables $key $table
+    dict unset refusals $key
     return $path
 }
 
-# Loads the table of device at condition from folder unless it is loaded.
+# Switches to the table of device at condition in folder and reads it on
+# its first use. A table that is refused stays refused for the rest of the
+# run, while a missing one is looked for again, since a build can write it.
 proc platiq::tables::select {device condition {where {}}} {
     variable table
+    variable tables
+    variable refusals
     variable folder
     if {$where eq ""} {
         set where $folder
     }
     set path [file join $where [file_name $device $condition]]
-    if {$table eq "" || [dict get $table path] ne $path} {
-        load $path
+    set key [file normalize $path]
+    if {[dict exists $refusals $key]} {
+        set table {}
+        error [dict get $refusals $key]
     }
+    if {![dict exists $tables $key]} {
+        try {
+            load $path
+        } trap {PLATIQ TABLE MISSING} {message options} {
+            set table {}
+            return -options $options $message
+        } on error {message options} {
+            dict set refusals $key $message
+            set table {}
+            return -options $options $message
+        }
+    }
+    set table [dict get $tables $key]
 
     # A table under another name, or from another kit, is not used
     set header [dict get $table header]
-    foreach {key wanted} [list kit [platiq::kit::name] device $device condition $condition] {
-        if {[dict get $header $key] ne $wanted} {
-            set found [dict get $header $key]
+    foreach {name wanted} [list kit [platiq::kit::name] device $device condition $condition] {
+        if {[dict get $header $name] ne $wanted} {
+            set message "$path holds $name [dict get $header $name], not $wanted"
+            dict set refusals $key $message
+            dict unset tables $key
             set table {}
-            error "$path holds $key $found, not $wanted"
+            error $message
         }
     }
     return $path
+}
+
+# A table written anew is read again on its next select
+proc platiq::tables::Forget {path} {
+    variable tables
+    variable refusals
+    set key [file normalize $path]
+    dict unset tables $key
+    dict unset refusals $key
 }
 
 proc platiq::tables::Loaded {} {
@@ -481,12 +532,23 @@ proc platiq::tables::Bracket {quantity unit list x} {
         }
     }
     set fraction [expr {($x - [lindex $list $low]) / double([lindex $list $high] - [lindex $list $low])}]
-    return [list $low [expr {min(1.0, max(0.0, $fraction))}]]
+
+    # min() and max() are Tcl procedures in Tcl 8.6 and cost more than the
+    # whole search, so the clamp is written out with their comparisons.
+    set fraction [expr {$fraction > 0.0 ? $fraction : 0.0}]
+    return [list $low [expr {$fraction < 1.0 ? $fraction : 1.0}]]
 }
 
-# Listed length nearest to length; a tie goes to the shorter one.
+# Listed length nearest to length; a tie goes to the shorter one. The
+# sizer asks for a handful of lengths many times over, so every answer is
+# kept by the list and the length asked for.
 proc platiq::tables::Length {length} {
-    set lengths [dict get [Loaded] header lengths]
+    variable Nearest
+    set lengths [dict get [Loaded] lengths]
+    set key "$lengths/$length"
+    if {[info exists Nearest($key)]} {
+        return $Nearest($key)
+    }
     if {![Finite $length]} {
         error "length '$length' is not a number"
     }
@@ -499,7 +561,27 @@ proc platiq::tables::Length {length} {
             set best $index
         }
     }
+    set Nearest($key) $best
     return $best
+}
+
+# Lambda for the weighted sums over some grid points, given a weight and
+# a list of values for each point. Its one lmap adds the points from 0.0 in
+# their order, so every sum is rounded exactly as in a loop over the points.
+proc platiq::tables::Summer {points} {
+    variable Summers
+    if {![info exists Summers($points)]} {
+        set arguments {}
+        set lists {}
+        set sum 0.0
+        for {set point 0} {$point < $points} {incr point} {
+            lappend arguments weight$point values$point
+            append lists " value$point \$values$point"
+            append sum " + \$weight$point * \$value$point"
+        }
+        set Summers($points) [list $arguments "lmap$lists {expr {$sum}}"]
+    }
+    return $Summers($points)
 }
 
 # Values of the loaded table at a point, interpolated linearly in VGS, VDS
@@ -507,24 +589,25 @@ proc platiq::tables::Length {length} {
 # grow with width are scaled to it.
 proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
     variable columns
-    variable extensive
+    variable Scaled
     set table [Loaded]
-    set header [dict get $table header]
 
     set length_index [Length $length]
     lassign [Bracket VGS V [dict get $table vgs] $vgs] gate gate_fraction
     lassign [Bracket VDS V [dict get $table vds] $vds] drain drain_fraction
-    lassign [Bracket VSB V [dict get $header vsb] $vsb] body body_fraction
+    lassign [Bracket VSB V [dict get $table vsb] $vsb] body body_fraction
     set scale 1.0
     if {$width ne ""} {
         if {![Finite $width] || $width <= 0} {
             error "width '$width' is not a positive number"
         }
-        set scale [expr {$width / double([dict get $header width])}]
+        set scale [expr {$width / [dict get $table width]}]
     }
 
+    # Weight and values of every grid point around the point
     set row [lindex [dict get $table sweeps] $length_index]
     set count [llength $columns]
+    set last [expr {$count - 1}]
     set vgs_count [llength [dict get $table vgs]]
     set corners {}
     foreach {b bw} [list $body [expr {1 - $body_fraction}] [expr {$body + 1}] $body_fraction] {
@@ -534,23 +617,18 @@ proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
             if {$dw == 0} continue
             foreach {g gw} [list $gate [expr {1 - $gate_fraction}] [expr {$gate + 1}] $gate_fraction] {
                 if {$gw == 0} continue
-                lappend corners [expr {($d * $vgs_count + $g) * $count}] [expr {$bw * $dw * $gw}] $data
+                set base [expr {($d * $vgs_count + $g) * $count}]
+                lappend corners [expr {$bw * $dw * $gw}] [lrange $data $base+2 $base+$last]
             }
         }
     }
 
-    set result [dict create length [lindex [dict get $header lengths] $length_index] \
+    set sums [apply [Summer [expr {[llength $corners] / 2}]] {*}$corners]
+
+    set result [dict create length [lindex [dict get $table lengths] $length_index] \
         vgs $vgs vds $vds vsb $vsb]
-    for {set column 2} {$column < $count} {incr column} {
-        set sum 0.0
-        foreach {base weight data} $corners {
-            set sum [expr {$sum + $weight * [lindex $data [expr {$base + $column}]]}]
-        }
-        set name [lindex $columns $column]
-        if {$name in $extensive} {
-            set sum [expr {$sum * $scale}]
-        }
-        dict set result $name $sum
+    foreach name [lrange $columns 2 end] sum $sums scaled $Scaled {
+        dict set result $name [expr {$scaled ? $sum * $scale : $sum}]
     }
     return $result
 }
