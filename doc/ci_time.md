@@ -43,3 +43,22 @@ A transient on the signed-off netlist costs about as much as on Magic's. `make p
 | klayout-pex, unreduced | 369.39 |
 
 These are the figures that the AGC bench lengths are to be derived from.
+
+## gm/ID tables in the sizer
+
+The sizer alternates between the nmos tables at tt, ss and ff and the pmos table at tt. Up to d1ff925, `platiq::tables::select` held one table and read the file again whenever another one was selected, so one sizer run read 27 tables to use 4. From dcf6950 on, every table that has been read stays in memory under its path, and a select only switches to it. A table that was refused (truncated, garbled, or from another kit, device or condition) stays refused for the rest of the run. A missing table is looked for again on the next select, and a table that `platiq tables` writes is read again on its next select.
+
+The lookup also got cheaper without changing a value. In Tcl 8.6 `min()` and `max()` are Tcl procedures, and the clamp of the interpolation fractions with them took about a fifth of a lookup, so it is written out with the same comparisons. The nearest listed length is remembered for every length asked for. The weighted sum over the grid points around a point is now one pass over all values, adding the points from 0.0 in the same order as the loop it replaces, so every sum rounds the same way.
+
+Both commits were timed with `/usr/bin/time -v taskset -c 0,1 bin/platiq size tia` in the work tree, against the tables in `build/gmid`, four times each (the last three alternating). Other runs shared the machine, with a load average between 0.8 and 5.4. Table reads and lookups were counted in a separate run, with a wrapper around `platiq::tables::load` and `platiq::tables::lookup` that is not kept in the repository.
+
+| | d1ff925 | dcf6950 |
+|---|---|---|
+| wall time on two cores | 24.9 to 26.0 s | 11.1 to 12.4 s |
+| peak resident set | 120 MB | 196 MB |
+| tables read | 27 | 4 |
+| lookups | 299,404 | 299,404 |
+
+The `designs/tia/sizing.tcl` written at dcf6950 is byte for byte the one written at d1ff925 (`cmp`), and all 299,404 lookups of a sizer run, replayed against both versions, gave the same values. In a run with a timing wrapper, reading the tables took 12.6 s of 27.0 s at d1ff925 and 1.5 s of 11.6 s at dcf6950, and the lookups took 10.4 s and 6.6 s. The rest is the sizer's own arithmetic.
+
+A table takes about 42 MB in memory. Selecting all six in one tclsh process, as `make check-tables` does, raised the resident set from 58 MB after the first to 269 MB after the sixth. The sizer figures in the first section (120 MB) and the 109 MB of `make check-tables` were measured while only one table was held. `tests/size_tables.test` went from 24.8 s to 8.2 s, one run each on all eight cores.
