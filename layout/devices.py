@@ -212,17 +212,17 @@ class Mos:
 
 
 class Resistor:
-    """A straight rppd, with its two Metal1 heads read back from the PCell."""
+    """A straight rppd or rhigh, with its two Metal1 heads read back from the PCell."""
 
-    def __init__(self, layout, w, l):
-        self.w, self.l = w, l
-        self.cell = pcell(layout, "resistor", {"w": um(w), "l": um(l), "b": 0})
+    def __init__(self, layout, kind, w, l):
+        self.kind, self.w, self.l = kind, w, l
+        self.cell = pcell(layout, kind, {"w": um(w), "l": um(l), "b": 0})
         number, datatype = LAYERS["Metal1"]
         metal = db.Region(self.cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
         heads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in metal.each()),
                        key=lambda box: box.bottom)
         if len(heads) != 2:
-            raise RuntimeError("the rppd PCell drew %d Metal1 heads, not 2" % len(heads))
+            raise RuntimeError("the %s PCell drew %d Metal1 heads, not 2" % (KIT[kind], len(heads)))
         self.bottom_head, self.top_head = heads
 
 

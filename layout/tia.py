@@ -50,21 +50,29 @@ def load_sizes(path):
                 fail("params file %s lacks %s" % (path, ".".join(str(k) for k in keys)))
         return node
 
-    for key in ("technology", "library", "nmos", "pmos", "resistor", "ptap", "ntap"):
+    # a resistor's kind is the kit key of its PCell
+    others = ("technology", "library", "nmos", "pmos", "ptap", "ntap")
+
+    def resistor(*keys):
+        for key in ("kind", "w", "l"):
+            need(*keys, key)
+        kind = need(*keys, "kind")
+        if not isinstance(kind, str) or kind in others or kind not in sizes["kit"]:
+            fail("params file %s: %s.kind is %r, which has no PCell in its kit"
+                 % (path, ".".join(str(k) for k in keys), kind))
+
+    for key in others:
         need("kit", key)
     transistor = ("w", "l", "ng", "m")
-    resistor = ("w", "l")
     for key in transistor:
         need("input", key)
     for group in ("feedback", "load"):
-        for key in resistor:
-            need(group, key)
+        resistor(group)
     if len(need("taps")) != 3:
         fail("params file %s has %d taps, the cell has 3" % (path, len(sizes["taps"])))
     for index in range(3):
         for group in ("feedback", "load"):
-            for key in resistor:
-                need("taps", index, group, key)
+            resistor("taps", index, group)
         for group in ("nswitch", "pswitch", "loadswitch"):
             for key in transistor:
                 need("taps", index, group, key)
@@ -77,6 +85,10 @@ def load_sizes(path):
 def transistor(kind, size):
     # m parallel copies are drawn as one device with m times the fingers
     return Mos(kind, size["w"] * size["m"], size["l"], size["ng"] * size["m"])
+
+
+def resistor(layout, part):
+    return Resistor(layout, part["kind"], part["w"], part["l"])
 
 
 def column_step(left, right):
@@ -98,10 +110,10 @@ class Plan:
         # devices
         pair = sizes["input"]
         self.unit = Mos("n", pair["w"], pair["l"], pair["ng"])
-        self.feedback = Resistor(layout, sizes["feedback"]["w"], sizes["feedback"]["l"])
-        self.load = Resistor(layout, sizes["load"]["w"], sizes["load"]["l"])
-        self.tap_res = [Resistor(layout, t["feedback"]["w"], t["feedback"]["l"]) for t in taps]
-        self.load_res = [Resistor(layout, t["load"]["w"], t["load"]["l"]) for t in taps]
+        self.feedback = resistor(layout, sizes["feedback"])
+        self.load = resistor(layout, sizes["load"])
+        self.tap_res = [resistor(layout, t["feedback"]) for t in taps]
+        self.load_res = [resistor(layout, t["load"]) for t in taps]
         self.nswitch = [transistor("n", t["nswitch"]) for t in taps]
         self.pswitch = [transistor("p", t["pswitch"]) for t in taps]
         self.loadswitch = [transistor("p", t["loadswitch"]) for t in taps]

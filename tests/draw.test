@@ -7,7 +7,7 @@ set text [platiq::draw::json tia $design]
 set parameters [json::json2dict $text]
 
 proc length_of {part} {
-    platiq::kit::rppd_length [dict get $part ohm] [dict get $part w]
+    platiq::kit::resistor_length rppd [dict get $part ohm] [dict get $part w]
 }
 
 # Layout parameters
@@ -22,7 +22,7 @@ test draw-json-2 {keys} -body {
 
 test draw-json-kit {PCell names and technology come from the kit module} -body {
     dict get $parameters kit
-} -result {technology sg13g2 library SG13_dev nmos nmosHV pmos pmosHV resistor rppd ptap ptap1 ntap ntap1}
+} -result {technology sg13g2 library SG13_dev nmos nmosHV pmos pmosHV rppd rppd rhigh rhigh ptap ptap1 ntap ntap1}
 
 test draw-json-3 {ports as in the netlist} -body {
     dict get $parameters ports
@@ -35,6 +35,23 @@ test draw-json-4 {resistor lengths from the kit} -body {
             == [length_of [dict get $design taps 3 feedback]]}]
 } -result {1 1 1}
 
+test draw-json-kind {every resistor carries its kind, the default rppd} -body {
+    set parts [list [dict get $parameters feedback] [dict get $parameters load]]
+    foreach tap [dict get $parameters taps] {
+        lappend parts [dict get $tap feedback] [dict get $tap load]
+    }
+    list [llength $parts] [lsort -unique [lmap part $parts {dict get $part kind}]]
+} -result {8 rppd}
+
+test draw-json-rhigh {a switched load of kind rhigh} -body {
+    set case [platiq::design::read_file rhigh_load.tcl [file join $cases rhigh_load.tcl] tia]
+    set lines [split [platiq::draw::json tia $case] \n]
+    list [lsearch -all -inline $lines {*rhigh*}] \
+        [dict get [lindex [dict get [json::json2dict [join $lines \n]] taps] 1] load]
+} -result [list [list \
+    {  "kit": {"technology": "sg13g2", "library": "SG13_dev", "nmos": "nmosHV", "pmos": "pmosHV", "rppd": "rppd", "rhigh": "rhigh", "ptap": "ptap1", "ntap": "ntap1"},} \
+    {     "load": {"kind": "rhigh", "w": 1.0, "l": 4.46},}] {kind rppd w 1.0 l 26.0}]
+
 test draw-json-5 {transistor sizes as in the design} -body {
     set drawn [dict get [lindex [dict get $parameters taps] 1] pswitch]
     set given [dict get $design taps 2 pswitch]
@@ -44,6 +61,40 @@ test draw-json-5 {transistor sizes as in the design} -body {
 test draw-json-6 {three taps and the inverter} -body {
     list [llength [dict get $parameters taps]] [dict keys [dict get $parameters inverter]]
 } -result {3 {nmos pmos}}
+
+# The generator itself on the rhigh case, in KLayout with the kit's PCells
+
+proc run_klayout {folder args} {
+    file mkdir [file join $folder tmp]
+    exec env KLAYOUT_PATH=[platiq::kit::klayout_path] TMPDIR=[file join $folder tmp] klayout -zz {*}$args 2>@1
+}
+
+proc generate {name text} {
+    set folder [file join $::scratch generate-$name]
+    write_text [file join $folder layout.json] $text
+    set gds [file join $folder tia.gds]
+    set status [catch {run_klayout $folder -r [file join $::root layout tia.py] \
+        -rd params=[file join $folder layout.json] -rd gds=$gds} output]
+    return [list $status $output $gds]
+}
+
+test draw-klayout-rhigh {the rhigh load is drawn as the kit's rhigh PCell at its w and l} -body {
+    set case [platiq::design::read_file rhigh_load.tcl [file join $cases rhigh_load.tcl] tia]
+    lassign [generate rhigh [platiq::draw::json tia $case]] status output gds
+    if {$status} {
+        error "tia.py failed: $output"
+    }
+    set cells [split [run_klayout [file dirname $gds] -r [file join $cases pcells.py] -rd gds=$gds] \n]
+    list [lsearch -all -inline $cells {* rhigh *}] [llength [lsearch -all -inline $cells {* rppd *}]]
+} -result {{{SG13_dev rhigh w=1u l=4.46u x2}} 6}
+
+test draw-klayout-kind {the generator refuses a resistor kind without a PCell} -body {
+    set case [platiq::design::read_file rhigh_load.tcl [file join $cases rhigh_load.tcl] tia]
+    set text [string map {{"kind": "rhigh"} {"kind": "rpoly"}} [platiq::draw::json tia $case]]
+    lassign [generate rpoly $text] status output gds
+    list $status [string match {*tia.py: params file */layout.json: taps.0.load.kind is 'rpoly', which has no PCell in its kit*} $output] \
+        [file exists $gds]
+} -result {1 1 0}
 
 # Runs of bin/platiq draw tia, with stand-ins for klayout from tests/cases/klayout
 

@@ -35,8 +35,20 @@ test netlist-text-5 {switch of tap 3} -body {
 test netlist-text-6 {resistor lengths from the kit} -body {
     set feedback [dict get $design taps 2 feedback]
     expr {[line_of XRTAP2P] eq "XRTAP2P inp tap2_p vss rppd w=1u\
-        l=[platiq::kit::rppd_length [dict get $feedback ohm] [dict get $feedback w]]u"}
+        l=[platiq::kit::resistor_length rppd [dict get $feedback ohm] [dict get $feedback w]]u"}
 } -result 1
+
+test netlist-text-rppd {every resistor of the design is the default rppd} -body {
+    lsort -unique [lmap line [lsearch -all -inline $lines XR*] {lindex $line 4}]
+} -result rppd
+
+# 6750 Ohm = 1360 Ohm/sq x L / 0.92 um + 160 Ohm gives L = 4.46 um
+test netlist-text-rhigh {a switched load of kind rhigh is the kit's rhigh subcircuit} -body {
+    set case [platiq::design::read_file rhigh_load.tcl [file join $cases rhigh_load.tcl] tia]
+    set written [split [platiq::netlist::text tia $case] \n]
+    list [lsearch -all -inline $written {* rhigh *}] [lsearch -inline $written {XRLDT2P *}]
+} -result {{{XRLDT1P outp load1_p vss rhigh w=1u l=4.46u} {XRLDT1N outn load1_n vss rhigh w=1u l=4.46u}}\
+    {XRLDT2P outp load2_p vss rppd w=1u l=26.0u}}
 
 test netlist-text-7 {device count} -body {
     llength [lsearch -all $lines X*]

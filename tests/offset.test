@@ -102,13 +102,25 @@ test offset-judge-3 {garbled sigma} -body {
 # Hand terms
 
 # The load rppd of 2082 Ohm is 1 um wide and 7.83 um long. With the kit's
-# 1.5% um, 0.01 um and 0.01 um and a modelled width of 1.012 um, the sheet,
-# width and length terms are 0.533%, 0.353% and 0.127%, and the body is 0.966
-# of the total.
+# 1.5% um, 0.01 um and 0.01 um, an instance width of 1.006 um and a body
+# width of 1.012 um, the sheet, width and length terms are 0.535%, 0.353% and
+# 0.127%, and the body is 0.966 of the total.
 test offset-resistor {sigma of the load resistor} -body {
     set value [platiq::offset::resistor_sigma [dict get $design load]]
-    near $value 0.00630 0.00003
+    near $value 0.00631 0.00003
 } -result 1
+
+# The same value as rhigh is 1.30 um long, with an instance width of 0.96 um
+# and a body width of 0.92 um. With 5% um, 0.01 um and 0.01 um the terms are
+# 4.476%, 0.953% and 0.785%, and the body is 0.923 of the total.
+test offset-resistor-rhigh {sigma of the load resistor as rhigh} -body {
+    set value [platiq::offset::resistor_sigma [dict merge [dict get $design load] {kind rhigh}]]
+    near $value 0.04286 0.00005
+} -result 1
+
+test offset-resistor-kind {a garbled kind} -body {
+    platiq::offset::resistor_sigma {ohm 2082 w 1.0 kind rpoly}
+} -returnCodes error -match glob -result {resistor {ohm 2082 w 1.0 kind rpoly}: kind 'rpoly' is not a resistor*}
 
 set bias {id 1e-3 vgs 1.0 vgs_longer 1.003 gm 5e-3 gds 1e-4}
 

@@ -51,6 +51,20 @@ test size-choices-3 {a length between the tables' lengths is refused} -body {
     platiq::size::search $broken [platiq::size::corners $spec] $targets
 } -returnCodes error -result {search length 0.5 um is not a length of the gm/ID tables (0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5 um)}
 
+# Resistors of either kind
+
+test size-resistor-kind {resistance and length follow the part's kind} -body {
+    set corner {res bcs temp 85}
+    lmap part {{ohm 6750 w 1.0} {ohm 6750 w 1.0 kind rhigh}} {
+        list [format %.1f [platiq::size::resistance $part $corner]] [platiq::size::Length $part]
+    }
+} -result {{6145.4 26.0} {4459.9 4.46}}
+
+test size-resistor-ratio {the sizer's starting ratio is that of the default rppd} -body {
+    expr {[platiq::size::Ratio 5000 1.0 {res bcs temp 85}]
+        == [platiq::kit::resistor_ohm rppd 5000 1.0 bcs 85] / 5000.0}
+} -result 1
+
 # Judging a result
 
 proc result {zt bandwidth} {

@@ -59,9 +59,10 @@ proc platiq::draw::Transistor {size} {
 }
 
 proc platiq::draw::Resistor {part} {
+    set kind [platiq::kit::resistor_kind $part]
     set width [dict get $part w]
-    format {{"w": %s, "l": %s}} [Real $width] \
-        [platiq::kit::rppd_length [dict get $part ohm] $width]
+    format {{"kind": "%s", "w": %s, "l": %s}} $kind [Real $width] \
+        [platiq::kit::resistor_length $kind [dict get $part ohm] $width]
 }
 
 # Parameters for layout/<cell>.py. JSON has no comments, so the writer is
@@ -83,7 +84,7 @@ proc platiq::draw::json {cell design} {
     }
 
     set kit [list "\"technology\": \"[platiq::kit::technology]\""]
-    foreach kind {library nmos pmos resistor ptap ntap} {
+    foreach kind [list library nmos pmos {*}[platiq::kit::resistor_kinds] ptap ntap] {
         lappend kit "\"$kind\": \"[platiq::kit::pcell $kind]\""
     }
 

@@ -36,9 +36,10 @@ proc platiq::netlist::Transistor {name drain gate source bulk kind size} {
 }
 
 proc platiq::netlist::Resistor {name plus minus bulk part} {
+    set kind [platiq::kit::resistor_kind $part]
     set width [dict get $part w]
-    set length [platiq::kit::rppd_length [dict get $part ohm] $width]
-    return "$name $plus $minus $bulk [platiq::kit::device resistor] w=[Number $width]u l=${length}u"
+    set length [platiq::kit::resistor_length $kind [dict get $part ohm] $width]
+    return "$name $plus $minus $bulk [platiq::kit::device $kind] w=[Number $width]u l=${length}u"
 }
 
 proc platiq::netlist::text {cell design} {

@@ -97,19 +97,23 @@ proc platiq::offset::device_deck {design corner} {
     return [join $lines \n]\n
 }
 
-# Relative sigma of an rppd part {ohm w}. r3_cmc varies the sheet over the
-# square root of the area and the width and length by their own sigmas; the
-# heads do not vary.
+# Relative sigma of a resistor part {ohm w ?kind?}. r3_cmc varies the sheet
+# over the square root of the area and the width and length by their own
+# sigmas, and the heads do not vary. It takes the area and the square roots
+# from the width that the subcircuit hands it, not from the body's width.
 proc platiq::offset::resistor_sigma {part} {
-    set sigma [platiq::kit::rppd_mismatch]
+    set kind [platiq::kit::resistor_kind $part]
+    set sigma [platiq::kit::resistor_mismatch $kind]
+    set ohm [dict get $part ohm]
     set drawn [dict get $part w]
-    set length [platiq::kit::rppd_length [dict get $part ohm] $drawn]
-    set width [platiq::kit::rppd_width $drawn]
-    set total [platiq::kit::rppd_resistance [dict get $part ohm] $drawn typ 27]
-    set body [expr {$total - [platiq::kit::head_resistance $drawn]}]
-    set sheet [expr {[dict get $sigma rsh_percent] / 100.0 / sqrt($width * $length)}]
+    set length [platiq::kit::resistor_length $kind $ohm $drawn]
+    set instance [platiq::kit::resistor_instance_width $kind $drawn]
+    set width [platiq::kit::resistor_width $kind $drawn]
+    set total [platiq::kit::resistor_ohm $kind $ohm $drawn typ 27]
+    set body [expr {$total - [platiq::kit::head_resistance $kind $drawn]}]
+    set sheet [expr {[dict get $sigma rsh_percent] / 100.0 / sqrt($instance * $length)}]
     set across [expr {[dict get $sigma w_um] / (sqrt($length) * $width)}]
-    set along [expr {[dict get $sigma l_um] / (sqrt($width) * $length)}]
+    set along [expr {[dict get $sigma l_um] / (sqrt($instance) * $length)}]
     return [expr {$body / $total * sqrt($sheet ** 2 + $across ** 2 + $along ** 2)}]
 }
 

@@ -187,7 +187,8 @@ proc platiq::size::damping {a0 tau rfb ct} {
 # Resistors at a corner
 
 proc platiq::size::resistance {part corner} {
-    return [platiq::kit::rppd_resistance [dict get $part ohm] [dict get $part w] \
+    set kind [platiq::kit::resistor_kind $part]
+    return [platiq::kit::resistor_ohm $kind [dict get $part ohm] [dict get $part w] \
         [dict get $corner res] [dict get $corner temp]]
 }
 
@@ -591,7 +592,8 @@ proc platiq::size::Finger {size} {
 }
 
 proc platiq::size::Length {part} {
-    return [platiq::kit::rppd_length [dict get $part ohm] [dict get $part w]]
+    set kind [platiq::kit::resistor_kind $part]
+    return [platiq::kit::resistor_length $kind [dict get $part ohm] [dict get $part w]]
 }
 
 # Search
@@ -757,7 +759,8 @@ proc platiq::size::Rejections {rejected} {
 
 # Resistance at a corner over its drawn value, for a resistor near ohm
 proc platiq::size::Ratio {ohm width corner} {
-    return [expr {[platiq::kit::rppd_resistance $ohm $width [dict get $corner res] [dict get $corner temp]] / double($ohm)}]
+    set kind [platiq::kit::default_resistor]
+    return [expr {[platiq::kit::resistor_ohm $kind $ohm $width [dict get $corner res] [dict get $corner temp]] / double($ohm)}]
 }
 
 proc platiq::size::Starts {choices corners typical} {
