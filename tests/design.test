@@ -63,6 +63,8 @@ foreach {name keys value message} {
     window {window_top_ua} {100 200 400} {'window_top_ua' must list 4 currents, one for each gain setting}
     current {window_top_ua} {100 200 x 500} {'window_top_ua' holds 'x', not a positive number}
     threshold {window_high_v} -0.4 {'window_high_v' is '-0.4', not a positive number}
+    kind {taps 2 load kind} rpoly {'taps 2 load kind' is 'rpoly', not rppd or rhigh}
+    nokind {feedback kind} {} {'feedback kind' is '', not rppd or rhigh}
 } {
     test design-key-$name "design with $keys = '$value'" -body {
         set design $good
@@ -70,6 +72,22 @@ foreach {name keys value message} {
         platiq::design::check $design tia case.tcl
     } -returnCodes error -result "case.tcl: $message"
 }
+
+test design-kind-1 {a resistor part may name rppd or rhigh} -body {
+    set design $good
+    dict set design load kind rhigh
+    dict set design taps 3 feedback kind rppd
+    platiq::design::check $design tia case.tcl
+    list [dict get $design load] [dict get $design taps 3 feedback]
+} -result [list [dict merge [dict get $good load] {kind rhigh}] [dict merge [dict get $good taps 3 feedback] {kind rppd}]]
+
+test design-kind-2 {the switched load of the rhigh case loads} -body {
+    dict get [load_case rhigh_load.tcl] taps 1 load
+} -result {ohm 6750 w 1.0 kind rhigh}
+
+test design-kind-3 {a garbled kind in a design file} -body {
+    load_case garbled_kind.tcl
+} -returnCodes error -result {garbled_kind.tcl: 'feedback kind' is 'rpoly', not rppd or rhigh}
 
 test design-key-missing {design without an output load} -body {
     platiq::design::check [dict remove $good output_load_ff] tia case.tcl

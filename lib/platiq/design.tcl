@@ -1,7 +1,9 @@
 # Design files under designs/<cell>/
 
+# resistors are the kinds a resistor part may name, each a device of the kit
 namespace eval platiq::design {
     variable taps {1 2 3}
+    variable resistors {rppd rhigh}
 }
 
 # The sizing that the netlist, the testbenches and the layout are made from
@@ -145,9 +147,13 @@ proc platiq::design::Transistor {design keys path} {
 }
 
 proc platiq::design::Resistor {design keys path} {
-    Dictionary $design $keys $path
+    variable resistors
+    set part [Dictionary $design $keys $path]
     foreach key {ohm w} {
         Number $design [list {*}$keys $key] $path
+    }
+    if {[dict exists $part kind] && [dict get $part kind] ni $resistors} {
+        error "$path: '[join [list {*}$keys kind]]' is '[dict get $part kind]', not [join $resistors { or }]"
     }
 }
 
