@@ -62,6 +62,8 @@ The search is bounded by a count of candidates (400). With the design file's ran
 
 Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm/sq x L / (W + 0.012 um) + 70 Ohm um / W at 27 C).
 
+A resistor can also be drawn as rhigh by giving its part a kind, for example `load {ohm 6750 w 1.0 kind rhigh}`. A part without a kind is rppd, and the TIA uses no rhigh today. The kit module reads both kinds from the kit's subcircuits and their r3_cmc models, which give rhigh as R = 1360 Ohm/sq x L / (W - 0.08 um) + 160 Ohm um / W at 27 C, with the heads following the same tc1 and tc2 as the body. Its sheet moves much further between the resistor corners than rppd's and its tc1 is -2300 ppm/K, so a 20 kOhm rhigh at W 1 um is 0.657 of its typical value at slow_lowr and 1.452 at fast_highr, where an rppd of the same value is 0.910 and 1.089. These figures come from the kit tests `kit-rhigh-corner-slow_lowr`, `kit-rhigh-corner-fast_highr` and `kit-rppd-ratio`, and the first two agree with ngspice within 0.1%. Its local mismatch is 5% um on the sheet, against 1.5% um for rppd.
+
 ## Results
 
 The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from the whole `signoff run signoff/tia.toml` (signoff 1.6c) that `.ci/run` made in a clean clone of commit feba941, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).

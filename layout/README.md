@@ -1,6 +1,6 @@
 # TIA layout
 
-`tia.py` draws the TIA core from the sizes in `build/tia/layout.json`, and `devices.py` holds the helpers it draws with. Every device is an SG13_dev PCell (nmosHV, pmosHV, rppd, ptap1, ntap1), whose library and names come with the sizes from the kit module of platiq, and the wiring is plain Metal1 and Metal2.
+`tia.py` draws the TIA core from the sizes in `build/tia/layout.json`, and `devices.py` holds the helpers it draws with. Every device is an SG13_dev PCell (nmosHV, pmosHV, rppd or rhigh, ptap1, ntap1), whose library and names come with the sizes from the kit module of platiq, and the wiring is plain Metal1 and Metal2. Each resistor in the sizes carries its kind (`"kind": "rhigh"`), which is the key of its PCell in the `kit` block.
 
 ## Floorplan
 
@@ -27,7 +27,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
 
 `bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
 
-The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`.
+The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`. The kit's own KLayout DRC deck (`run_drc.py`, main and maximal rule sets, density left out) found no violation in the hand-sized TIA of `tests/cases/hand_design.tcl`, nor in its copy `tests/cases/rhigh_load.tcl` with the switched load of tap 1 drawn as rhigh. That deck is not part of CI.
 
 ## Guard ring check
 
@@ -59,4 +59,4 @@ XMINP outp inp vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=6
 XRFBP outp inp vss rppd w=1u l=22.5u
 ```
 
-Here w is the total width of one unit over its ng fingers, m counts units, and the rppd keeps three terminals with vss as the third. A finger (w/ng) must be at least 0.3 um and on the 10 nm grid, or the PCell draws it without contacts.
+Here w is the total width of one unit over its ng fingers, m counts units, and the rppd keeps three terminals with vss as the third. A resistor of kind rhigh is written the same way with rhigh in place of rppd. A finger (w/ng) must be at least 0.3 um and on the 10 nm grid, or the PCell draws it without contacts.
