@@ -63,6 +63,7 @@ end
 alterparam tap1 = 0
 alterparam tap2 = 0
 alterparam tap3 = 0
+reset
 
 let zt_dark = vector(4)
 let bw_dark = vector(4)

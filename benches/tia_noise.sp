@@ -63,6 +63,7 @@ end
 alterparam tap1 = 0
 alterparam tap2 = 0
 alterparam tap3 = 0
+reset
 
 let top = edges[0]
 foreach current 0 $&top

@@ -62,6 +62,7 @@ end
 alterparam tap1 = 0
 alterparam tap2 = 0
 alterparam tap3 = 0
+reset
 
 compose averages values 25e-6 50e-6 75e-6 100e-6 125e-6 150e-6 175e-6 200e-6 225e-6 250e-6 275e-6 300e-6 0 0 0
 let averages[12] = edges[0]

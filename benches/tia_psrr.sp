@@ -63,6 +63,7 @@ end
 alterparam tap1 = 0
 alterparam tap2 = 0
 alterparam tap3 = 0
+reset
 
 foreach setting 0 1 2 3
   if $setting = 1

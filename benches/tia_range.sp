@@ -62,6 +62,7 @@ end
 alterparam tap1 = 0
 alterparam tap2 = 0
 alterparam tap3 = 0
+reset
 
 let edge_tap0_ua = edges[0] * 1e6
 let early_edge_tap0_ua = early_edges[0] * 1e6

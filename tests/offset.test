@@ -101,12 +101,12 @@ test offset-judge-3 {garbled sigma} -body {
 
 # Hand terms
 
-# The load rppd of 2082 Ohm is 1 um wide and 7.83 um long. With the kit's
+# A load rppd of 2082 Ohm is 1 um wide and 7.83 um long. With the kit's
 # 1.5% um, 0.01 um and 0.01 um, an instance width of 1.006 um and a body
 # width of 1.012 um, the sheet, width and length terms are 0.535%, 0.353% and
 # 0.127%, and the body is 0.966 of the total.
 test offset-resistor {sigma of the load resistor} -body {
-    set value [platiq::offset::resistor_sigma [dict get $design load]]
+    set value [platiq::offset::resistor_sigma {ohm 2082 w 1.0}]
     near $value 0.00631 0.00003
 } -result 1
 
@@ -114,7 +114,7 @@ test offset-resistor {sigma of the load resistor} -body {
 # and a body width of 0.92 um. With 5% um, 0.01 um and 0.01 um the terms are
 # 4.476%, 0.953% and 0.785%, and the body is 0.923 of the total.
 test offset-resistor-rhigh {sigma of the load resistor as rhigh} -body {
-    set value [platiq::offset::resistor_sigma [dict merge [dict get $design load] {kind rhigh}]]
+    set value [platiq::offset::resistor_sigma {ohm 2082 w 1.0 kind rhigh}]
     near $value 0.04286 0.00005
 } -result 1
 

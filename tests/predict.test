@@ -31,6 +31,11 @@ foreach {name figure predicted simulated result} {
     current-above-inside idd_ma     2.74  2.2  1
     current-below-past   idd_ma     1.64  2.2  0
     current-doubled      idd_ma     4.4   2.2  0
+    edge-above-inside    edge_tap0_ua 90.9 83  1
+    edge-above-past      edge_tap0_ua 91.4 83  0
+    edge-below-inside    edge_tap1_ua 155.3 172.5 1
+    edge-below-past      edge_tap1_ua 155.2 172.5 0
+    edge-halved          edge_tap2_ua 183.5 367 0
 } {
     test predict-judge-$name "$figure predicted $predicted against $simulated" -body {
         lindex [platiq::predict::judge $figure $predicted $simulated] 1
@@ -84,6 +89,12 @@ test predict-expected-3 {sizing without one predicted value} -body {
 } -returnCodes error -result {designs/tia/sizing.tcl has no predicted tt lit a0, run platiq size tia}
 
 test predict-expected-4 {garbled predicted value} -body {
+
+test predict-expected-5 {sizing with two step-down edges at tt} -body {
+    set short $design
+    dict set short predicted tt edges_ua {82.9 172.5}
+    platiq::predict::expected $short tt
+} -returnCodes error -result {designs/tia/sizing.tcl has no predicted tt edges_ua with three edges, run platiq size tia}
     set garbled $design
     dict set garbled predicted tt dark zt_dbohm high
     platiq::predict::expected $garbled tt

@@ -1,5 +1,5 @@
 # Written by bin/platiq size tia from designs/tia/design.tcl, signoff/tia.limits.toml and the gm/ID tables; do not edit
-# Least area of 4 candidates that meet every row with margin, out of 156 evaluated
+# Least area of 64 candidates that meet every row with margin, out of 156 evaluated
 
 set design {
     cell tia

@@ -98,7 +98,7 @@ proc platiq::bench::per_setting {name form indent} {
 # setting 2, up to the end of the supported range. A setting that never
 # reaches the threshold by 1 mA ends the run with an error and no figure.
 # Leaves the vectors edges and early_edges in A, four entries each, with
-# every tap open again.
+# every tap open again and the circuit reset.
 proc platiq::bench::edge_lines {design {settings {0 1 2}}} {
     foreach key {window_high_v detector_offset_v range_end_ua} {
         if {![dict exists $design $key]} {
@@ -134,7 +134,8 @@ foreach setting [join $settings]
   let early_edges\[\$setting\] = crossing
   destroy \$curplot
 end
-[open_taps]"
+[open_taps]reset
+"
     return $text
 }
 

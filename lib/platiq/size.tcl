@@ -537,14 +537,14 @@ proc platiq::size::Edge {sizing corner setting dark switches threshold} {
     # Past the last bias point the bracket closes back towards the last
     # current that had one
     set limit Inf
-    while 1 {
+    for {set tries 0} {1} {incr tries} {
         if {$high > 1e-3} {
             error [format "setting %d never reaches VH plus the detector offset (%.3f V) up to 1 mA at %s" \
                 $setting $threshold [dict get $corner name]]
         }
         if {[catch {Half $sizing $switches $corner $setting $high} half]} {
             set limit $high
-            if {$limit - $low < 1e-7} {
+            if {$limit - $low < 1e-7 || $tries > 100} {
                 error [format "setting %d at %s has no bias point past %.1f uA, below VH plus the detector offset (%s)" \
                     $setting [dict get $corner name] [expr {$low * 1e6}] $half]
             }
@@ -558,6 +558,10 @@ proc platiq::size::Edge {sizing corner setting dark switches threshold} {
         }
         set low $high
         set f_low $f_high
+        if {$limit - $low < 1e-7 || $tries > 100} {
+            error [format "setting %d at %s has no bias point past %.1f uA, below VH plus the detector offset" \
+                $setting [dict get $corner name] [expr {$low * 1e6}]]
+        }
         set high [expr {min(1.5 * $high, ($high + $limit) / 2, 1.0001e-3)}]
     }
 
@@ -1199,7 +1203,14 @@ proc platiq::size::Mend {candidate failed targets} {
     foreach failure $failed {
         lassign $failure name value bound
         if {$name eq "model"} {
-            return {}
+            # A setting that runs out of bias before its edge needs more
+            # current, so the input device gets half as many units again
+            if {![string match "*has no bias point*" $value]} {
+                return {}
+            }
+            set units [dict get $candidate input m]
+            set units [expr {$units + max(1, $units / 2)}]
+            return [Units $candidate $units]
         }
         switch -- [dict get $targets $name figure] {
             ac.zt_dbohm {
@@ -1211,10 +1222,7 @@ proc platiq::size::Mend {candidate failed targets} {
                 set units [dict get $candidate input m]
                 set more [expr {max(1, int(ceil($units * ($bound / $value - 1))))}]
                 set units [expr {max($units + $more, [dict get $candidate input m])}]
-                dict set candidate input m $units
-                dict set candidate chosen units $units
-                set width [expr {[dict get $candidate input w] * $units}]
-                dict set candidate load ohm [expr {int(round([dict get $candidate plan product] / $width))}]
+                set candidate [Units $candidate $units]
             }
             ac.gain_range_db {
                 dict set candidate plan step [expr {[dict get $candidate plan step] + ($bound - $value) / 3.0 + 0.01}]
@@ -1224,6 +1232,16 @@ proc platiq::size::Mend {candidate failed targets} {
             }
         }
     }
+    return $candidate
+}
+
+# A candidate with another number of input units, its load scaled to keep
+# the current density
+proc platiq::size::Units {candidate units} {
+    dict set candidate input m $units
+    dict set candidate chosen units $units
+    set width [expr {[dict get $candidate input w] * $units}]
+    dict set candidate load ohm [expr {int(round([dict get $candidate plan product] / $width))}]
     return $candidate
 }
 
