@@ -65,6 +65,29 @@ test offset-samples-9 {a folder that is not a sample} -body {
     platiq::offset::samples [sample_folder [list tt_nominal [log_of 1]]]
 } -returnCodes error -match glob -result {*tt_nominal is not a sample folder}
 
+# Offset at every setting and its steps, from logs that print all four
+
+proc taps_log {offsets} {
+    set text "No. of Data Rows : 1\noffset_mv = [lindex $offsets 0]\n"
+    foreach setting {0 1 2 3} offset $offsets {
+        append text "offset_tap${setting}_mv = $offset\n"
+    }
+    return $text
+}
+
+test offset-settings-1 {offset at each setting and the step to the next} -body {
+    set result [platiq::offset::settings [sample_folder [list \
+        tt_sample_1 [taps_log {1 2 4 7}] tt_sample_2 [taps_log {3 3 2 0}]]]]
+    list [lmap setting {0 1 2 3} {dict get $result settings $setting mean}] \
+        [lmap setting {1 2 3} {dict get $result steps $setting mean}] \
+        [lmap setting {1 2 3} {dict get $result steps $setting least}] \
+        [lmap setting {1 2 3} {dict get $result steps $setting greatest}]
+} -result {{2.0 2.5 3.0 3.5} {0.5 0.5 0.5} {0 -1 -2} {1 2 3}}
+
+test offset-settings-2 {a log without the offset at every setting} -body {
+    platiq::offset::settings [sample_folder [list tt_sample_1 [log_of 1] tt_sample_2 [log_of 2]]]
+} -returnCodes error -match glob -result {*tt_sample_1/run.log: *offset_tap0_mv*}
+
 # Statistics
 
 test offset-statistics-1 {mean and sample sigma} -body {
@@ -166,7 +189,9 @@ test offset-deck {the copy for the length term is one kit sigma longer} -body {
 
 proc samples_at {sigma} {
     set half [expr {$sigma / sqrt(2)}]
-    sample_folder [list tt_sample_1 [log_of $half] tt_sample_2 [log_of [expr {-$half}]]]
+    set low [expr {-$half}]
+    sample_folder [list tt_sample_1 [taps_log [list $half $half $half $half]] \
+        tt_sample_2 [taps_log [list $low $low $low $low]]]
 }
 
 set folder [sandbox]

@@ -5,8 +5,9 @@ namespace eval platiq::offset {
     variable bound 1.5
 }
 
-# offset_mv of every sample folder (tt_sample_N) under folder, by sample number
-proc platiq::offset::samples {folder} {
+# A figure (offset_mv unless named) of every sample folder (tt_sample_N)
+# under folder, by sample number
+proc platiq::offset::samples {folder {name offset_mv}} {
     if {![file isdirectory $folder]} {
         error "$folder not found, run the mc bench first"
     }
@@ -23,13 +24,13 @@ proc platiq::offset::samples {folder} {
 
     set values {}
     foreach {number path} [lsort -integer -stride 2 -index 0 $numbers] {
-        lappend values [Value [file join $path run.log]]
+        lappend values [Value [file join $path run.log] $name]
     }
     return $values
 }
 
-# The one offset_mv line of a run's log
-proc platiq::offset::Value {log} {
+# The one line of a figure in a run's log
+proc platiq::offset::Value {log {name offset_mv}} {
     if {![file isfile $log]} {
         error "$log not found"
     }
@@ -37,10 +38,32 @@ proc platiq::offset::Value {log} {
     set text [read $channel]
     close $channel
 
-    if {[catch {platiq::tables::figures $text offset_mv} figures]} {
+    if {[catch {platiq::tables::figures $text $name} figures]} {
         error "$log: $figures"
     }
-    return [dict get $figures offset_mv]
+    return [dict get $figures $name]
+}
+
+# Statistics of the offset at every setting, and of its step from each
+# setting to the next, over the samples under folder, as
+# {settings {0 STATISTICS ...} steps {1 STATISTICS ...}}, where step k is
+# the offset at setting k less that at setting k - 1 in each sample
+proc platiq::offset::settings {folder} {
+    set offsets {}
+    foreach setting {0 1 2 3} {
+        dict set offsets $setting [samples $folder offset_tap${setting}_mv]
+    }
+    set result {}
+    foreach setting {0 1 2 3} {
+        dict set result settings $setting [statistics [dict get $offsets $setting]]
+    }
+    foreach setting {1 2 3} {
+        set steps [lmap after [dict get $offsets $setting] before [dict get $offsets [expr {$setting - 1}]] {
+            expr {$after - $before}
+        }]
+        dict set result steps $setting [statistics $steps]
+    }
+    return $result
 }
 
 # Count, mean, sample sigma, least and greatest of a list of values
@@ -199,9 +222,18 @@ proc platiq::offset::run {cell root folder report} {
     }
     lappend summary [format "hand sigma %.3f mV; simulated over hand %.3f (bound %g either way): %s" \
         [dict get $calculated sigma_mv] $ratio $bound [expr {$ok ? "ok" : "MISS"}]]
+    set taps [settings $folder]
+    dict for {setting statistics} [dict get $taps settings] {
+        lappend summary [format "  setting %d: mean %.3f mV, 3 sigma %.2f mV" $setting \
+            [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+    }
+    dict for {setting statistics} [dict get $taps steps] {
+        lappend summary [format "  step from setting %d to %d: mean %.3f mV, 3 sigma %.2f mV" \
+            [expr {$setting - 1}] $setting [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+    }
     if {$report ne ""} {
         platiq::write_file [file join $root $report] \
-            [report $cell $corner $folder $values $simulated $calculated $Bias $ratio $ok]
+            [report $cell $corner $folder $values $simulated $calculated $Bias $ratio $ok $taps]
     }
     return [dict create ok $ok ratio $ratio hand_mv [dict get $calculated sigma_mv] \
         simulated_mv [dict get $simulated sigma] summary $summary]
@@ -213,7 +245,7 @@ proc platiq::offset::Collected {job folder log} {
 }
 
 # A short Markdown report with the distribution in 1 mV bins
-proc platiq::offset::report {cell corner folder values simulated calculated bias ratio ok} {
+proc platiq::offset::report {cell corner folder values simulated calculated bias ratio ok taps} {
     variable bound
     set count [dict get $simulated count]
     set lines [list \
@@ -250,6 +282,17 @@ proc platiq::offset::report {cell corner folder values simulated calculated bias
     }
     lappend lines [format "| total | %.3f mV |" [dict get $calculated sigma_mv]] "" \
         [format "The simulated sigma is %.3f of the hand figure, %s the bound of %g either way." \
-            $ratio [expr {$ok ? "inside" : "outside"}] $bound]
+            $ratio [expr {$ok ? "inside" : "outside"}] $bound] "" \
+        "The AGC decides at every setting, so the same samples give the offset at each setting and\
+        its step from one setting to the next. The hand calculation covers maximum gain only." "" \
+        "| offset | mean | 3 sigma |" "|---|---|---|"
+    dict for {setting statistics} [dict get $taps settings] {
+        lappend lines [format "| setting %d | %.3f mV | %.2f mV |" $setting \
+            [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+    }
+    dict for {setting statistics} [dict get $taps steps] {
+        lappend lines [format "| step from setting %d to %d | %.3f mV | %.2f mV |" [expr {$setting - 1}] $setting \
+            [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+    }
     return [join $lines \n]\n
 }
