@@ -4,8 +4,10 @@ Design review
 The first review of the plan found ten faults (DR1 to DR10). A second review of the plan
 and the specification added six cases, which were read, not simulated, and we ran the
 shortest simulation for each one that bears on a built block. A review of the plan changes
-after the first landing found four more (DR11 to DR14). These tables keep all of them, with
-the fix or the reason for none and the test or run that covers each.
+after the first landing found four more (DR11 to DR14), and a review of the sizer's new
+search axes and the shared floorplan found five (DR15 to DR19). These tables keep all of
+them that are built, with the fix or the reason for none and the test or run that covers
+each.
 
 First review
 ------------
@@ -43,9 +45,10 @@ First review
      - medium
      - Benches run only in the dark miss the bandwidth loss and the PSRR at the
        window-top photocurrent.
-     - ``ac`` and ``noise`` print every figure dark and at the window top (100 uA at
-       maximum gain, twice that per tap below, up to 500 uA), and the sizer judges every
-       candidate in both states.
+     - ``ac`` and ``noise`` print every figure dark and lit, and the sizer judges every
+       candidate in both states. The lit point was a fixed window top (100 uA at maximum
+       gain, twice that per tap below, up to 500 uA) and is now each setting's own
+       step-down edge at the corner (DR15).
      - ``ac`` and ``noise`` in ``signoff run``, and ``make check-predict`` at the window
        top. ``psrr`` reads 89 to 102 dB dark and 19.1 to 41.1 dB lit on the extracted
        layout, so the stretch row stays pending (``tia:spec:psrr``).
@@ -230,3 +233,59 @@ The DC sweeps for case 1 were plain ngspice runs of the hand design's netlist at
 10 uA steps, outside the project's benches. The figures for DR2, DR3, DR7 and cases 1
 and 2 that name a bench come from the whole ``signoff run`` (signoff 1.6c) of commit
 92574c0 on the extracted layout of the sized design.
+
+Review of the sizer's new axes and the shared floorplan
+-------------------------------------------------------
+
+This review worked its cases with ngspice runs on the first sized schematic and found five
+faults. Three are fixed in this release. DR16 (folded resistors extracted high) and DR19
+(the sizer's time with the range, 4-PAM and offset predictions in its search) belong to
+the floorplan and the new search axes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR15
+     - high
+     - The loop leaves a setting where the averaged output reaches VH, and that current
+       moves with the corner, so fixed window tops tuned the 4-PAM figure (4.6% to
+       10.2% for the same circuit at slow) instead of judging the circuit.
+     - The window tops left the design file. The ``range`` bench and the sizer find each
+       setting's step-down edge at every corner, the first crossing of VH plus an
+       assumed 20 mV detector offset, and ``ac``, ``noise``, ``psrr`` and ``pam4``
+       judge their lit figures there (``pam4`` also on a 25 uA grid at the setting the
+       loop holds).
+     - ``bench-edge-1`` and ``bench-edge-2`` against a stand-in with known crossings,
+       ``bench-edge-never`` and ``bench-edge-dark`` (an error and no figure),
+       ``bench-ac-lit``, ``bench-psrr-*`` and ``bench-pam4-1`` at the edges,
+       ``size-tables-edge-*``, ``size-edges-*`` (least and greatest over the corners in
+       both orders), ``size-tables-tops-1`` (two lists of tops give the same
+       predictions and decks) and ``make check-predict`` (edges at tt within 10%).
+       In the ``signoff run`` at ff4af70 on klayout-pex the edges are 73.8 to 94.9,
+       149.5 to 195.8 and 308.9 to 418.5 uA for settings 0 to 2, within 1.6% of the
+       sizer's, and 4-PAM reads 9.41% at slow (pending).
+   * - DR17
+     - medium
+     - The offset was benched at maximum gain only, while the AGC decides at every tap.
+     - ``mc`` prints the offset at every setting, and ``bin/platiq check-offset`` gives
+       each and the step from one setting to the next.
+     - ``bench-mc-2`` and ``offset-settings-*``. On the 30 samples of the run at
+       ff4af70 the offset is 8.47 to 9.34 mV at three sigma over the settings and its
+       step 0.58 to 0.87 mV.
+   * - DR18
+     - medium
+     - The sizer took every load switch at tt and 50 mV (1,155 Ohm for 12 um), while at
+       slow in use it is 1,881 Ohm, which moves the predicted reach.
+     - Every closed switch, load switch and both devices of each transmission gate, is
+       looked up at its own DC operating point at each corner, repeated until the
+       half and its switches agree.
+     - ``size-tables-switch-1``: the hand design's 4 um load switch at slow, setting 3,
+       480 uA is 1,918 Ohm in the sizer against 1,881 Ohm in ngspice (1,177 Ohm at tt
+       and 50 mV), and its tap 3 gate 560 against 543 Ohm. The supply current at fast
+       reads 4.51 mA predicted and 4.43 mA after extraction.

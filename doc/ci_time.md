@@ -62,3 +62,15 @@ Both commits were timed with `/usr/bin/time -v taskset -c 0,1 bin/platiq size ti
 The `designs/tia/sizing.tcl` written at dcf6950 is byte for byte the one written at d1ff925 (`cmp`), and all 299,404 lookups of a sizer run, replayed against both versions, gave the same values. In a run with a timing wrapper, reading the tables took 12.6 s of 27.0 s at d1ff925 and 1.5 s of 11.6 s at dcf6950, and the lookups took 10.4 s and 6.6 s. The rest is the sizer's own arithmetic.
 
 A table takes about 42 MB in memory. Selecting all six in one tclsh process, as `make check-tables` does, raised the resident set from 58 MB after the first to 269 MB after the sixth. The sizer figures in the first section (120 MB) and the 109 MB of `make check-tables` were measured while only one table was held. `tests/size_tables.test` went from 24.8 s to 8.2 s, one run each on all eight cores.
+
+With the window edges and the switch operating points (ff4af70) the sizer does much more per candidate. Each candidate solves the step-down edges of three settings at five corners, each closed switch is looked up again until the half and its switches agree, and the candidates that run out of bias before an edge are mended with more units and evaluated again. The same command at ff4af70, one run, gave:
+
+| | dcf6950 | ff4af70 |
+|---|---|---|
+| wall time on two cores | 11.1 to 12.4 s | 93 s |
+| peak resident set | 196 MB | 287 MB |
+| tables read | 4 | 6 |
+| lookups | 299,404 | 1,464,673 |
+
+The lookups were counted in a separate run with the same kind of wrapper. The pmos tables at ss and ff are read now because the load switches and transmission gates are looked up at every corner. The output of ff4af70 differs from that of dcf6950, because the lit figures are judged at other currents.
+

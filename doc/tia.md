@@ -41,23 +41,25 @@ The search works through the channel lengths and gm/ID values listed in the desi
 3. Rfb is the least value that meets the Zt row, with its margin, at both low-resistor corners (slow_lowr and fast, DR1). The width is the least whose exact response meets the bandwidth and peaking rows at both high-resistor corners (slow and fast_highr). Rfb loads the amplifier, so the two are repeated until C_T changes by less than 0.1%. A start that no width can serve is rejected with the bandwidth it reached and the one that equation 6.4 gives.
 4. The width becomes 2-finger units of each finger width in the design file, in the least number of units and one more. The load resistor follows from the product.
 5. The taps are sized at tt in the dark, where no current flows in the feedback paths, so that each step is a third of the gain-range row with its margin. Each tap's nmos switch takes 20% of its path's resistance, and its pmos is twice as wide.
-6. Every candidate is evaluated at the five corners and the four gain settings, in the dark and at the window-top photocurrent of each setting (DR3), and the supply current at 3.3 V. A candidate that misses only Zt gets a larger Rfb, one that misses bandwidth gets more units, and one that misses the gain range gets larger tap steps. It is then evaluated again, at most three times.
+6. Every candidate is evaluated at the five corners and the four gain settings, in the dark and at the step-down edge of each setting (DR3, DR15, see Window edges below), and the supply current at 3.3 V. A candidate that misses only Zt gets a larger Rfb, one that misses bandwidth gets more units, and one that misses the gain range gets larger tap steps. One whose setting runs out of bias before its edge gets half as many units again, because more current is what it lacks. It is then evaluated again, at most three times.
 7. Of the candidates that meet every row with margin, the one with the least estimated area wins. The estimate follows the floorplan of `layout/tia.py`, so it gives the drawn cell's bounding box.
 
 The margins are 0.5 dB on Zt and peaking, 12% on bandwidth, 10% on noise, 5% on supply current and 0.3 dB on the gain range. The bandwidth margin covers the sizer's own error (the exact response reads 4% to 6% high against ngspice) and the wiring added by extraction. If no candidate meets every row, the sizer names the candidate that came closest and each row it missed, with the value, the corner and the shortfall, and it writes nothing.
 
-The search is bounded by a count of candidates (400). With the design file's ranges it evaluates 156 candidates, of which 24 meet every row.
+The search is bounded by a count of candidates (400). With the design file's ranges it evaluates 156 candidates, of which 64 meet every row and 12 have no prediction at some corner, because a setting runs out of bias before it reaches its edge even after mending.
+
+Every closed switch is looked up at its own DC operating point at every corner (DR18). A half is solved with the switches' last resistances, each switch is then looked up at the voltages and the current that this gives, and the two steps repeat until no switch moves by more than 0.2%. The DC solution takes each switch's chord resistance (V/I) and the small-signal figures take 1/gds. A switched load's pmos sees its full gate drive and the drop of its branch current. A tap's transmission gate sits between the output and its resistor, so both of its devices see the output voltage, less the drop across the gate. The tables stop at a VSB of 1 V, and both devices of a gate see more than that near the top of a lit output, so there they are looked up at 1 V, which understates the gate's resistance. At slow, on setting 3 with 480 uA, the hand design's 4 um load switch is 1,918 Ohm in the sizer against 1,881 Ohm in an ngspice operating point (`size-tables-switch-1`), where a lookup at tt and 50 mV gives 1,177 Ohm, and the tap 3 gate is 560 Ohm against 543 Ohm.
 
 ## Sizes
 
 | device | each half | notes |
 |---|---|---|
-| input nmos | 5 x (W 12 um, 2 fingers), L 0.45 um | gm/ID 5.5 /V at tt, the two devices interdigitated in one p+ guard ring |
-| feedback rppd | 5870 Ohm, W 1 um | |
-| load rppd | 2082 Ohm, W 1 um | |
-| tap 1, 2, 3 rppd | 4456, 2234, 1161 Ohm, W 1 um | in parallel with the feedback resistor |
-| tap 1, 2, 3 switch | nmos 1.9, 3.85, 7.5 um at L 0.45 um, pmos 3.8, 7.7, 15 um at L 0.40 um | |
-| switched loads | 6506 Ohm, W 1 um, each with a 4 um pmos switch | |
+| input nmos | 5 x (W 10 um, 2 fingers), L 0.45 um | gm/ID 5 /V at tt, the two devices interdigitated in one p+ guard ring |
+| feedback rppd | 5860 Ohm, W 1 um | |
+| load rppd | 2046 Ohm, W 1 um | |
+| tap 1, 2, 3 rppd | 4470, 2245, 1175 Ohm, W 1 um | in parallel with the feedback resistor |
+| tap 1, 2, 3 switch | nmos 1.95, 3.9, 7.6 um at L 0.45 um, pmos 3.9, 7.8, 15.2 um at L 0.40 um | |
+| switched loads | 6394 Ohm, W 1 um, each with a 4 um pmos switch | |
 | inverters (shared) | nmos 1 um, pmos 2 um | |
 
 Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm/sq x L / (W + 0.012 um) + 70 Ohm um / W at 27 C).
@@ -66,41 +68,45 @@ A resistor can also be drawn as rhigh by giving its part a kind, for example `lo
 
 ## Results
 
-The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from the whole `signoff run signoff/tia.toml` (signoff 1.6c) that `.ci/run` made in a clean clone of commit feba941, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at the window-top photocurrent (100 uA at maximum gain).
+The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from a whole `signoff run signoff/tia.toml` (signoff 1.6c) in the work tree at commit ff4af70, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at each setting's own step-down edge (76.6 to 94.9 uA at maximum gain).
 
 | figure | predicted | after extraction | worst corner | limit |
 |---|---|---|---|---|
-| Zt at maximum gain | 73.01 dBOhm | 72.95 dBOhm | slow_lowr, at the window top | at least 72 |
-| bandwidth at maximum gain | 140.3 MHz | 133.3 MHz | slow, at the window top | at least 120 |
+| Zt at maximum gain | 72.88 dBOhm | 72.81 dBOhm | slow_lowr, at the edge | at least 72 |
+| bandwidth at maximum gain | 140.5 MHz | 133.5 MHz | slow, at the edge | at least 120 |
 | peaking at maximum gain | 0 dB | 0 dB | every corner | at most 1.5 |
-| input noise, 1 Hz to 120 MHz | 35.4 nA | 38.8 nA | slow_lowr | at most 60 |
-| supply current at 3.3 V | 4.45 mA | 4.42 mA | fast, all taps closed | at most 5 |
-| core area | 3248 um2 | 3248 um2 | | at most 20000 |
-| gain range | 18.33 dB | 18.79 dB | slow_lowr | at least 18 |
-| least bandwidth over the taps | 140.3 MHz | 133.3 MHz | slow, maximum gain | at least 120 |
+| input noise, 1 Hz to 120 MHz | 36.0 nA | 39.6 nA | slow_lowr, at the edge | at most 60 |
+| supply current at 3.3 V | 4.51 mA | 4.43 mA | fast, all taps closed | at most 5 |
+| core area | 3187 um2 | 3187 um2 | | at most 20000 |
+| gain range | 18.33 dB | 18.67 dB | slow_lowr | at least 18 |
+| least bandwidth over the taps | 140.5 MHz | 133.5 MHz | slow, maximum gain | at least 120 |
 
-`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both.
+`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking, 10% on the step-down edges and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both. The figures below are from `bin/platiq check-predict tia` at commit ff4af70.
 
 | state | Zt | bandwidth | gate and Miller capacitance | noise | supply current |
 |---|---|---|---|---|---|
-| dark | 74.29 against 74.26 dBOhm | 207.3 against 199.8 MHz (+3.7%) | 252.2 against 252.4 fF | 29.98 against 31.30 nA (-4.2%) | 2.245 against 2.240 mA |
-| lit, 100 uA | 74.16 against 74.12 dBOhm | 189.4 against 180.5 MHz (+4.9%) | 224.2 against 224.0 fF | 30.25 against 32.18 nA (-6.0%) | |
+| dark | 74.18 against 74.15 dBOhm | 197.6 against 190.0 MHz (+4.0%) | 201.2 against 201.3 fF | 30.40 against 31.90 nA (-4.7%) | 2.251 against 2.251 mA |
+| lit, 82.85 uA | 74.08 against 74.04 dBOhm | 184.6 against 176.6 MHz (+4.5%) | 184.2 against 184.0 fF | 30.61 against 32.57 nA (-6.0%) | |
 
-The sized design is close to the hand design of the first release, with a narrower input device (60 against 72 um) and smaller tap switches. Both were run through the same `signoff run` on their extracted layouts:
-
-| row | hand design | sized design |
-|---|---|---|
-| Zt, worst (slow_lowr) | 73.04 dBOhm | 72.94 dBOhm |
-| bandwidth, worst (slow) | 139.8 MHz | 132.1 MHz |
-| noise, worst (slow_lowr) | 38.1 nA | 38.7 nA |
-| supply current, worst (fast) | 4.39 mA | 4.45 mA |
-| supply current at maximum gain, tt (predicted) | 2.20 mA | 2.25 mA |
-| area | 3489 um2 | 3248 um2 |
-| gain range, worst (slow_lowr) | 18.21 dB | 18.83 dB |
-
-The sized design gives up bandwidth margin for 7% less area, and its taps step further apart.
+Judged at the loop's own edges, where the lit figures are taken at 77 to 95 uA instead of the fixed 100 uA of the first sized design, the sizer chose a narrower input device (50 against 60 um, gm/ID 5 against 5.5) and 2% less area. Its bandwidth margin after extraction is about the same (133.5 against 133.3 MHz at slow).
 
 Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped.
+
+## Window edges
+
+The AGC loop leaves a setting when the averaged differential output reaches its upper threshold VH (0.4 V, `window_high_v`), and with one VH that photocurrent moves with the corner. So the window tops are not a design input. The `range` bench and the sizer both find each setting's step-down edge at every corner from a DC solution, and the `ac`, `noise`, `psrr` and `pam4` benches judge their lit figures there (DR15). Until the detector is built we assume 20 mV of detector offset (`detector_offset_v`), because a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at three sigma from the kit's delvto. The loop may then step down anywhere between the crossing of VH less 20 mV and that of VH plus 20 mV, so a setting is judged lit at the later one, the most light it can hold. The lowest setting is judged at the end of the supported range, 500 uA, which the sizer takes from the `input_range` row. A setting whose output never reaches the threshold by 1 mA ends its bench with an error and no figure.
+
+Step-down edges in uA, from the `range` bench of the same run on the klayout-pex netlist, with the sizer's own prediction beside each:
+
+| corner | setting 0 | setting 1 | setting 2 | earliest step (VH less the offset), 0, 1, 2 |
+|---|---|---|---|---|
+| tt | 82.9 (82.9) | 172.2 (172.5) | 365.3 (367.1) | 75.0, 155.9, 330.5 |
+| slow | 76.6 (76.5) | 149.5 (148.8) | 308.9 (307.2) | 69.2, 135.5, 279.9 |
+| slow_lowr | 94.9 (94.9) | 179.3 (178.7) | 364.3 (364.8) | 85.8, 162.6, 330.3 |
+| fast | 90.9 (90.8) | 195.8 (196.8) | 418.5 (424.1) | 82.2, 177.1, 378.4 |
+| fast_highr | 73.8 (73.7) | 161.0 (162.3) | 345.2 (350.7) | 66.7, 145.6, 312.2 |
+
+The sizer's edges agree within 1.6%. They did so only once the pmos of each transmission gate was counted. In a scratch run on the schematic with the nmos alone, the sizer put the tap 2 edge 9.7% low at slow_lowr. `make check-predict` holds the three edges at tt within 10% of ngspice on the schematic. The edges span 73.8 to 94.9 uA at setting 0, 149.5 to 195.8 uA at setting 1 and 308.9 to 418.5 uA at setting 2, so no fixed list of window tops could stand for every corner.
 
 ## Extraction
 
@@ -173,53 +179,53 @@ The klayout-pex column comes from the whole `signoff run` that `.ci/run` made in
 
 The `range` bench sweeps the photocurrent from 0 to 1 mA in 2 uA steps at each gain setting and compares the chord transimpedance, (V(I) - V(0)) / I of the differential output, with the small-signal value that `tf` gives at zero current. On-off data with an average I swings from zero to 2I, so a setting holds an average when its chord stays within 1 dB up to twice that average. The bench prints this reach for each setting and the largest of the four as `max_input_ua`, which the stretch row `input_range` holds to 500 uA. It also prints the fold-back current, where the output at maximum gain has passed VH (`window_high_v`, 0.4 V) and falls below it again, because the input device has turned off and the photodiode model pulls `inp` negative (DR7).
 
-The figures in this section and the next come from the whole `signoff run` (signoff 1.6c) that `.ci/run` made in a clean clone of commit 92574c0, on the extracted layout:
+The figures in this section and the next come from the whole `signoff run` (signoff 1.6c) in the work tree at commit ff4af70, on the klayout-pex netlist:
 
 | corner | reach, setting 0 | 1 | 2 | 3 | `max_input_ua` | fold-back at maximum gain |
 |---|---|---|---|---|---|---|
-| tt | 172.2 uA | 298.3 | 468.1 | 500 | 500 | none up to 1 mA |
-| slow | 133.0 | 225.4 | 350.0 | 470.4 | 470.4 | 911.4 uA |
-| slow_lowr | 159.6 | 265.3 | 407.7 | 500 | 500 | none up to 1 mA |
-| fast | 219.3 | 387.3 | 500 | 500 | 500 | none up to 1 mA |
-| fast_highr | 181.4 | 324.0 | 500 | 500 | 500 | 999.6 uA |
+| tt | 171.9 uA | 296.1 | 462.2 | 500 | 500 | 993.7 uA |
+| slow | 132.3 | 222.9 | 343.9 | 455.8 | 455.8 | 891.1 uA |
+| slow_lowr | 158.4 | 261.9 | 399.5 | 500 | 500 | none up to 1 mA |
+| fast | 219.5 | 385.4 | 500 | 500 | 500 | none up to 1 mA |
+| fast_highr | 181.6 | 322.6 | 500 | 500 | 500 | none up to 1 mA |
 
-A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 6%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 470 uA against the 340 uA that the second review found for the hand design without them. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 911 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1). The bench also prints, for each setting, the mean of its outputs at 0 and 1 mA, which is what on-off data at 500 uA average gives when the TIA follows it without memory:
+A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 9%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 456 uA against the 340 uA that the second review found for the hand design without them. The first sized design, with a 60 um input device, reached 468.7 uA there. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 891 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1). The bench also prints, for each setting, the mean of its outputs at 0 and 1 mA, which is what on-off data at 500 uA average gives when the TIA follows it without memory:
 
 | corner | data mean, setting 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| tt | 0.202 V | 0.310 | 0.439 | 0.252 |
-| slow | 0.164 | 0.146 | 0.185 | 0.254 |
-| slow_lowr | 0.231 | 0.214 | 0.293 | 0.245 |
-| fast | 0.383 | 0.574 | 0.486 | 0.228 |
-| fast_highr | 0.200 | 0.439 | 0.556 | 0.272 |
+| tt | 0.196 V | 0.303 | 0.428 | 0.250 |
+| slow | 0.155 | 0.138 | 0.175 | 0.246 |
+| slow_lowr | 0.220 | 0.203 | 0.279 | 0.239 |
+| fast | 0.381 | 0.567 | 0.485 | 0.228 |
+| fast_highr | 0.203 | 0.436 | 0.555 | 0.274 |
 
-At maximum gain the data mean lies below VH at every corner (0.164 to 0.383 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, and the AGC bench replaces them with transients.
+At maximum gain the data mean lies below VH at every corner (0.155 to 0.381 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, and the AGC bench replaces them with transients.
 
-The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps, each at the setting whose window holds it (the highest gain whose window top the average does not pass). It prints the largest deviation of a level step from the mean step. Within each window the error grows towards the window top, where the top level approaches the setting's 1 dB edge:
+The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps and at every step-down edge up to 300 uA, each at the setting that the loop holds there (the highest gain whose edge the average does not pass, so an edge is judged on its own setting). It prints the largest deviation of a level step from the mean step. Within each setting the error grows towards its edge, where the top level approaches the setting's 1 dB point:
 
 | corner | worst level error | where |
 |---|---|---|
-| tt | 2.08% | 100 uA, setting 0 |
-| slow | 10.77% | 200 uA, setting 1 (7.65% at 300 uA, setting 2) |
-| slow_lowr | 3.43% | 200 uA, setting 1 |
-| fast | 1.25% | 300 uA, setting 2 |
-| fast_highr | 1.96% | 300 uA, setting 2 |
+| tt | 1.54% | 82.9 uA, setting 0 (its edge) |
+| slow | 9.41% | 300 uA, setting 2 (edge at 308.9 uA) |
+| slow_lowr | 2.91% | 94.9 uA, setting 0 (its edge) |
+| fast | 1.30% | 300 uA, setting 2 |
+| fast_highr | 2.01% | 300 uA, setting 2 |
 
-The 5% stretch row is missed only at slow, at the top of the windows of settings 1 and 2. A window that ends lower, or more switched-load current per tap, would meet it, and both cost supply current or gain range. We have not re-sized for it.
+The 5% stretch row is missed only at slow, near the top of setting 2, whose edge lies just above 300 uA there. With the fixed window tops of the first release ({100 200 400 500}) the first sized design read 11.04% at slow on setting 1, and DR15 showed that other lists moved the same circuit's figure between 4.6% and 10.2%. The figure now follows the circuit. More switched-load current per tap, or a lower VH, would meet the row, and both cost supply current or margin elsewhere. We have not re-sized for it.
 
 ## Supply rejection
 
-The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's window top. The halves share the supply and match in the dark, where the extracted layout gives 89 to 102 dB (same run as above). With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
+The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's step-down edge (the lowest setting at 500 uA). The halves share the supply and match in the dark, where the klayout-pex netlist gives 62 to 68 dB (same run as above), because the two halves' extracted wiring differs slightly. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
 
 | corner | least PSRR, lit, setting 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| tt | 36.6 dB | 31.0 | 27.6 | 30.6 |
-| slow | 31.8 | 23.5 | 19.1 | 22.9 |
-| slow_lowr | 34.0 | 25.2 | 20.7 | 24.1 |
-| fast | 41.1 | 37.5 | 34.5 | 37.2 |
-| fast_highr | 39.1 | 35.8 | 32.8 | 35.7 |
+| tt | 38.8 dB | 32.8 | 28.5 | 30.1 |
+| slow | 34.9 | 27.3 | 22.7 | 22.3 |
+| slow_lowr | 34.5 | 26.3 | 21.6 | 23.4 |
+| fast | 42.6 | 37.9 | 33.9 | 37.2 |
+| fast_highr | 42.9 | 38.7 | 34.8 | 35.5 |
 
-Every corner misses the 40 dB stretch row at some setting, the worst being 19.1 dB at slow on setting 2 at 400 uA. Each half passes roughly vdd / (1 + gm RL) to its output, and the lit half's gm is lower, so the difference grows with the photocurrent. A pseudo-differential pair with resistive loads has no common-mode loop to remove it. A filtered or regulated supply for the TIA, or loads that track each other, would be needed, and neither is in this release.
+Every corner misses the 40 dB stretch row at some setting, the worst being 21.6 dB at slow_lowr on setting 2 at its edge of 364 uA. Each half passes roughly vdd / (1 + gm RL) to its output, and the lit half's gm is lower, so the difference grows with the photocurrent. A pseudo-differential pair with resistive loads has no common-mode loop to remove it. A filtered or regulated supply for the TIA, or loads that track each other, would be needed, and neither is in this release.
 
 ## Offset
 
@@ -243,14 +249,29 @@ The gate-length term is a property of the kit's model. It draws dl once per inst
 
 The stretch row allows 15 mV at three sigma, and both runs meet it.
 
+The AGC decides at every setting, so the `mc` bench also prints the offset with one, two and three taps closed, and `bin/platiq check-offset` gives each, with the step of the offset from one setting to the next in the same sample (DR17). The hand calculation covers maximum gain only. On the 30 samples of the `signoff run` at commit ff4af70 (sized design of this release, klayout-pex netlist, tt):
+
+| offset | mean | 3 sigma |
+|---|---|---|
+| setting 0 | 0.489 mV | 9.34 mV |
+| setting 1 | 0.131 mV | 8.98 mV |
+| setting 2 | -0.123 mV | 8.61 mV |
+| setting 3 | -0.445 mV | 8.47 mV |
+| step from setting 0 to 1 | -0.357 mV | 0.87 mV |
+| step from setting 1 to 2 | -0.254 mV | 0.82 mV |
+| step from setting 2 to 3 | -0.323 mV | 0.58 mV |
+
+The offset barely moves when a tap closes, because both halves close the same rppd paths and the input devices set most of the offset. The AGC's choice of VH/VL has to cover the step (under 1 mV) beside the worst tap ratio and the detector offset.
+
 ## Known limits
 
 - klayout-pex's own LVS comparison reads no device from our schematic, so its "Netlists don't match" is not used. The match is signoff's `lvs` check on the klayout-pex netlist.
 - `layout/pex.py` sets the tie switch in klayout-pex's LVS runner, which is not an option of its command line. A klayout-pex that renames the runner stops with a Python error, and one that drops the parameter writes taps as devices, which `bin/platiq extract` refuses. `layout/pex-requirements.txt` pins 0.6.12.
 - The costs per simulated microsecond are the analysis times of one run each on a shared machine. They are recorded, not checked in CI.
 
-- The sizer takes the on-resistance of each transmission gate from its nmos alone, because the pmos, with about 2 V of body bias, lies outside the tables' VSB range of 0 to 1 V. It therefore overstates the switch and reads the gain range 0.5 dB low at slow_lowr. Where the input rises above 1 V with all loads closed, the nmos is looked up at VSB = 1 V.
-- The load switches and the open switches' capacitance are taken once, at tt.
+- Both devices of a transmission gate can see more than the tables' VSB range of 0 to 1 V when the output is lit, and there they are looked up at 1 V, which understates the gate's resistance. The open switches' capacitance is taken once, at tt.
+- The detector offset is an assumption (20 mV) until the detector is built, and the AGC bench will replace it with its measured figure.
+- The sizer now takes 93 s on two cores, against 12 s before the edges and switch operating points, because every candidate solves three edges at five corners and the mended candidates are evaluated again (see `doc/ci_time.md`).
 - The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
 - The search grid is coarse (gm/ID in steps of 0.5 to 2 /V, three finger widths), so a finer grid may find a smaller cell.
-- The input range, the 4-PAM spacing and the PSRR miss their stretch rows at slow, as given above. They stay in `signoff/pending` with their figures.
+- The input range and the 4-PAM spacing miss their stretch rows at slow and the PSRR at every corner, as given above. They stay in `signoff/pending` with their figures.
