@@ -2,22 +2,22 @@
 
 The times below are the wall-clock seconds that `.ci/run` printed for its stages, in a fresh clone with an empty HOME and no standard input. The first run used all eight cores of this machine. The second was started as `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, which holds it to two cores as on a CI machine and also gives the peak memory.
 
-| stage | 8 cores, f3430f8 | 2 cores, f3430f8 | 2 cores, 6300b7a | 2 cores, feba941 |
-|---|---|---|---|---|
-| install (nothing was missing) | 0 | 0 | 0 | 0 |
-| `make tables`: 144 sweeps into six gm/ID tables | 10 | 20 | 17 | 20 |
-| `make all`: sizing, netlist, testbenches, layout | 64 | 61 | 54 | 80 |
-| `make pex`: the klayout-pex environment and the extraction | | | | 85 |
-| `make check`: tcltest suites, one table swept in a sandbox and three sizer runs among them | 45 | 45 | 107 | 119 |
-| `make check-tables`: six direct ngspice runs against the tables | 11 | 12 | 9 | 12 |
-| `make check-predict`: two ngspice runs of the sized TIA at tt | 1 | 0 | 1 | 1 |
-| `make check-guard`: the guard ring check on the TIA's GDS | | | 2 | 4 |
-| `make check-pex`: Magic's extraction and eight ngspice runs at tt | | | | 38 |
-| `make signoff`: `signoff run signoff/tia.toml`, faults included | 31 | 69 | 119 | 198 |
-| `make check-offset`: one ngspice operating point and the 30 samples | | | 0 | 0 |
-| whole run | 162 | 208 | 309 | 557 |
+| stage | 8 cores, f3430f8 | 2 cores, f3430f8 | 2 cores, 6300b7a | 2 cores, feba941 | 8 cores, d724a0c |
+|---|---|---|---|---|---|
+| install (nothing was missing) | 0 | 0 | 0 | 0 | 0 |
+| `make tables`: 144 sweeps into six gm/ID tables | 10 | 20 | 17 | 20 | 3 |
+| `make all`: sizing, netlist, testbenches, layout | 64 | 61 | 54 | 80 | 82 |
+| `make pex`: the klayout-pex environment and the extraction | | | | 85 | 36 |
+| `make check`: tcltest suites, one table swept in a sandbox and three sizer runs among them | 45 | 45 | 107 | 119 | 40 |
+| `make check-tables`: six direct ngspice runs against the tables | 11 | 12 | 9 | 12 | 3 |
+| `make check-predict`: two ngspice runs of the sized TIA at tt | 1 | 0 | 1 | 1 | 2 |
+| `make check-guard`: the guard ring check on the TIA's GDS | | | 2 | 4 | 1 |
+| `make check-pex`: Magic's extraction and eight ngspice runs at tt | | | | 38 | 11 |
+| `make signoff`: `signoff run signoff/tia.toml`, faults included | 31 | 69 | 119 | 198 | 87 |
+| `make check-offset`: one ngspice operating point and the 30 samples | | | 0 | 0 | 0 |
+| whole run | 162 | 208 | 309 | 557 | 265 |
 
-The first two runs were of the commit that added the TIA sizer (f3430f8), started together on this machine, so the eight-core run shared two of its cores with the other. The third was of the commit that added the range, PSRR, 4-PAM and mismatch benches and the guard ring check (6300b7a), run alone. The largest resident set of any one process in both two-core runs was 409 MB, and it belongs to sign-off.
+The last column is a clean-clone run of d724a0c on all eight cores, with the window edges and the switch operating points in the sizer and every bench. Its whole run is the sum of the stages printed, and `make all` grew by the sizer's extra work (see the last section). The first two runs were of the commit that added the TIA sizer (f3430f8), started together on this machine, so the eight-core run shared two of its cores with the other. The third was of the commit that added the range, PSRR, 4-PAM and mismatch benches and the guard ring check (6300b7a), run alone. The largest resident set of any one process in both two-core runs was 409 MB, and it belongs to sign-off.
 
 The new benches and the guard ring test account for the growth. `tests/guard.test` starts 25 KLayout runs at once, each about 3.7 s of CPU, so it takes about 18 s on eight cores and most of the 62 s that `make check` grew by on two. In sign-off the spec group took 93 s, against 45 s in a whole eight-core `signoff run` of the same benches in the work tree before that commit, most of it the range and 4-PAM sweeps at five corners and the 30 mismatch samples, and the guard ring fault adds one `make draw` and one check (part of the 25 s of the faults group). `make mc`, which runs outside CI, took 25 s for 300 samples on eight cores.
 
