@@ -71,12 +71,13 @@ proc platiq::bench::close_taps {indent} {
     return "$indent[join $lines "\n$indent"]\n"
 }
 
-# One figure for each of the four settings, named and computed from a form in
-# which @ stands for the setting, then printed on one line
+# Every tap open again
 proc platiq::bench::open_taps {{indent {}}} {
     return "${indent}alterparam tap1 = 0\n${indent}alterparam tap2 = 0\n${indent}alterparam tap3 = 0\n"
 }
 
+# One figure for each of the four settings, named and computed from a form in
+# which @ stands for the setting, then printed on one line
 proc platiq::bench::per_setting {name form indent} {
     set lines {}
     set names {}

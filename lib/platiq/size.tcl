@@ -375,17 +375,15 @@ proc platiq::size::Corner {sizing corner} {
         dict set states $setting dark $dark
         dict set states $setting supply [lindex [Operating $sizing $corner $setting 0 3.3 $switches] 0]
 
-        # Each setting is judged lit at its step-down edge, the last at the
-        # end of the supported range
-        set top $end
+        # Each setting is judged lit at its step-down edge, within the
+        # supported range, and the last at the end of that range
+        set edge Inf
         if {$setting < [lindex $settings end]} {
             lassign [Edge $sizing $corner $setting $dark $switches $threshold] edge lit
             lappend edges [expr {$edge * 1e6}]
-            if {$edge > $end} {
-                set lit [lindex [Operating $sizing $corner $setting $end {} $switches] 0]
-            }
-        } else {
-            set lit [lindex [Operating $sizing $corner $setting $top {} $switches] 0]
+        }
+        if {$edge > $end} {
+            set lit [lindex [Operating $sizing $corner $setting $end {} $switches] 0]
         }
         dict set states $setting lit $lit
     }
@@ -486,11 +484,9 @@ proc platiq::size::Switches {sizing corner setting half switches} {
         set resistor [resistance [dict get $parts feedback] $corner]
         set current [expr {($vout - $vin) / ($resistor + [dict get $switches tap $tap])}]
         set drop [expr {$current * [dict get $switches tap $tap]}]
-        set source [expr {$vout - $drop}]
-        lassign [Chord $nmos $condition $size [expr {min($vdd - $source, 3.3)}] $drop [Body $source]] chord small
-        lassign [Chord $pmos $condition [dict get $parts pswitch] [expr {min($vout, 3.3)}] $drop [Body [expr {$vdd - $vout}]]] other other_small
-        dict set switches tap $tap [expr {1.0 / (1.0 / $chord + 1.0 / $other)}]
-        dict set switches tap_ac $tap [expr {1.0 / (1.0 / $small + 1.0 / $other_small)}]
+        lassign [Transmission $size [dict get $parts pswitch] $condition $vdd $vout $drop] chord small
+        dict set switches tap $tap $chord
+        dict set switches tap_ac $tap $small
 
         set size [dict get $parts loadswitch]
         set resistor [resistance [dict get $parts load] $corner]
@@ -504,15 +500,25 @@ proc platiq::size::Switches {sizing corner setting half switches} {
     return $switches
 }
 
-# Resistance of a closed transmission gate with both sides at a voltage and
-# no current through it, as in the dark. The nmos table is loaded on return.
-proc platiq::size::Gate {nswitch pswitch condition vdd voltage} {
+# Chord resistance and 1/gds of a closed transmission gate whose output
+# side sits at vout, with drop across it towards the other side
+proc platiq::size::Transmission {nswitch pswitch condition vdd vout drop} {
     variable nmos
     variable pmos
-    set nside [lindex [Chord $nmos $condition $nswitch [expr {min($vdd - $voltage, 3.3)}] 0 [Body $voltage]] 0]
-    set pside [lindex [Chord $pmos $condition $pswitch [expr {min($voltage, 3.3)}] 0 [Body [expr {$vdd - $voltage}]]] 0]
+    set source [expr {$vout - $drop}]
+    lassign [Chord $nmos $condition $nswitch [expr {min($vdd - $source, 3.3)}] $drop [Body $source]] nchord nsmall
+    lassign [Chord $pmos $condition $pswitch [expr {min($vout, 3.3)}] $drop [Body [expr {$vdd - $vout}]]] pchord psmall
+    return [list [expr {1.0 / (1.0 / $nchord + 1.0 / $pchord)}] [expr {1.0 / (1.0 / $nsmall + 1.0 / $psmall)}]]
+}
+
+# Chord resistance of a closed transmission gate with both sides at a
+# voltage and no current through it, as in the dark. The nmos table is
+# loaded on return.
+proc platiq::size::Gate {nswitch pswitch condition vdd voltage} {
+    variable nmos
+    set resistance [lindex [Transmission $nswitch $pswitch $condition $vdd $voltage 0] 0]
     Use $nmos $condition
-    return [expr {1.0 / (1.0 / $nside + 1.0 / $pside)}]
+    return $resistance
 }
 
 # Chord resistance and 1/gds of a switch at a VGS, VDS and VSB
