@@ -3,6 +3,9 @@
 namespace eval platiq::offset {
     # Largest ratio either way between the simulated and the hand sigma
     variable bound 1.5
+
+    # Gain settings, the number of closed taps
+    variable settings {0 1 2 3}
 }
 
 # A figure (offset_mv unless named) of every sample folder (tt_sample_N)
@@ -86,38 +89,79 @@ proc platiq::offset::statistics {values} {
         least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]]
 }
 
-# One input device diode-connected through the load, as a TIA half sits in
-# the dark at maximum gain, and a copy one kit sigma of length longer, fed
-# the same current through a current mirror, for the length term
+# The input device of a half at the dark bias of every setting, each on its
+# own supply branch: the load, and for every closed tap its switched load in
+# series with the load switch, a pmos on at its gate and body as in the TIA.
+# A diode-connected copy one kit sigma of length longer takes the same
+# current through a current mirror, for the length term.
 proc platiq::offset::device_deck {design corner} {
+    variable settings
     set device [platiq::kit::device nmos]
+    set switch [platiq::kit::device pmos]
     set input [dict get $design input]
     set longer [expr {[dict get $input l] + [dict get [platiq::kit::mos_mismatch $device] dl] * 1e6}]
     set size "w=[dict get $input w]u ng=[dict get $input ng] m=[dict get $input m]"
     set load [platiq::size::resistance [dict get $design load] $corner]
     set lines [list \
-        "offset: input device at the dark bias (written by bin/platiq check-offset tia)" \
+        "offset: input device at the dark bias of every setting (written by bin/platiq check-offset tia)" \
         {*}[platiq::kit::lib_lines [dict create process [dict get $corner process] \
             res [dict get $corner res] cap [dict get $corner cap]]] \
         ".temp [dict get $corner temp]" \
-        "Vdd vdd 0 [dict get $corner vdd]" \
-        "Vsense vdd top 0" \
-        "Rload top gate $load" \
-        "Xinput gate gate 0 0 $device $size l=[dict get $input l]u" \
-        "Fmirror vdd long Vsense 1" \
-        "Xlonger long long 0 0 $device $size l=${longer}u" \
-        ".control" \
-        "set noaskquit" \
-        "set num_threads=1" \
-        "op" \
-        "let id = i(vsense)" \
-        "let vgs = v(gate)" \
-        "let vgs_longer = v(long)"]
-    foreach name {gm gds} {
-        lappend lines "let $name = [join [platiq::kit::probes $device xinput $name] { + }]"
+        "Vdd vdd 0 [dict get $corner vdd]"]
+    set vectors {}
+    set probes {}
+    foreach setting $settings {
+        lappend lines \
+            "Rload$setting vdd out$setting $load" \
+            "Vsense$setting out$setting drain$setting 0" \
+            "Xinput$setting drain$setting out$setting 0 0 $device $size l=[dict get $input l]u" \
+            "Fmirror$setting vdd long$setting Vsense$setting 1" \
+            "Xlonger$setting long$setting long$setting 0 0 $device $size l=${longer}u"
+        lappend probes \
+            "let id_$setting = i(vsense$setting)" \
+            "let vgs_$setting = v(out$setting)" \
+            "let vgs_longer_$setting = v(long$setting)"
+        foreach name {gm gds} {
+            lappend probes "let ${name}_$setting = [join [platiq::kit::probes $device xinput$setting $name] { + }]"
+        }
+        lappend vectors id_$setting vgs_$setting vgs_longer_$setting gm_$setting gds_$setting
+        for {set tap 1} {$tap <= $setting} {incr tap} {
+            set parts [dict get $design taps $tap]
+            set loadswitch [dict get $parts loadswitch]
+            set node $setting\_$tap
+            lappend lines \
+                "Rtap$node out$setting load$node [platiq::size::resistance [dict get $parts load] $corner]" \
+                "Vswitch$node switch$node load$node 0" \
+                "Xswitch$node switch$node 0 vdd vdd $switch w=[dict get $loadswitch w]u l=[dict get $loadswitch l]u\
+                    ng=[dict get $loadswitch ng] m=[dict get $loadswitch m]"
+            lappend probes "let switch_$node = (v(vdd) - v(switch$node)) / i(vswitch$node)"
+            lappend vectors switch_$node
+        }
     }
-    lappend lines "print id vgs vgs_longer gm gds" ".endc" ".end"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "op" {*}$probes \
+        "print [join $vectors]" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Bias of every setting and the chord resistance of each closed load switch
+# from the log of the device deck, as
+# {bias {SETTING {id vgs vgs_longer gm gds} ...} switches {SETTING {TAP OHM ...} ...}}
+proc platiq::offset::deck_figures {log} {
+    variable settings
+    set result {}
+    foreach setting $settings {
+        set names [lmap name {id vgs vgs_longer gm gds} {string cat $name _ $setting}]
+        set figures [platiq::tables::figures $log $names]
+        foreach name {id vgs vgs_longer gm gds} {
+            dict set result bias $setting $name [dict get $figures ${name}_$setting]
+        }
+        dict set result switches $setting {}
+        for {set tap 1} {$tap <= $setting} {incr tap} {
+            dict set result switches $setting $tap \
+                [dict get [platiq::tables::figures $log switch_$setting\_$tap] switch_$setting\_$tap]
+        }
+    }
+    return $result
 }
 
 # Relative sigma of a resistor part {ohm w ?kind?}. r3_cmc varies the sheet
@@ -140,21 +184,97 @@ proc platiq::offset::resistor_sigma {part} {
     return [expr {$body / $total * sqrt($sheet ** 2 + $across ** 2 + $along ** 2)}]
 }
 
-# Hand sigma of the differential offset in mV, at maximum gain in the dark,
-# with each term as it reaches the differential output. In the dark no
-# current flows in the feedback resistor, so a half's output is the gate
-# voltage at which the device takes the load current, and an error e at the
-# gate moves it by e gm / (gm + gds + 1/RL). Threshold and mobility follow
-# Pelgrom over the gate area. The kit draws dl and dw once per instance, and
-# the extracted layout has one instance per finger, so those terms fall with
-# the square root of the finger count.
-proc platiq::offset::hand {design bias corner} {
-    set device [platiq::kit::device nmos]
-    set sigma [platiq::kit::mos_mismatch $device]
+# Hand sigma of the differential offset in mV at a gain setting, in the
+# dark. No current flows in the feedback paths, so a half's output is the
+# gate voltage at which the input device takes the current of its load
+# network, of conductance G (the load, and for every closed tap its switched
+# load in series with the load switch's resistance in Ohm from switches, a
+# dict of tap to Ohm). An error e at the gate moves the output by
+# e gm / (gm + gds + G), and each term is that times the square root of two
+# for the two halves. bias holds the input device's id, gm, gds and slope,
+# the rise of VGS with length at constant current and VDS in V per m.
+#
+# Threshold and mobility follow Pelgrom over the gate area. The kit draws dl
+# and dw once per instance, and the extracted layout has one instance per
+# finger, so those terms fall with the square root of the finger count. The
+# feedback resistors and tap switches carry no current, so their mismatch
+# does not enter.
+#
+# The load switch's own mismatch is left out. The committed design's 4 um
+# switch is 1,242 Ohm in ngspice, and with the kit's sigmas it varies by
+# about 0.9%, mostly from dl over its 0.4 um. It is a sixth of its path, so
+# it widens the load term at setting 3 by only 0.5%.
+proc platiq::offset::sigma {design setting bias switches corner} {
+    variable settings
+    if {$setting ni $settings} {
+        error "setting '$setting' is not one of [join $settings {, }]"
+    }
+    foreach name {id gm gds slope} {
+        if {![dict exists $bias $name]} {
+            error "the input device's bias gives no $name"
+        }
+        set value [dict get $bias $name]
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "the input device's $name is '$value', not a positive number"
+        }
+        set $name $value
+    }
+
+    # Load network
+    set parts [list [list [dict get $design load] 0.0]]
+    for {set tap 1} {$tap <= $setting} {incr tap} {
+        if {![dict exists $switches $tap]} {
+            error "setting $setting closes tap $tap, but its load switch has no resistance"
+        }
+        set switch [dict get $switches $tap]
+        if {![string is double -strict $switch] || !($switch > 0 && $switch < Inf)} {
+            error "the load switch of tap $tap is '$switch' Ohm, not a positive number"
+        }
+        lappend parts [list [dict get $design taps $tap load] $switch]
+    }
+    set conductance 0.0
+    set spread 0.0
+    foreach pair $parts {
+        lassign $pair part switch
+        set ohm [platiq::size::resistance $part $corner]
+        set path [expr {1.0 / ($ohm + $switch)}]
+        set conductance [expr {$conductance + $path}]
+        set spread [expr {$spread + ($path * [resistor_sigma $part] * $ohm / ($ohm + $switch)) ** 2}]
+    }
+    set spread [expr {sqrt($spread)}]
+
+    # Terms at the gate
+    set mismatch [platiq::kit::mos_mismatch [platiq::kit::device nmos]]
     set input [dict get $design input]
     set area [expr {[dict get $input m] * [dict get $input w] * [dict get $input l]}]
     set fingers [expr {[dict get $input m] * [dict get $input ng]}]
     set finger_um [expr {double([dict get $input w]) / [dict get $input ng]}]
+    set overdrive [expr {$id / $gm}]
+    set terms [dict create \
+        threshold [expr {[dict get $mismatch delvto] / sqrt($area)}] \
+        mobility [expr {$overdrive * [dict get $mismatch factuo] / sqrt($area)}] \
+        length [expr {$slope * [dict get $mismatch dl] / sqrt($fingers)}] \
+        width [expr {$overdrive * [dict get $mismatch dw] * 1e6 / $finger_um / sqrt($fingers)}] \
+        load [expr {$overdrive * $spread / $conductance}]]
+
+    # At the differential output
+    set gain [expr {$gm / ($gm + $gds + $conductance)}]
+    set total 0.0
+    dict for {name value} $terms {
+        set value [expr {sqrt(2) * $gain * $value * 1e3}]
+        dict set terms $name $value
+        set total [expr {$total + $value ** 2}]
+    }
+    return [dict create terms $terms sigma_mv [expr {sqrt($total)}] gain $gain conductance $conductance]
+}
+
+# Hand sigma at a setting from the ngspice figures of the device deck: id,
+# vgs, vgs_longer, gm and gds of the input device, and the load switches'
+# resistances. The longer copy is diode-connected, so its drain rises with
+# its gate, and (gm + gds) / gm takes its step back to constant VDS. At the
+# committed design's bias the copy gives 1.066 mV per nm and a run at
+# constant VDS 1.095 mV per nm, against 1.096 after the factor.
+proc platiq::offset::hand {design bias corner {setting 0} {switches {}}} {
     foreach name {id vgs vgs_longer gm gds} {
         set value [dict get $bias $name]
         if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
@@ -162,23 +282,90 @@ proc platiq::offset::hand {design bias corner} {
         }
         set $name $value
     }
-    set load [platiq::size::resistance [dict get $design load] $corner]
-    set gain [expr {$gm / ($gm + $gds + 1.0 / $load)}]
-    set overdrive [expr {$id / $gm}]
+    set dl [dict get [platiq::kit::mos_mismatch [platiq::kit::device nmos]] dl]
+    set slope [expr {($vgs_longer - $vgs) / $dl * ($gm + $gds) / $gm}]
+    return [sigma $design $setting [dict create id $id gm $gm gds $gds slope $slope] $switches $corner]
+}
 
-    set terms [dict create \
-        threshold [expr {[dict get $sigma delvto] / sqrt($area)}] \
-        mobility [expr {$overdrive * [dict get $sigma factuo] / sqrt($area)}] \
-        length [expr {($vgs_longer - $vgs) / sqrt($fingers)}] \
-        width [expr {$overdrive * [dict get $sigma dw] * 1e6 / $finger_um / sqrt($fingers)}] \
-        load [expr {$overdrive * [resistor_sigma [dict get $design load]]}]]
-    set total 0.0
-    dict for {name value} $terms {
-        set value [expr {sqrt(2) * $gain * $value * 1e3}]
-        dict set terms $name $value
-        set total [expr {$total + $value ** 2}]
+# Rise of VGS with length in V per m at constant current and VDS, from the
+# nmos table of a condition (tt, ss or ff), for the sizer. The table is
+# selected here and stays loaded on return. The current at length and vgs
+# is found again at the next two listed lengths, and the quadratic through
+# the three VGS is differentiated at length. The last two lengths lack two
+# longer ones and take the two shorter ones before them instead (1.5 and
+# 2 um for 3 um, 2 and 3 um for 5 um). The slope does not depend on width,
+# since the table scales every current alike.
+#
+# VGS bends hard near the minimum length, so the table's steps understate
+# the slope there. At 0.45 um and the committed design's dark bias (VGS and
+# VDS 0.998 V) the quadratic gives 0.835 mV per nm and the plain difference
+# to 0.6 um 0.719, while ngspice gives 1.095 at constant VDS over 3 nm.
+proc platiq::offset::length_slope {condition length vgs vds vsb} {
+    set device [platiq::kit::device nmos]
+    platiq::tables::select $device $condition
+    set lengths [platiq::tables::lengths $device]
+    set index -1
+    if {[string is double -strict $length]} {
+        for {set listed 0} {$listed < [llength $lengths]} {incr listed} {
+            if {abs([lindex $lengths $listed] - $length) < 1e-9} {
+                set index $listed
+                break
+            }
+        }
     }
-    return [dict create terms $terms sigma_mv [expr {sqrt($total)}] gain $gain]
+    if {$index < 0} {
+        error "length '$length' um is not a length of the gm/ID tables ([join $lengths {, }] um)"
+    }
+    if {$index + 2 < [llength $lengths]} {
+        set others [lrange $lengths $index+1 $index+2]
+    } else {
+        set others [lrange $lengths $index-2 $index-1]
+    }
+
+    set point [Listed $length $vgs $vds $vsb]
+    set current [dict get $point id]
+    if {!($current > 0)} {
+        error "the table gives no current at L $length um, VGS $vgs V"
+    }
+    set points [list $length $vgs]
+    foreach other $others {
+        lappend points $other [SameCurrent $other $current $vgs $vds $vsb]
+    }
+
+    # Derivative at x0 of the quadratic through three points
+    lassign $points x0 y0 x1 y1 x2 y2
+    set slope [expr {$y0 * (2 * $x0 - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2))
+        + $y1 * ($x0 - $x2) / (($x1 - $x0) * ($x1 - $x2))
+        + $y2 * ($x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    return [expr {$slope * 1e6}]
+}
+
+# VGS at which the loaded table gives current at a listed length. The
+# Newton step takes the table's gm, which is close to the slope of the
+# current that the lookup interpolates, and settles in a few steps.
+proc platiq::offset::SameCurrent {length current vgs vds vsb} {
+    for {set step 0} {$step < 50} {incr step} {
+        set point [Listed $length $vgs $vds $vsb]
+        set gm [dict get $point gm]
+        if {!($gm > 0)} {
+            error "the table gives no gm at L $length um, VGS $vgs V"
+        }
+        set change [expr {([dict get $point id] - $current) / $gm}]
+        set vgs [expr {$vgs - $change}]
+        if {abs($change) < 1e-7} {
+            return $vgs
+        }
+    }
+    error "VGS for [format %.4g $current] A at L $length um did not settle in 50 steps"
+}
+
+# A lookup that refuses to fall back on a neighbouring length
+proc platiq::offset::Listed {length vgs vds vsb} {
+    set point [platiq::tables::lookup $length $vgs $vds $vsb]
+    if {abs([dict get $point length] - $length) > 1e-9} {
+        error "the loaded table has no length $length um"
+    }
+    return $point
 }
 
 # Ratio of the simulated to the hand sigma and whether it lies within bound
@@ -193,26 +380,52 @@ proc platiq::offset::judge {simulated hand} {
     return [list $ratio [expr {$ratio <= $bound && $ratio >= 1.0 / $bound}]]
 }
 
-# Compares the offset samples under folder with the hand sigma, and writes a
-# report when one is named. Returns ok (1 when they agree), the ratio, both
-# sigmas in mV and the lines of a summary.
+# Compares the offset samples under folder with the hand sigma at every
+# setting, and 3 sigma with the sizer's prediction, and writes a report when
+# one is named. Returns ok (1 when all agree), the settings that miss each
+# comparison, the ratio and both sigmas in mV at maximum gain, the figures
+# of every setting and the lines of a summary.
 proc platiq::offset::run {cell root folder report} {
     variable bound
-    variable Bias
+    variable settings
+    variable Figures
     if {$cell ne "tia"} {
         error "no offset calculation is known for cell '$cell', only for tia"
     }
     set values [samples $folder]
     set simulated [statistics $values]
+    set taps [settings $folder]
     set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
     set corner [platiq::size::typical [platiq::size::corners $spec]]
     set design [platiq::design::load $cell $root]
+    set predicted [predicted $cell $design [dict get $corner name]]
 
     set job [dict create name "$cell input device" deck [device_deck $design $corner]]
-    set Bias {}
+    set Figures {}
     platiq::spice::run_all [list $job] [file join $root build offset] 1 platiq::offset::Collected
-    set calculated [hand $design $Bias $corner]
-    lassign [judge [dict get $simulated sigma] [dict get $calculated sigma_mv]] ratio ok
+
+    # Every setting against the hand and the sizer
+    set rows {}
+    set misses {hand {} sizer {}}
+    foreach setting $settings {
+        set calculated [hand $design [dict get $Figures bias $setting] $corner $setting \
+            [dict get $Figures switches $setting]]
+        set sampled [dict get $taps settings $setting sigma]
+        lassign [judge $sampled [dict get $calculated sigma_mv]] hand_ratio hand_ok
+        set sizer [lindex $predicted $setting]
+        lassign [judge [expr {3 * $sampled}] $sizer] sizer_ratio sizer_ok
+        dict set rows $setting [dict create simulated [dict get $taps settings $setting] \
+            hand $calculated hand_ratio $hand_ratio hand_ok $hand_ok \
+            sizer_mv $sizer sizer_ratio $sizer_ratio sizer_ok $sizer_ok \
+            bias [dict get $Figures bias $setting] switches [dict get $Figures switches $setting]]
+        foreach {check ok} [list hand $hand_ok sizer $sizer_ok] {
+            if {!$ok} {
+                dict lappend misses $check $setting
+            }
+        }
+    }
+    set calculated [dict get $rows 0 hand]
+    lassign [judge [dict get $simulated sigma] [dict get $calculated sigma_mv]] ratio
 
     set summary [list [format "%s offset at maximum gain, %s: %d samples, mean %.3f mV, sigma %.3f mV, 3 sigma %.2f mV" \
         $cell [dict get $corner name] [dict get $simulated count] [dict get $simulated mean] \
@@ -221,11 +434,14 @@ proc platiq::offset::run {cell root folder report} {
         lappend summary [format "  hand, %-10s %.3f mV" $name $value]
     }
     lappend summary [format "hand sigma %.3f mV; simulated over hand %.3f (bound %g either way): %s" \
-        [dict get $calculated sigma_mv] $ratio $bound [expr {$ok ? "ok" : "MISS"}]]
-    set taps [settings $folder]
-    dict for {setting statistics} [dict get $taps settings] {
-        lappend summary [format "  setting %d: mean %.3f mV, 3 sigma %.2f mV" $setting \
-            [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+        [dict get $calculated sigma_mv] $ratio $bound [expr {[dict get $rows 0 hand_ok] ? "ok" : "MISS"}]]
+    dict for {setting row} $rows {
+        lappend summary [format "  setting %d: mean %.3f mV, sigma %.3f mV, hand %.3f mV (%.3f %s),\
+            3 sigma %.2f mV, sizer %.2f mV (%.3f %s)" $setting \
+            [dict get $row simulated mean] [dict get $row simulated sigma] \
+            [dict get $row hand sigma_mv] [dict get $row hand_ratio] [expr {[dict get $row hand_ok] ? "ok" : "MISS"}] \
+            [expr {3 * [dict get $row simulated sigma]}] [dict get $row sizer_mv] \
+            [dict get $row sizer_ratio] [expr {[dict get $row sizer_ok] ? "ok" : "MISS"}]]
     }
     dict for {setting statistics} [dict get $taps steps] {
         lappend summary [format "  step from setting %d to %d: mean %.3f mV, 3 sigma %.2f mV" \
@@ -233,21 +449,56 @@ proc platiq::offset::run {cell root folder report} {
     }
     if {$report ne ""} {
         platiq::write_file [file join $root $report] \
-            [report $cell $corner $folder $values $simulated $calculated $Bias $ratio $ok $taps]
+            [report $cell $corner $folder $values $simulated $ratio $rows $taps]
     }
-    return [dict create ok $ok ratio $ratio hand_mv [dict get $calculated sigma_mv] \
-        simulated_mv [dict get $simulated sigma] summary $summary]
+    set ok [expr {[llength [dict get $misses hand]] == 0 && [llength [dict get $misses sizer]] == 0}]
+    return [dict create ok $ok misses $misses ratio $ratio hand_mv [dict get $calculated sigma_mv] \
+        simulated_mv [dict get $simulated sigma] settings $rows summary $summary]
 }
 
 proc platiq::offset::Collected {job folder log} {
-    variable Bias
-    set Bias [platiq::tables::figures $log {id vgs vgs_longer gm gds}]
+    variable Figures
+    set Figures [deck_figures $log]
+}
+
+# The sizer's hand 3 sigma in mV at every setting, from the sizing
+proc platiq::offset::predicted {cell design corner} {
+    variable settings
+    set path designs/$cell/sizing.tcl
+    if {![dict exists $design predicted $corner offset_setting_mv]} {
+        error "$path gives no predicted $corner offset_setting_mv, run bin/platiq size $cell"
+    }
+    set values [dict get $design predicted $corner offset_setting_mv]
+    if {[catch {llength $values} count] || $count != [llength $settings]} {
+        error "$path: predicted $corner offset_setting_mv is '$values', not [llength $settings] values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "$path: predicted $corner offset_setting_mv holds '$value', not a positive number"
+        }
+    }
+    return $values
+}
+
+# The error of a run that misses, naming the settings of each comparison
+proc platiq::offset::failure {misses} {
+    variable bound
+    set parts {}
+    foreach {check what} {hand "the hand calculation" sizer "the sizer's prediction"} {
+        set missed [dict get $misses $check]
+        if {[llength $missed]} {
+            lappend parts "$what at setting[expr {[llength $missed] > 1 ? "s" : ""}] [join $missed {, }]"
+        }
+    }
+    return "the simulated offset differs from [join $parts { and from }] by more than a factor of $bound"
 }
 
 # A short Markdown report with the distribution in 1 mV bins
-proc platiq::offset::report {cell corner folder values simulated calculated bias ratio ok taps} {
+proc platiq::offset::report {cell corner folder values simulated ratio rows taps} {
     variable bound
     set count [dict get $simulated count]
+    set calculated [dict get $rows 0 hand]
+    set bias [dict get $rows 0 bias]
     set lines [list \
         "<!-- Written by bin/platiq check-offset $cell $folder (make mc); do not edit -->" \
         "# Offset of the $cell over $count mismatch samples" "" \
@@ -282,16 +533,29 @@ proc platiq::offset::report {cell corner folder values simulated calculated bias
     }
     lappend lines [format "| total | %.3f mV |" [dict get $calculated sigma_mv]] "" \
         [format "The simulated sigma is %.3f of the hand figure, %s the bound of %g either way." \
-            $ratio [expr {$ok ? "inside" : "outside"}] $bound] "" \
+            $ratio [expr {[dict get $rows 0 hand_ok] ? "inside" : "outside"}] $bound] "" \
         "The AGC decides at every setting, so the same samples give the offset at each setting and\
-        its step from one setting to the next. The hand calculation covers maximum gain only." "" \
-        "| offset | mean | 3 sigma |" "|---|---|---|"
-    dict for {setting statistics} [dict get $taps settings] {
-        lappend lines [format "| setting %d | %.3f mV | %.2f mV |" $setting \
-            [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
+        its step from one setting to the next. The hand calculation is repeated at each setting with\
+        the input device solved at that setting's load network, and the sizer's 3 sigma comes from\
+        its own gm/ID tables. Each must lie within a factor of $bound of the samples." "" \
+        "| setting | I_D | mean | sigma | hand sigma | simulated over hand | 3 sigma | sizer 3 sigma | simulated over sizer |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    dict for {setting row} $rows {
+        lappend lines [format "| %d | %.3f mA | %.3f mV | %.3f mV | %.3f mV | %.3f | %.2f mV | %.2f mV | %.3f |" \
+            $setting [expr {[dict get $row bias id] * 1e3}] [dict get $row simulated mean] \
+            [dict get $row simulated sigma] [dict get $row hand sigma_mv] [dict get $row hand_ratio] \
+            [expr {3 * [dict get $row simulated sigma]}] [dict get $row sizer_mv] [dict get $row sizer_ratio]]
     }
+    lappend lines "" "The hand terms at each setting, in mV at the differential output:" "" \
+        "| setting | [join [dict keys [dict get $calculated terms]] { | }] | total |" \
+        "|---|[string repeat ---| [expr {[dict size [dict get $calculated terms]] + 1}]]"
+    dict for {setting row} $rows {
+        set cells [lmap value [dict values [dict get $row hand terms]] {format %.3f $value}]
+        lappend lines "| $setting | [join $cells { | }] | [format %.3f [dict get $row hand sigma_mv]] |"
+    }
+    lappend lines "" "| step | mean | 3 sigma |" "|---|---|---|"
     dict for {setting statistics} [dict get $taps steps] {
-        lappend lines [format "| step from setting %d to %d | %.3f mV | %.2f mV |" [expr {$setting - 1}] $setting \
+        lappend lines [format "| setting %d to %d | %.3f mV | %.2f mV |" [expr {$setting - 1}] $setting \
             [dict get $statistics mean] [expr {3 * [dict get $statistics sigma]}]]
     }
     return [join $lines \n]\n

@@ -26,8 +26,10 @@ commands:
                       and both klayout-pex netlists
   check-offset CELL FOLDER [REPORT]
                       compare the offset of the mismatch samples that signoff
-                      left in FOLDER with a hand calculation, and write
-                      REPORT (Markdown) when it is given
+                      left in FOLDER, at every setting, with a hand calculation
+                      and with the sizer's prediction in
+                      designs/CELL/sizing.tcl, and write REPORT (Markdown)
+                      when it is given
   lookup DEVICE CONDITION L VGS VDS VSB [W]
                       print the table values at a point
   bias DEVICE CONDITION L GM/ID VDS VSB
@@ -134,7 +136,7 @@ proc platiq::main {root arguments} {
             set result [offset::run $cell $root $folder $report]
             puts [join [dict get $result summary] \n]
             if {![dict get $result ok]} {
-                error "the simulated offset differs from the hand calculation by more than a factor of $offset::bound"
+                error [offset::failure [dict get $result misses]]
             }
             return
         }
