@@ -231,37 +231,44 @@ Every corner misses the 40 dB stretch row at some setting, the worst being 21.6 
 
 The halves are the same devices drawn as mirror images, so the differential output offset comes from mismatch. The `mc` bench reads it at maximum gain in the dark, and signoff runs it on 30 fixed-seed samples of the kit's mismatch models at tt (`mos_tt_mismatch`, `res_typ_mismatch`) on the extracted layout. `make mc` runs 300 samples and writes the distribution to `doc/tia_offset.md`.
 
-In the dark no current flows in the feedback resistor, so each half's output sits at the gate voltage where the input device takes the load current. An error e at the gate moves the output by e gm / (gm + gds + 1/RL), which is 0.905 at tt. The kit gives four sources of mismatch that matter here:
+In the dark no current flows in the feedback paths, so each half's output sits at the gate voltage where the input device takes the current of its load network. At a setting that network is the load in parallel with the switched load of every closed tap, each in series with its load switch, and its conductance G grows with every tap. An error e at the gate moves the output by e gm / (gm + gds + G), which is 0.897 at setting 0 and 0.867 at setting 3 at tt. The kit gives four sources of mismatch that matter here. At setting 0 they are:
 
 | source | kit parameter | sigma at the differential output |
 |---|---|---|
-| threshold, Pelgrom over the 27 um2 gate | delvto 7 mV um | 1.72 mV |
-| mobility, Pelgrom | factuo 0.5% um | 0.22 mV |
-| gate length, 3 nm per instance | dl | 1.22 mV |
-| load rppd, sheet, width and length (r3_cmc) | 1.5% um, 0.01 um, 0.01 um | 1.47 mV |
+| threshold, Pelgrom over the 22.5 um2 gate | delvto 7 mV um | 1.87 mV |
+| mobility, Pelgrom | factuo 0.5% um | 0.27 mV |
+| gate length, 3 nm per instance | dl | 1.32 mV |
+| load rppd, sheet, width and length (r3_cmc) | 1.5% um, 0.01 um, 0.01 um | 1.62 mV |
 
-The gate-length term is a property of the kit's model. It draws dl once per instance, not over the area, and VGS moves by 1.0 mV per nm at the bias. Magic extracts each of the ten fingers of an input device as an instance of its own, so the term falls by the square root of ten. On the schematic, where the device is one instance with m = 5, it is 3.98 mV and the offset is nearly twice as large. `bin/platiq check-offset` takes the bias and the length sensitivity from an ngspice operating point of the input device, adds the terms in power, and compares the result with the samples. It fails when the simulated sigma differs from the hand figure by more than a factor of 1.5, and `make test` runs it on signoff's 30 samples.
+The gate-length term is a property of the kit's model. It draws dl once per instance, not over the area, and VGS moves by 1.1 mV per nm at the bias, at constant current and VDS. Magic extracts each of the ten fingers of an input device as an instance of its own, so the term falls by the square root of ten. On the schematic, where the device is one instance with m = 5, it is 3.98 mV and the offset is nearly twice as large.
+
+The load term takes every resistor of the network, each weighted by its share of G and by R / (R + Rsw), because the load switch in series (Rsw) dilutes it. rhigh spreads more than rppd (5% um of sheet against 1.5% um), so switched loads in rhigh weigh more at the settings that close them. The feedback resistors and tap switches carry no current in the dark and do not enter. We leave out the load switch's own mismatch. The 4 um switch is 1,242 Ohm in ngspice, and with the kit's sigmas it varies by about 0.9%, but it is a sixth of its path, so it widens the load term at setting 3 by only 0.5%.
+
+`bin/platiq check-offset` solves the input device of every setting in one ngspice operating point, with the load switches as pmos devices at their own gate and body, and takes the length sensitivity from a copy one kit sigma longer. That copy is diode-connected, so its step is scaled by (gm + gds) / gm back to constant VDS. It adds the terms in power at each setting and compares the result with the samples of that setting. It fails when the simulated sigma of any setting differs from its hand figure by more than a factor of 1.5, and `make test` runs it on signoff's 30 samples.
+
+The sizer predicts the same figure from its own gm/ID tables, without ngspice, and writes 3 sigma at settings 0 to 3 into `designs/tia/sizing.tcl` as `predicted tt offset_setting_mv`. It takes the bias, gm, gds and load switches of each setting from its own operating point. The length sensitivity comes from the tables: the current at 0.45 um is found again at 0.6 and 0.8 um, and the quadratic through the three VGS is differentiated at 0.45 um. VGS bends hard near the minimum length, so at the dark bias this reads 0.835 mV per nm where ngspice gives 1.095, and the plain difference to 0.6 um would read 0.719. `check-offset` compares the sizer's figure with 3 times the simulated sigma of each setting, within the same factor of 1.5, and it fails when the sizing carries no such figure.
 
 | run | samples | sigma | 3 sigma about the mean | hand sigma | simulated over hand |
 |---|---|---|---|---|---|
 | `signoff run`, whole, 92574c0 | 30 | 3.03 mV | 9.45 mV | 2.58 mV | 1.17 |
 | `make mc`, work tree of 6300b7a | 300 | 2.45 mV | 7.52 mV | 2.58 mV | 0.95 |
+| `signoff run`, whole, ff4af70, judged by `check-offset` at 2e6ecbc | 30 | 3.11 mV | 9.34 mV | 2.82 mV | 1.11 |
 
-The stretch row allows 15 mV at three sigma, and both runs meet it.
+The stretch row allows 15 mV at three sigma, and every run meets it.
 
-The AGC decides at every setting, so the `mc` bench also prints the offset with one, two and three taps closed, and `bin/platiq check-offset` gives each, with the step of the offset from one setting to the next in the same sample (DR17). The hand calculation covers maximum gain only. On the 30 samples of the `signoff run` at commit ff4af70 (sized design of this release, klayout-pex netlist, tt):
+The AGC decides at every setting, so the `mc` bench also prints the offset with one, two and three taps closed, and `bin/platiq check-offset` gives each, with the step of the offset from one setting to the next in the same sample (DR17). The table below comes from `bin/platiq check-offset` at commit 2e6ecbc on the 30 samples of the `signoff run` at commit ff4af70 (sized design of this release, klayout-pex netlist, tt). That sizer does not yet write its prediction, so the last column was worked out with the same procedures on its operating points and added to a copy of the sizing for the run.
 
-| offset | mean | 3 sigma |
-|---|---|---|
-| setting 0 | 0.489 mV | 9.34 mV |
-| setting 1 | 0.131 mV | 8.98 mV |
-| setting 2 | -0.123 mV | 8.61 mV |
-| setting 3 | -0.445 mV | 8.47 mV |
-| step from setting 0 to 1 | -0.357 mV | 0.87 mV |
-| step from setting 1 to 2 | -0.254 mV | 0.82 mV |
-| step from setting 2 to 3 | -0.323 mV | 0.58 mV |
+| offset | mean | 3 sigma | hand 3 sigma | sizer 3 sigma |
+|---|---|---|---|---|
+| setting 0 | 0.489 mV | 9.34 mV | 8.45 mV | 8.05 mV |
+| setting 1 | 0.131 mV | 8.98 mV | 8.19 mV | 7.76 mV |
+| setting 2 | -0.123 mV | 8.61 mV | 8.04 mV | 7.58 mV |
+| setting 3 | -0.445 mV | 8.47 mV | 7.94 mV | 7.46 mV |
+| step from setting 0 to 1 | -0.357 mV | 0.87 mV | | |
+| step from setting 1 to 2 | -0.254 mV | 0.82 mV | | |
+| step from setting 2 to 3 | -0.323 mV | 0.58 mV | | |
 
-The offset barely moves when a tap closes, because both halves close the same rppd paths and the input devices set most of the offset. The AGC's choice of VH/VL has to cover the step (under 1 mV) beside the worst tap ratio and the detector offset.
+The samples lie 1.07 to 1.11 times the hand figures and 1.14 to 1.16 times the sizer's. The offset falls a little as taps close. The extra load lowers the gate gain and averages the load resistors (the load term falls from 1.62 to 1.19 mV), while the larger current lifts the length and mobility terms. Both halves close the same rppd paths, so the step from one setting to the next is small, and the AGC's choice of VH/VL has to cover it (under 1 mV) beside the worst tap ratio and the detector offset.
 
 ## Known limits
 
@@ -274,4 +281,5 @@ The offset barely moves when a tap closes, because both halves close the same rp
 - The sizer now takes 93 s on two cores, against 12 s before the edges and switch operating points, because every candidate solves three edges at five corners and the mended candidates are evaluated again (see `doc/ci_time.md`).
 - The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
 - The search grid is coarse (gm/ID in steps of 0.5 to 2 /V, three finger widths), so a finer grid may find a smaller cell.
+- The sizer's length sensitivity reads 24% low at 0.45 um, because the tables step from 0.45 to 0.6 and 0.8 um where VGS bends hard. Its offset prediction is 5% to 6% below the hand figure from ngspice.
 - The input range and the 4-PAM spacing miss their stretch rows at slow and the PSRR at every corner, as given above. They stay in `signoff/pending` with their figures.
