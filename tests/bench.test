@@ -158,6 +158,35 @@ test bench-range-3 {small-signal transimpedance of each setting} -body {
     }
 } -result {1 1 1 1}
 
+# The range block swept to 2 mA, as check-predict runs it: a reach past 500 uA
+# is measured, and a chord that holds to 2 mA gives half the sweep
+proc range_to {design stop_ma} {
+    set text [platiq::bench::title tia_range "range to $stop_ma mA"]
+    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [platiq::bench::circuit $design "dc 0" [platiq::bench::tap_sources]]
+    append text "\n.control\nset noaskquit\nset num_threads=1\n[platiq::bench::range_control $design $stop_ma].endc\n.end\n"
+}
+
+test bench-range-stop-1 {reach of 700 uA at setting 3, seen only by the longer sweep} -body {
+    set i0 [expr {2 * 700e-6 * 20 / log(10)}]
+    set parameters [compressing [list 1.5e-3 3e-3 6e-3 $i0]]
+    set long [run_deck [range_to $design 2] standin_compressing.spice $parameters]
+    set short [run_deck [range_to $design 1] standin_compressing.spice $parameters]
+    list [near [dict get $long reach_tap3_ua] 700 7] [near [dict get $short reach_tap3_ua] 500 1e-6] \
+        [near [dict get $long reach_tap0_ua] [dict get $short reach_tap0_ua] 1e-6]
+} -result {1 1 1}
+
+test bench-range-stop-2 {a chord that holds to 2 mA gives half the sweep} -body {
+    set figures [run_deck [range_to $design 2] standin_compressing.spice [compressing {1.5e-3 3e-3 6e-3 1}]]
+    near [dict get $figures reach_tap3_ua] 1000 1e-6
+} -result 1
+
+test bench-range-stop-3 {the bench's own block is the 1 mA sweep} -body {
+    set title [platiq::bench::title tia_range "input range and fold-back of the TIA from its DC transfer"]
+    set bench [platiq::bench::range_deck $design]
+    expr {[string map [list $title [platiq::bench::title tia_range "range to 1 mA"]] $bench] eq [range_to $design 1]}
+} -result 1
+
 # The chord at 1 mA just inside and just past the 1 dB band
 test bench-range-band-1 {0.99 dB at 1 mA holds the whole sweep} -body {
     set i0 [expr {1e-3 * 20 / log(10) / 0.99}]

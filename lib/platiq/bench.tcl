@@ -307,24 +307,27 @@ proc platiq::bench::edge_prints {} {
     return [join $lines \n]
 }
 
-# DC transfer at every setting up to 1 mA, against the small-signal
-# transimpedance from tf at zero current. A setting holds an average
-# photocurrent when the chord transimpedance over the whole on-off swing,
-# from zero to twice the average, stays within 1 dB of its small-signal
-# value, so each setting's reach is half the current where the chord first
-# leaves that band. The fold-back is the current where the output at
-# maximum gain, having passed VH, falls below it again. The data mean of each
-# setting is the mean of its outputs at 0 and 1 mA, which full-depth on-off
-# data at 500 uA average gives when the TIA follows it without memory.
 proc platiq::bench::range_deck {design} {
     set text [title tia_range "input range and fold-back of the TIA from its DC transfer"]
     append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
     append text [circuit $design "dc 0" [tap_sources]]
-    append text "
-.control
-set noaskquit
-set num_threads=1
-[edge_lines $design]
+    append text "\n.control\nset noaskquit\nset num_threads=1\n[range_control $design].endc\n.end\n"
+    return $text
+}
+
+# DC transfer at every setting up to stop_ma (1 mA in the bench), against
+# the small-signal transimpedance from tf at zero current. A setting holds
+# an average photocurrent when the chord transimpedance over the whole on-off
+# swing, from zero to twice the average, stays within 1 dB of its
+# small-signal value, so each setting's reach is half the current where the
+# chord first leaves that band, or half the sweep when it never does. The
+# fold-back is the current where the output at maximum gain, having passed
+# VH, falls below it again. The data mean of each setting is the mean of its
+# outputs at 0 and at the end of the sweep, which full-depth on-off data at
+# 500 uA average gives for a 1 mA sweep when the TIA follows it without
+# memory.
+proc platiq::bench::range_control {design {stop_ma 1}} {
+    return "[edge_lines $design]
 [edge_prints]
 let step = 2e-6
 let reach = vector(4)
@@ -336,7 +339,7 @@ foreach setting 0 1 2 3
 [close_taps {  }]  reset
   tf v(outp, outn) Iph
   let slopes\[\$setting\] = transfer_function
-  dc Iph 0 1m 2u
+  dc Iph 0 ${stop_ma}m 2u
   let vd = v(outp) - v(outn)
   let n = length(vd)
   let current = vector(n) * step
@@ -383,7 +386,7 @@ foreach setting 0 1 2 3
       let foldback_ua = foldback * 1e6
       print foldback_ua
     else
-      echo \"no fold-back below VH at maximum gain up to 1000 uA\"
+      echo \"no fold-back below VH at maximum gain up to [expr {round($stop_ma * 1000)}] uA\"
     end
   end
 end
@@ -394,10 +397,7 @@ if broken = 0
 else
   echo \"Error: a setting has no positive transimpedance, so the range is not measured\"
 end
-.endc
-.end
 "
-    return $text
 }
 
 # Supply ripple to the differential output, at every setting, dark and at
@@ -429,26 +429,27 @@ end
     return $text
 }
 
+proc platiq::bench::pam4_deck {design} {
+    set text [title tia_pam4 "4-PAM level spacing of the TIA at the setting that the AGC loop holds"]
+    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
+    append text [circuit $design "dc 0" [tap_sources]]
+    append text "\n.control\nset noaskquit\nset num_threads=1\n[pam4_control $design].endc\n.end\n"
+    return $text
+}
+
 # Four equally spaced levels from zero to twice the average, each step
 # against the mean step, for averages up to 300 uA on a 25 uA grid and at
 # every step-down edge up to 300 uA. Each is judged at the setting that the
 # loop holds there, the highest gain whose edge the average does not pass,
 # so an edge itself is judged on its own setting. The sweep stops half a step
 # past the top level so that rounding cannot drop it.
-proc platiq::bench::pam4_deck {design} {
-    set text [title tia_pam4 "4-PAM level spacing of the TIA at the setting that the AGC loop holds"]
-    append text "\n.param tap1 = 0 tap2 = 0 tap3 = 0\n"
-    append text [circuit $design "dc 0" [tap_sources]]
+proc platiq::bench::pam4_control {design} {
     set grid {}
     for {set average 25} {$average <= 300} {incr average 25} {
         lappend grid ${average}e-6
     }
     set count [expr {[llength $grid] + 3}]
-    append text "
-.control
-set noaskquit
-set num_threads=1
-[edge_lines $design]
+    return "[edge_lines $design]
 compose averages values [join $grid] 0 0 0
 let averages\[[llength $grid]\] = edges\[0\]
 let averages\[[expr {[llength $grid] + 1}]\] = edges\[1\]
@@ -482,10 +483,7 @@ while point < $count
   end
   let point = point + 1
 end
-.endc
-.end
 "
-    return $text
 }
 
 # One mismatch sample per run, in the dark: the offset at maximum gain, and
