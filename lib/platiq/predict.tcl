@@ -12,8 +12,16 @@ namespace eval platiq::predict {
         edge_tap0_ua {0.1 fraction}
         edge_tap1_ua {0.1 fraction}
         edge_tap2_ua {0.1 fraction}
+        # The present sizer's DC solution of a half read 14% low on the committed sizing at tt
+        reach_ua     {0.2 fraction}
+        # The same run read setting 0, where no switch is closed, 6% low at its worst and 11% at 75 uA
+        pam4_pct     {0.3 fraction}
     }
     variable folder build/predict
+
+    # The bench's 1 mA sweep caps every reach at 500 uA, and setting 3
+    # reaches past that at tt, so this deck sweeps twice as far.
+    variable range_stop_ma 2
     variable Simulated {}
 }
 
@@ -64,9 +72,49 @@ proc platiq::predict::expected {design corner} {
     return $result
 }
 
+# Reach of setting 3 and the worst 4-PAM level error, which only this check
+# needs, so check-pex can still read a sizing without them
+proc platiq::predict::expected_range {design corner} {
+    set path designs/tia/sizing.tcl
+    set result {}
+    foreach {state key} {range reach_ua pam4 pam4_pct} {
+        set keys [list predicted $corner $key]
+        if {![dict exists $design {*}$keys]} {
+            error "$path has no [join $keys], run platiq size tia"
+        }
+        set value [dict get $design {*}$keys]
+        if {![platiq::tables::Finite $value]} {
+            error "$path: '[join $keys]' is '$value', not a number"
+        }
+        dict set result $state $key $value
+    }
+    return $result
+}
+
 # One deck per state. The op gives the input device's values for C_T, the ac
-# sweep the transimpedance, bandwidth and peaking as in the ac testbench.
+# sweep the transimpedance, bandwidth and peaking as in the ac testbench. The
+# range and pam4 states run the control blocks of those testbenches.
 proc platiq::predict::deck {design corner state} {
+    variable range_stop_ma
+    if {$state in {range pam4}} {
+        set lines [platiq::bench::corner_head \
+            "tia $state: predicted figures against ngspice (written by bin/platiq check-predict tia)" \
+            $corner netlists/tia.spice $design "dc 0"]
+        if {$state eq "range"} {
+            set control [platiq::bench::range_control $design $range_stop_ma]
+        } else {
+            set control [platiq::bench::pam4_control $design]
+        }
+        lappend lines \
+            ".control" \
+            "set noaskquit" \
+            "set num_threads=1" \
+            [string trimright $control \n] \
+            ".endc" \
+            ".end"
+        return [join $lines \n]\n
+    }
+
     set photocurrent 0
     if {$state eq "lit"} {
         set photocurrent [expr {[dict get [expected $design [dict get $corner name]] lit iph_ua] * 1e-6}]
@@ -118,6 +166,56 @@ proc platiq::predict::simulated {log design corner {state lit}} {
     return $values
 }
 
+# Reach of setting 3 in uA from the log of the range deck. A chord that
+# never leaves the band gives half the sweep, which is no reach at all.
+proc platiq::predict::reach {log} {
+    variable range_stop_ma
+    set value [dict get [platiq::tables::figures $log reach_tap3_ua] reach_tap3_ua]
+    if {$value >= $range_stop_ma * 500 * (1 - 1e-6)} {
+        error "the chord of setting 3 stays within 1 dB up to $range_stop_ma mA, so its reach is not measured"
+    }
+    return $value
+}
+
+# Greatest 4-PAM level error in % from the log of the pam4 deck, with the
+# average in uA and the setting where it falls. Every average that the deck
+# announces must be followed by exactly one value.
+proc platiq::predict::pam4_worst {log} {
+    set lines [regexp -all -inline -line \
+        {^(?:pam4 at (\S+) uA average, setting (\S+)|level_error_pct\s*=\s*(\S+))\s*$} $log]
+    set worst {}
+    set average {}
+    set count 0
+    foreach {line at setting value} $lines {
+        if {$at ne ""} {
+            if {$average ne ""} {
+                error "ngspice printed no level_error_pct at $average uA"
+            }
+            set average $at
+            set held $setting
+            continue
+        }
+        if {$average eq ""} {
+            error "ngspice printed level_error_pct = $value without its average"
+        }
+        if {![platiq::tables::Finite $value]} {
+            error "ngspice printed level_error_pct = $value at $average uA, which is not a number"
+        }
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $average $held]
+        }
+        set average {}
+        incr count
+    }
+    if {$average ne ""} {
+        error "ngspice printed no level_error_pct at $average uA"
+    }
+    if {$count == 0} {
+        error "ngspice printed no level_error_pct"
+    }
+    return $worst
+}
+
 # Difference of a predicted value from the simulated one and whether it is
 # inside its bound
 proc platiq::predict::judge {name predicted simulated} {
@@ -155,13 +253,13 @@ proc platiq::predict::run {cell root} {
     set corner [platiq::size::typical [platiq::size::corners $spec]]
     set name [dict get $corner name]
     set design [platiq::design::load $cell $root]
-    set expected [expected $design $name]
+    set expected [dict merge [expected $design $name] [expected_range $design $name]]
     if {![file isfile [file join $root netlists $cell.spice]]} {
         error "netlists/$cell.spice not found, run platiq netlist $cell"
     }
 
     set jobs {}
-    foreach state {dark lit} {
+    foreach state {dark lit range pam4} {
         lappend jobs [dict create name "$cell $state" state $state deck [deck $design $corner $state]]
     }
     set Simulated {}
@@ -170,8 +268,22 @@ proc platiq::predict::run {cell root} {
     puts "$cell at $name: the sizer's predictions against ngspice"
     puts [format "%-6s %-11s %10s %10s %10s %8s  %s" state value predicted ngspice difference bound result]
     set misses 0
-    foreach state {dark lit} {
-        set values [simulated [dict get $Simulated $state] $design $corner $state]
+    set where {}
+    foreach state {dark lit range pam4} {
+        set log [dict get $Simulated $state]
+        switch -- $state {
+            range {
+                set values [dict create reach_ua [reach $log]]
+            }
+            pam4 {
+                lassign [pam4_worst $log] worst average setting
+                set values [dict create pam4_pct $worst]
+                set where "worst 4-PAM level error in ngspice at $average uA, setting $setting"
+            }
+            default {
+                set values [simulated $log $design $corner $state]
+            }
+        }
         dict for {key bound} $bounds {
             if {![dict exists $expected $state $key]} {
                 continue
@@ -194,6 +306,7 @@ proc platiq::predict::run {cell root} {
                 $shown $limit [expr {$ok ? "ok" : "MISS"}]]
         }
     }
+    puts $where
     set Simulated {}
     return $misses
 }

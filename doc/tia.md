@@ -213,6 +213,8 @@ The `pam4` bench places four equally spaced levels from zero to twice the averag
 
 The 5% stretch row is missed only at slow, near the top of setting 2, whose edge lies just above 300 uA there. With the fixed window tops of the first release ({100 200 400 500}) the first sized design read 11.04% at slow on setting 1, and DR15 showed that other lists moved the same circuit's figure between 4.6% and 10.2%. The figure now follows the circuit. More switched-load current per tap, or a lower VH, would meet the row, and both cost supply current or margin elsewhere. We have not re-sized for it.
 
+`make check-predict` runs the control blocks of the `range` and `pam4` benches on the schematic at tt and compares them with the sizer's `reach_ua` (the reach of setting 3) and `pam4_pct` (the worst level error). The range is swept to 2 mA there, because the bench's 1 mA sweep caps every reach at 500 uA and setting 3 reaches further. The reach must agree within 20% and the level error within 30%, so a prediction that is off by a factor of 2 fails. With the sizes of commit 5ea9a70, ngspice gives a reach of 621.6 uA for setting 3 and a worst level error of 1.52% at 82.8 uA, the edge of setting 0 (`bin/platiq check-predict tia` on that sizing with both keys added).
+
 ## Supply rejection
 
 The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's step-down edge (the lowest setting at 500 uA). The halves share the supply and match in the dark, where the klayout-pex netlist gives 62 to 68 dB (same run as above), because the two halves' extracted wiring differs slightly. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
