@@ -238,9 +238,8 @@ Review of the sizer's new axes and the shared floorplan
 -------------------------------------------------------
 
 This review worked its cases with ngspice runs on the first sized schematic and found five
-faults. Three are fixed in this release. DR16 (folded resistors extracted high) and DR19
-(the sizer's time with the range, 4-PAM and offset predictions in its search) belong to
-the floorplan and the new search axes, which are not built yet.
+faults. Four are fixed. DR16 (folded resistors extracted high) belongs to the shared
+floorplan, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +288,24 @@ the floorplan and the new search axes, which are not built yet.
        480 uA is 1,918 Ohm in the sizer against 1,881 Ohm in ngspice (1,177 Ohm at tt
        and 50 mV), and its tap 3 gate 560 against 543 Ohm. The supply current at fast
        reads 4.51 mA predicted and 4.43 mA after extraction.
+   * - DR19
+     - medium
+     - With the range, 4-PAM and offset predictions in the search, each candidate costs
+       several times the binding rows, so the count bound would cut the search and the
+       least area would depend on the order of the search.
+     - The sizer walks its candidates in order of drawn area. A group whose taps are
+       not sized yet enters at the floor of its area and is replaced by its members at
+       their own areas. Each candidate is judged on the binding rows corner by corner,
+       stopping at the first miss, and only one that meets them all gets the offset,
+       then the range and 4-PAM figures. The first to meet every row is the least
+       area. A candidate that runs out of bias passes over the ones it dominates (same
+       core and taps, no more share, no wider load switch, no lower VH). A reached
+       bound is reported with the count and the least area left, and a stretch row
+       that no candidate met is set aside with its best figure.
+     - ``size-walk-1`` to ``size-walk-9`` on stand-ins (least area in both orders, a
+       costly miss and the next candidate winning, the bound cutting the search, a
+       group entering at its members' areas, starvation in both directions),
+       ``size-fallback-*`` (a row set aside with its best figure, in both orders),
+       ``size-costly-*`` (just inside and just past each new margin) and
+       ``size-tables-run-2`` (a bound of one evaluation). The whole sizer takes the
+       time given in CI time, section gm/ID tables in the sizer.

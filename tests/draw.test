@@ -35,13 +35,19 @@ test draw-json-4 {resistor lengths from the kit} -body {
             == [length_of [dict get $design taps 3 feedback]]}]
 } -result {1 1 1}
 
-test draw-json-kind {every resistor carries its kind, the default rppd} -body {
+test draw-json-kind {every resistor carries the kind of its part} -body {
     set parts [list [dict get $parameters feedback] [dict get $parameters load]]
+    set wanted [list [platiq::kit::resistor_kind [dict get $design feedback]] \
+        [platiq::kit::resistor_kind [dict get $design load]]]
+    set index 0
     foreach tap [dict get $parameters taps] {
+        incr index
         lappend parts [dict get $tap feedback] [dict get $tap load]
+        lappend wanted [platiq::kit::resistor_kind [dict get $design taps $index feedback]] \
+            [platiq::kit::resistor_kind [dict get $design taps $index load]]
     }
-    list [llength $parts] [lsort -unique [lmap part $parts {dict get $part kind}]]
-} -result {8 rppd}
+    list [llength $parts] [expr {[lmap part $parts {dict get $part kind}] eq $wanted}]
+} -result {8 1}
 
 test draw-json-rhigh {a switched load of kind rhigh} -body {
     set case [platiq::design::read_file rhigh_load.tcl [file join $cases rhigh_load.tcl] tia]

@@ -141,6 +141,23 @@ test kit-mismatch-copy {the unchanged copy is a usable kit} -setup {
     platiq::kit::use ihp-sg13g2
 } -result {delvto 0.007 factuo 0.005 dw 3e-9 dl 3e-9}
 
+# Least drawn sizes of the resistors, from the PCells' rules
+
+test kit-resistor-minimum {least length and width of each kind} -body {
+    list [platiq::kit::resistor_minimum rppd] [platiq::kit::resistor_minimum rhigh]
+} -result {{0.50 0.50} {0.96 0.50}}
+
+test kit-resistor-minimum-missing {a kit without the PCells' rules gives no least size} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [kit_copy sg13g2_moshv_mismatch.lib {.param} {.param}]
+} -body {
+    platiq::kit::use ihp-sg13g2
+    platiq::kit::resistor_minimum rhigh
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    platiq::kit::use ihp-sg13g2
+} -returnCodes error -match glob -result {kit file */sg13g2_tech.json not found}
+
 foreach {name file from to message} {
     delvto sg13g2_moshv_mismatch.lib {sg13g2_hv_nmos_delvto_mm  = 0.007} {sg13g2_hv_nmos_delvto_mm  = seven}
         {*sg13g2_moshv_mismatch.lib: no usable .param sg13g2_hv_nmos_delvto_mm}

@@ -34,13 +34,19 @@ test netlist-text-5 {switch of tap 3} -body {
 
 test netlist-text-6 {resistor lengths from the kit} -body {
     set feedback [dict get $design taps 2 feedback]
-    expr {[line_of XRTAP2P] eq "XRTAP2P inp tap2_p vss rppd w=1u\
-        l=[platiq::kit::resistor_length rppd [dict get $feedback ohm] [dict get $feedback w]]u"}
+    set kind [platiq::kit::resistor_kind $feedback]
+    expr {[line_of XRTAP2P] eq "XRTAP2P inp tap2_p vss $kind w=[dict get $feedback w]u\
+        l=[platiq::kit::resistor_length $kind [dict get $feedback ohm] [dict get $feedback w]]u"}
 } -result 1
 
-test netlist-text-rppd {every resistor of the design is the default rppd} -body {
-    lsort -unique [lmap line [lsearch -all -inline $lines XR*] {lindex $line 4}]
-} -result rppd
+test netlist-text-kinds {every resistor is the kit subcircuit of its part's kind} -body {
+    set kinds {}
+    foreach {name part} [list XRFBP [dict get $design feedback] XRLDP [dict get $design load] \
+            XRTAP1P [dict get $design taps 1 feedback] XRLDT1P [dict get $design taps 1 load]] {
+        lappend kinds [expr {[lindex [line_of $name] 4] eq [platiq::kit::resistor_kind $part]}]
+    }
+    set kinds
+} -result {1 1 1 1}
 
 # 6750 Ohm = 1360 Ohm/sq x L / 0.92 um + 160 Ohm gives L = 4.46 um
 test netlist-text-rhigh {a switched load of kind rhigh is the kit's rhigh subcircuit} -body {

@@ -270,11 +270,12 @@ test predict-run-range-missing {sizing without the reach of setting 3} -setup {
     list [dict get $run status] [dict get $run stderr] [expr {[snapshot $folder] eq $before}]
 } -result {1 {platiq: designs/tia/sizing.tcl has no predicted tt reach_ua, run platiq size tia} 1}
 
-# The whole check on the case, whose 4-PAM error from the present sizer is
-# about twice what ngspice gives
+# The whole check on the case, the first sized design with a 4-PAM error
+# from a scratch model of the sizer, about twice what ngspice gives
 test predict-run-case {every state runs, and the 4-PAM error is a miss} -setup {
     set folder [sandbox]
     file copy -force $case [file join $folder designs tia sizing.tcl]
+    exec [info nameofexecutable] [file join $folder bin platiq] netlist tia
 } -body {
     set status 0
     if {[catch {exec [info nameofexecutable] [file join $folder bin platiq] check-predict tia 2>@1} output options]} {

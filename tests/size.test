@@ -4,6 +4,7 @@ platiq::kit::use ihp-sg13g2
 set spec [platiq::spec::read [file join $root signoff tia.limits.toml]]
 set choices [platiq::size::choices tia $root]
 set targets [platiq::size::targets $spec $choices]
+set cheap [dict filter $targets script {name target} {expr {![dict get $target costly]}}]
 
 # Margins
 
@@ -24,8 +25,8 @@ test size-target-4 {a percent margin lowers a max row} -body {
 } -result 4.75
 
 test size-target-5 {rows the sizer cannot predict get no target} -body {
-    lmap name {agc_tap_error input_range psrr offset} {dict exists $targets $name}
-} -result {0 0 0 0}
+    lmap name {agc_tap_error agc_settle psrr input_range pam4_spacing offset} {dict exists $targets $name}
+} -result {0 0 0 1 1 1}
 
 test size-target-6 {a predicted row without a margin is refused} -body {
     set broken $choices
@@ -75,15 +76,15 @@ proc result {zt bandwidth} {
 }
 
 test size-failures-1 {a result just inside every bound fails nothing} -body {
-    platiq::size::failures [result 72.5 134.5] $targets
+    platiq::size::failures [result 72.5 134.5] $cheap
 } -result {}
 
 test size-failures-2 {Zt just under its bound fails at its corner} -body {
-    lindex [platiq::size::failures [result 72.49 134.5] $targets] 0
+    lindex [platiq::size::failures [result 72.49 134.5] $cheap] 0
 } -result {zt_max_gain 72.49 72.5 {slow_lowr lit}}
 
 test size-failures-3 {bandwidth just under its bound fails both bandwidth rows} -body {
-    lmap failure [platiq::size::failures [result 72.5 134.3] $targets] {lindex $failure 0}
+    lmap failure [platiq::size::failures [result 72.5 134.3] $cheap] {lindex $failure 0}
 } -result {bw_3db bw_every_tap}
 
 test size-failures-4 {a result that could not be predicted fails} -body {
@@ -134,19 +135,179 @@ test size-edges-3 {equal edges go to the earlier corner} -body {
         slow {edges_ua {80 150 300}} fast {edges_ua {80 150 300}}]]
 } -result {0 {80 slow 80 slow} 1 {150 slow 150 slow} 2 {300 slow 300 slow}}
 
-# Least area
+# Staged search in area order, on stand-ins
 
-test size-least-1 {the smaller of two candidates, smaller first} -body {
-    dict get [platiq::size::least {{name a area_um2 3000} {name b area_um2 3500}}] name
-} -result a
+# A stand-in sizing: its drawn area, the figures a stand-in judge gives it,
+# and what the starvation rule compares
+proc standin {name area args} {
+    return [dict create name $name area $area input {w 10} feedback {} load {} \
+        window_high_v [dict get $args vh] \
+        plan [dict create weights {1 1 1} parts {} step 6 share [dict get $args share] \
+            loadswitch [dict create w [dict get $args switch]] mends 0] \
+        figures [dict get $args figures]]
+}
 
-test size-least-2 {the smaller of two candidates, smaller last} -body {
-    dict get [platiq::size::least {{name b area_um2 3500} {name a area_um2 3000}}] name
-} -result a
+set rows [dict create \
+    zt {figure ac.zt_dbohm key zt sense min bound 72.5 stretch 0 costly 0 unit dBOhm} \
+    reach {figure range.max_input_ua key reach sense min bound 525 stretch 1 costly 1 unit uA} \
+    pam4 {figure pam4.level_error_pct key pam4 sense max bound 4.5 stretch 1 costly 1 unit %}]
+set binding [dict filter $rows script {name row} {expr {![dict get $row costly]}}]
+set costly [dict filter $rows script {name row} {dict get $row costly}]
 
-test size-least-3 {equal areas go to the earlier candidate} -body {
-    dict get [platiq::size::least {{name b area_um2 3000} {name a area_um2 3000}}] name
-} -result b
+# The judge gives the binding figures, and starves a sizing whose figures say so
+proc standin_judge {sizing area} {
+    set figures [dict get $sizing figures]
+    if {[dict exists $figures starved]} {
+        return [dict create error "setting 2 at slow has no bias point past 400.0 uA"]
+    }
+    return [dict create worst [dict create zt [list [dict get $figures zt] slow_lowr]]]
+}
+
+proc standin_costly {sizing result} {
+    set figures [dict get $sizing figures]
+    dict set result worst reach [list [dict get $figures reach] slow]
+    dict set result worst pam4 [list [dict get $figures pam4] slow]
+    return $result
+}
+
+proc standin_steps {{successors {}}} {
+    return [dict create prepare {apply {{sizings} {set sizings}}} judge standin_judge costly standin_costly \
+        successors [list apply {{next sizing failed targets} {
+            expr {[dict get $sizing name] eq [lindex $next 0] ? [lrange $next 1 end] : {}}}} $successors] \
+        area {apply {{sizing} {dict get $sizing area}}}]
+}
+
+proc queue_of {args} {
+    lsort -real -index 0 [lmap sizing $args {list [dict get $sizing area] sizing $sizing}]
+}
+
+proc names {walked} {
+    lmap candidate [dict get $walked passers] {dict get $candidate name}
+}
+
+set good {zt 73 reach 600 pam4 3}
+
+test size-walk-1 {the least area that meets every row wins, smaller first} -body {
+    set walked [platiq::size::walk [queue_of [standin a 1800 vh 0.4 share 0.3 switch 4 figures $good] \
+        [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [dict get $walked evaluations]
+} -result {a 1}
+
+test size-walk-2 {the least area that meets every row wins, smaller last} -body {
+    set walked [platiq::size::walk [queue_of [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good] \
+        [standin a 1800 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [dict get $walked evaluations]
+} -result {a 1}
+
+test size-walk-3 {the least area misses a costly row and the next one wins} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 4.6}] \
+        [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good] \
+        [standin c 2000 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [names $walked] [dict get $walked evaluations]
+} -result {b {a b} 2}
+
+test size-walk-4 {a binding miss never reaches the costly rows} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.4 share 0.3 switch 4 figures {zt 72.4 reach 600 pam4 3}] \
+        [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [names $walked] [lindex [dict get $walked closest] 1]
+} -result {b b {{zt 72.4 72.5 slow_lowr}}}
+
+test size-walk-5 {the count bound stops the search with the rest left in the queue} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 4.6}] \
+        [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good]] 1 $binding $costly [standin_steps]]
+    list [dict get $walked winner] [dict get $walked evaluations] [lmap entry [dict get $walked queue] {lindex $entry 0}]
+} -result {{} 1 1900}
+
+test size-walk-6 {a group is sized and its members enter at their own areas} -body {
+    set members [list [standin c 2100 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}] \
+        [standin a 1850 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}]]
+    set queue [lsort -real -index 0 [list [list 1700 group $members] \
+        [list 1900 sizing [standin b 1900 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}]]]]
+    names [platiq::size::walk $queue 10 $binding $costly [standin_steps]]
+} -result {a b c}
+
+test size-walk-7 {a successor enters at its own area} -body {
+    set better [standin d 1950 vh 0.35 share 0.3 switch 4 figures $good]
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 4.6}] \
+        [standin b 2000 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps [list a $better]]]
+    dict get $walked winner name
+} -result d
+
+test size-walk-8 {a starved sizing passes over those with less share, a narrower switch or a higher VH} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {starved 1}] \
+        [standin b 1810 vh 0.35 share 0.32 switch 8 figures $good] \
+        [standin c 1820 vh 0.35 share 0.38 switch 4 figures $good] \
+        [standin d 1830 vh 0.4 share 0.38 switch 8 figures $good] \
+        [standin e 1840 vh 0.35 share 0.44 switch 8 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [dict get $walked skipped] [dict get $walked unpredicted]
+} -result {e 3 1}
+
+test size-walk-9 {a sizing with a lower VH than a starved one is evaluated} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {starved 1}] \
+        [standin b 1810 vh 0.3 share 0.38 switch 8 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [dict get $walked skipped]
+} -result {b 0}
+
+# A stretch row that no candidate meets
+
+proc passer {name area reach pam4} {
+    dict create name $name area_um2 $area \
+        result [dict create worst [dict create zt {73 tt} reach [list $reach slow] pam4 [list $pam4 slow]]]
+}
+
+test size-fallback-1 {a row met by none is set aside with its best figure, smaller first} -body {
+    lassign [platiq::size::Fallback [list [passer a 1800 480 3] [passer b 1900 490 3]] $costly $rows] winner aside
+    list [dict get $winner name] $aside
+} -result {a {reach {490 slow 1900}}}
+
+test size-fallback-2 {a row met by none is set aside with its best figure, smaller last} -body {
+    lassign [platiq::size::Fallback [list [passer b 1900 490 3] [passer a 1800 480 3]] $costly $rows] winner aside
+    list [dict get $winner name] $aside
+} -result {b {reach {490 slow 1900}}}
+
+test size-fallback-3 {a row that one candidate meets is held} -body {
+    lassign [platiq::size::Fallback [list [passer a 1800 480 3] [passer b 1900 530 5]] $costly $rows] winner aside
+    list [dict get $winner name] $aside
+} -result {b {pam4 {5 slow 1900}}}
+
+test size-fallback-4 {rows met only apart set aside the later one} -body {
+    lassign [platiq::size::Fallback [list [passer a 1800 480 3] [passer b 1900 530 5]] \
+        [dict create reach [dict get $rows reach] pam4 [dict get $rows pam4]] $rows] winner aside
+    list [dict get $winner name] [dict keys $aside]
+} -result {b pam4}
+
+test size-fallback-5 {a binding costly row met by none is an error} -body {
+    set strict $costly
+    dict set strict reach stretch 0
+    platiq::size::Fallback [list [passer a 1800 480 3]] $strict $rows
+} -returnCodes error -result {no candidate that meets the binding rows meets reach; the best is 480 uA}
+
+# The new rows' margins
+
+proc costly_result {reach pam4 offset} {
+    dict create worst [dict create reach_ua [list $reach slow] pam4_pct [list $pam4 slow] offset_mv [list $offset tt]]
+}
+
+test size-costly-1 {just inside each costly row's margin fails nothing} -body {
+    platiq::size::failures [costly_result 525 4.5 12] \
+        [dict filter $targets script {name target} {dict get $target costly}]
+} -result {}
+
+test size-costly-2 {just past each costly row's margin fails that row} -body {
+    lmap failure [platiq::size::failures [costly_result 524.9 4.51 12.01] \
+        [dict filter $targets script {name target} {dict get $target costly}]] {lindex $failure 0}
+} -result {input_range pam4_spacing offset}
+
+test size-costly-3 {a costly figure that was not computed counts as missed} -body {
+    platiq::size::failures [dict create worst [dict create reach_ua {} pam4_pct {} offset_mv {12.5 tt}]] \
+        [dict filter $targets script {name target} {dict get $target costly}]
+} -result {{input_range {} 525.0 {}} {pam4_spacing {} 4.5 {}} {offset 12.5 12.0 tt}}
 
 # Exact second-order response
 

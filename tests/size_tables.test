@@ -66,7 +66,7 @@ test size-tables-edge-1 {a small threshold crosses where the small-signal Zt say
 test size-tables-edge-2 {a threshold that no setting reaches gives an error and no figure} -body {
     set result [platiq::size::predict [dict replace $hand window_high_v 5] $corners]
     list [dict exists $result corners tt edges_ua] [dict get $result error]
-} -result {0 {setting 0 never reaches VH plus the detector offset (5.020 V) up to 1 mA at tt}}
+} -result {0 {setting 2 never reaches VH plus the detector offset (5.020 V) up to 1 mA at tt}}
 
 test size-tables-edge-3 {edges rise with the setting at every corner} -body {
     set result [platiq::size::predict $hand $corners]
@@ -136,6 +136,10 @@ set narrow {
     "lengths {0.45 0.6 0.8}" "lengths {0.45}"
     "gm_id {5 5.5 6 6.5 7 8 9 10 12}" "gm_id {5.5 6}"
     "finger_um {4 5 6}" "finger_um {6}"
+    "load_share {0.32 0.38 0.44}" "load_share {0.44}"
+    "load_switch_um {4 8 12}" "load_switch_um {4}"
+    "step_weights {{1 1 1} {0.9 1 1.1}}" "step_weights {{1 1 1}}"
+    "switched_load {kinds {rhigh rppd} w {0.5 0.75 1.0}}" "switched_load {kinds {rhigh} w {0.75}}"
 }
 
 test size-tables-refuse-1 {with no candidate left the sizer names the row, corner and shortfall, and writes nothing} -setup {
@@ -163,12 +167,15 @@ test size-tables-run-1 {a narrow search writes a sizing that meets every target}
         [expr {[dict get $sizing predicted slow lit bw_mhz] >= 134.4}]
 } -result {0 1 0.45 1 6 1 1}
 
-test size-tables-run-2 {the search stops at its count of candidates} -setup {
-    set folder [sizer_sandbox [list {*}$narrow "candidates 400" "candidates 1"]]
+test size-tables-run-2 {a bound of one evaluation leaves nothing that meets the binding rows, and says so} -setup {
+    set folder [sizer_sandbox [list {*}$narrow "evaluations 200" "evaluations 1"]]
+    set before [snapshot [file join $folder designs]]
 } -body {
     set run [platiq_run $folder {} size tia]
     list [dict get $run status] \
-        [lindex [split [read_text [file join $folder designs tia sizing.tcl]] \n] 1]
-} -result {0 {# Least area of 1 candidates that meet every row with margin, out of 1 evaluated}}
+        [regexp {the search stopped at its bound of 1 evaluations with [0-9]+ candidates left, from [0-9]+ um2 up} \
+            [dict get $run stderr]] \
+        [expr {[snapshot [file join $folder designs]] eq $before}]
+} -result {1 1 1}
 
 finish

@@ -2,16 +2,23 @@
 #
 # Margins tighten the specification's rows for the sizer's estimates, in dB
 # or in percent of the limit; the limits come from signoff/tia.limits.toml.
-# Each closed tap adds a parallel feedback path and a switched load of
-# load_share times the main load's conductance, so the low settings keep
-# their bias at high photocurrent. A tap's nmos switch takes share of its
-# path's resistance at tt, and its pmos is ratio times as wide.
+# Each closed tap adds a parallel feedback path and a switched load, so the
+# low settings keep their bias at high photocurrent. A tap's nmos switch takes
+# share of its path's resistance at tt, and its pmos is ratio times as wide.
 # The AGC loop leaves a setting where the averaged output reaches its upper
-# threshold VH (window_high_v), give or take the detector's offset, so the
-# sizer and the benches find each setting's step-down edge at every corner
-# and judge the lit figures there. The offset assumed until the detector is
-# built is 20 mV: a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at 3 sigma
-# from the kit's delvto of 7 mV um, and the rest is left for its load.
+# threshold VH, give or take the detector's offset, so the sizer and the
+# benches find each setting's step-down edge at every corner and judge the
+# lit figures there. The offset assumed until the detector is built is 20 mV:
+# a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at 3 sigma from the kit's
+# delvto of 7 mV um, and the rest is left for its load.
+#
+# The search takes every combination of the lists below and walks them in
+# order of area. The switched loads' conductance is load_share of the main
+# load's, the load switches are load_switch_um wide, and step_weights shape
+# the three gain steps (their sum is held). Resistor widths start at the
+# kit's minimum of 0.5 um, and a wider one is taken only where the offset
+# needs it. The offset margin is wide because signoff judges 30 samples, whose
+# 3 sigma scatters by about 13% around the true figure.
 
 set design {
     cell tia
@@ -26,6 +33,9 @@ set design {
         gain_range {0.3 dB}
         bw_every_tap {12 %}
         peaking_every_tap {0.5 dB}
+        input_range {5 %}
+        pam4_spacing {10 %}
+        offset {20 %}
     }
 
     search {
@@ -33,18 +43,27 @@ set design {
         gm_id {5 5.5 6 6.5 7 8 9 10 12}
         finger_um {4 5 6}
         extra_units 1
-        candidates 400
+        load_share {0.32 0.38 0.44}
+        load_switch_um {4 8 12}
+        step_weights {{1 1 1} {0.9 1 1.1}}
+        window_high_v {0.4 0.35 0.3}
+        evaluations 200
         settle_percent 0.1
     }
 
+    resistors {
+        feedback {kinds {rppd} w {0.5 0.75 1.0}}
+        load {kinds {rppd} w {0.5 0.75 1.0}}
+        tap {kinds {rppd} w {0.5 0.75 1.0}}
+        switched_load {kinds {rhigh rppd} w {0.5 0.75 1.0}}
+    }
+
     input {ng 2}
-    resistor_w 1.0
 
     taps {
-        load_share 0.32
         nswitch {l 0.45 finger_um 4 share 0.2}
         pswitch {l 0.40 ratio 2}
-        loadswitch {w 4 l 0.40 ng 1 m 1}
+        loadswitch {l 0.40 finger_um 4}
     }
 
     inverter {
@@ -54,6 +73,5 @@ set design {
 
     photodiode {diameter_um 300 cap_ff_per_um2 0.0158}
     output_load_ff 150
-    window_high_v 0.4
     detector_offset_v 0.02
 }

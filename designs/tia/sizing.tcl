@@ -1,33 +1,36 @@
 # Written by bin/platiq size tia from designs/tia/design.tcl, signoff/tia.limits.toml and the gm/ID tables; do not edit
-# Least area of 64 candidates that meet every row with margin, out of 156 evaluated
+# Least area that meets the binding rows and every row that a candidate met with margin, found after 200 evaluations in area order
+# The search stopped at its bound of 200 evaluations; 5595 candidates from 1834 um2 up were not evaluated
+# Input_range is met by no candidate that meets the binding rows; its best is 342 uA at slow (1815 um2), so the least area without it was taken
+# Pam4_spacing is met by no candidate that meets the binding rows; its best is 17.64 % at slow (1815 um2), so the least area without it was taken
 
 set design {
     cell tia
 
-    input {w 10 l 0.45 ng 2 m 5}
-    feedback {ohm 5860 w 1.0}
-    load {ohm 2046 w 1.0}
+    input {w 12 l 0.45 ng 2 m 3}
+    feedback {kind rppd w 0.5 ohm 5870}
+    load {kind rppd w 0.75 ohm 3471}
 
     taps {
         1 {
-            feedback {ohm 4551 w 1.0}
-            nswitch {w 1.9 l 0.45 ng 1 m 1}
-            pswitch {w 3.8 l 0.40 ng 1 m 1}
-            load {ohm 6394 w 1.0}
+            feedback {kind rppd w 0.5 ohm 4641}
+            nswitch {w 1.85 l 0.45 ng 1 m 1}
+            pswitch {w 3.7 l 0.40 ng 1 m 1}
+            load {kind rhigh w 0.75 ohm 7889}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
         2 {
-            feedback {ohm 2315 w 1.0}
-            nswitch {w 3.85 l 0.45 ng 1 m 1}
-            pswitch {w 7.7 l 0.40 ng 2 m 1}
-            load {ohm 6394 w 1.0}
+            feedback {kind rppd w 0.5 ohm 2405}
+            nswitch {w 3.7 l 0.45 ng 1 m 1}
+            pswitch {w 7.4 l 0.40 ng 2 m 1}
+            load {kind rhigh w 0.75 ohm 7889}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
         3 {
-            feedback {ohm 1221 w 1.0}
-            nswitch {w 7.5 l 0.45 ng 2 m 1}
-            pswitch {w 15 l 0.40 ng 4 m 1}
-            load {ohm 6394 w 1.0}
+            feedback {kind rppd w 0.5 ohm 1295}
+            nswitch {w 7 l 0.45 ng 2 m 1}
+            pswitch {w 12 l 0.40 ng 3 m 1}
+            load {kind rhigh w 0.75 ohm 7889}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
     }
@@ -43,59 +46,70 @@ set design {
     detector_offset_v 0.02
     range_end_ua 500
 
-    chosen {length 0.45 gm_id 5 finger_um 5 units 5 unit_um 10}
+    chosen {length 0.45 gm_id 5.5 finger_um 6 units 3 unit_um 12 load_share 0.44 load_switch_um 4 step_weights {1 1 1}}
 
     predicted {
-        area_um2 3187
+        area_um2 1797
         tt {
-            dark {zt_dbohm 74.18 bw_mhz 197.6 peaking_db 0 noise_na 30.4 ct_pf 1.318 a0 6.87 vin_v 0.9976 vout_v 0.9976 iph_ua 0}
-            lit {zt_dbohm 74.08 bw_mhz 184.6 peaking_db 0 noise_na 30.61 ct_pf 1.301 a0 6.298 vin_v 0.932 vout_v 1.418 iph_ua 82.85}
-            edges_ua {82.85 172.5 367.1}
-            zt_setting_dbohm {74.18 67.72 61.25 54.77}
-            idd_setting_ma {2.251 2.797 3.328 3.844}
+            dark {zt_dbohm 74.14 bw_mhz 209.5 peaking_db 0 noise_na 32.02 ct_pf 1.258 a0 6.575 vin_v 0.9631 vout_v 0.9631 iph_ua 0}
+            lit {zt_dbohm 73.99 bw_mhz 188.1 peaking_db 0 noise_na 32.41 ct_pf 1.243 a0 5.809 vin_v 0.8922 vout_v 1.383 iph_ua 83.65}
+            edges_ua {83.65 175.3 380.7}
+            zt_setting_dbohm {74.14 67.68 61.21 54.73}
+            idd_setting_ma {1.346 1.812 2.262 2.697}
             gain_range_db 19.41
-            bw_worst_tap_mhz 184.6
+            bw_worst_tap_mhz 188.1
             peaking_worst_tap_db 0
+            reach_ua 441.2
+            pam4_pct 8.392
+            offset_setting_mv {9.028 10.51 11.23 11.66}
         }
         slow {
-            dark {zt_dbohm 74.91 bw_mhz 156.7 peaking_db 0 noise_na 33.2 ct_pf 1.295 a0 5.926 vin_v 1.034 vout_v 1.034 iph_ua 0}
-            lit {zt_dbohm 74.74 bw_mhz 140.4 peaking_db 0 noise_na 33.63 ct_pf 1.277 a0 5.203 vin_v 0.9559 vout_v 1.454 iph_ua 76.53}
-            edges_ua {76.53 148.8 307.2}
-            zt_setting_dbohm {74.91 68.86 62.58 56.16}
-            idd_setting_ma {1.978 2.426 2.86 3.283}
-            gain_range_db 18.75
-            bw_worst_tap_mhz 140.4
+            dark {zt_dbohm 74.85 bw_mhz 165 peaking_db 0 noise_na 35.5 ct_pf 1.241 a0 5.654 vin_v 0.999 vout_v 0.999 iph_ua 0}
+            lit {zt_dbohm 74.59 bw_mhz 140.3 peaking_db 0 noise_na 36.31 ct_pf 1.226 a0 4.72 vin_v 0.9131 vout_v 1.419 iph_ua 77.78}
+            edges_ua {77.78 152.8 326}
+            zt_setting_dbohm {74.85 68.77 62.48 56.05}
+            idd_setting_ma {1.184 1.579 1.959 2.327}
+            gain_range_db 18.79
+            bw_worst_tap_mhz 140.3
             peaking_worst_tap_db 0
+            reach_ua 341.9
+            pam4_pct 69.26
         }
         slow_lowr {
-            dark {zt_dbohm 73.07 bw_mhz 174.9 peaking_db 0 noise_na 35.61 ct_pf 1.288 a0 5.385 vin_v 1.071 vout_v 1.071 iph_ua 0}
-            lit {zt_dbohm 72.88 bw_mhz 156.9 peaking_db 0 noise_na 35.99 ct_pf 1.271 a0 4.724 vin_v 0.9843 vout_v 1.491 iph_ua 94.89}
-            edges_ua {94.89 178.7 364.8}
-            zt_setting_dbohm {73.07 67.25 61.1 54.73}
-            idd_setting_ma {2.36 2.864 3.353 3.827}
-            gain_range_db 18.33
-            bw_worst_tap_mhz 156.9
+            dark {zt_dbohm 73.02 bw_mhz 184.2 peaking_db 0 noise_na 37.71 ct_pf 1.237 a0 5.164 vin_v 1.033 vout_v 1.033 iph_ua 0}
+            lit {zt_dbohm 72.74 bw_mhz 156.3 peaking_db 0 noise_na 38.44 ct_pf 1.222 a0 4.294 vin_v 0.9382 vout_v 1.453 iph_ua 96.28}
+            edges_ua {96.28 183.1 382.5}
+            zt_setting_dbohm {73.02 67.18 61.03 54.71}
+            idd_setting_ma {1.417 1.972 2.501 3.007}
+            gain_range_db 18.31
+            bw_worst_tap_mhz 156.3
             peaking_worst_tap_db 0
+            reach_ua 444.1
+            pam4_pct 19.19
         }
         fast {
-            dark {zt_dbohm 73.36 bw_mhz 251.9 peaking_db 0 noise_na 27.21 ct_pf 1.347 a0 7.995 vin_v 0.9473 vout_v 0.9473 iph_ua 0}
-            lit {zt_dbohm 73.3 bw_mhz 243.2 peaking_db 0 noise_na 27.3 ct_pf 1.329 a0 7.571 vin_v 0.8921 vout_v 1.367 iph_ua 90.75}
-            edges_ua {90.75 196.8 424.1}
-            zt_setting_dbohm {73.36 66.64 60.1 53.64}
-            idd_setting_ma {2.585 3.245 3.887 4.513}
-            gain_range_db 19.72
-            bw_worst_tap_mhz 243.2
+            dark {zt_dbohm 73.35 bw_mhz 269.2 peaking_db 0 noise_na 28.25 ct_pf 1.278 a0 7.697 vin_v 0.9144 vout_v 0.9144 iph_ua 0}
+            lit {zt_dbohm 73.26 bw_mhz 251.3 peaking_db 0 noise_na 28.44 ct_pf 1.263 a0 7.07 vin_v 0.8555 vout_v 1.334 iph_ua 91.12}
+            edges_ua {91.12 198.3 431.1}
+            zt_setting_dbohm {73.35 66.64 60.12 53.69}
+            idd_setting_ma {1.546 2.111 2.658 3.189}
+            gain_range_db 19.66
+            bw_worst_tap_mhz 251.3
             peaking_worst_tap_db 0
+            reach_ua 593.7
+            pam4_pct 1.6
         }
         fast_highr {
-            dark {zt_dbohm 75.16 bw_mhz 223.9 peaking_db 0 noise_na 25.1 ct_pf 1.357 a0 8.725 vin_v 0.9152 vout_v 0.9152 iph_ua 0}
-            lit {zt_dbohm 75.11 bw_mhz 216.5 peaking_db 0 noise_na 25.21 ct_pf 1.339 a0 8.266 vin_v 0.8649 vout_v 1.335 iph_ua 73.68}
-            edges_ua {73.68 162.3 350.7}
-            zt_setting_dbohm {75.16 68.34 61.76 55.31}
-            idd_setting_ma {2.158 2.724 3.277 3.817}
-            gain_range_db 19.85
-            bw_worst_tap_mhz 216.5
+            dark {zt_dbohm 75.13 bw_mhz 239.9 peaking_db 0 noise_na 26.26 ct_pf 1.285 a0 8.384 vin_v 0.885 vout_v 0.885 iph_ua 0}
+            lit {zt_dbohm 75.05 bw_mhz 223.9 peaking_db 0 noise_na 26.48 ct_pf 1.27 a0 7.698 vin_v 0.8312 vout_v 1.305 iph_ua 74.15}
+            edges_ua {74.15 163.6 358.6}
+            zt_setting_dbohm {75.13 68.33 61.76 55.3}
+            idd_setting_ma {1.287 1.655 2.016 2.368}
+            gain_range_db 19.83
+            bw_worst_tap_mhz 223.9
             peaking_worst_tap_db 0
+            reach_ua 443.4
+            pam4_pct 5.423
         }
     }
 }

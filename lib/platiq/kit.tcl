@@ -23,6 +23,7 @@ namespace eval platiq::kit {
                 resistor {rsh_percent smm_rsh w_um smm_w l_um smm_l}
             }
             pcells {library SG13_dev nmos nmosHV pmos pmosHV rppd rppd rhigh rhigh ptap ptap1 ntap ntap1}
+            pcell_rules libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json
             technology sg13g2
             klayout libs.tech/klayout
             models libs.tech/ngspice/models
@@ -486,6 +487,28 @@ proc platiq::kit::sheet_resistance {kind corner} {
 # the square root of the width, all in um
 proc platiq::kit::resistor_mismatch {kind} {
     return [Resistor $kind sigma]
+}
+
+# Least length and width in um that the kit's PCell draws, as {length width},
+# from the PCells' rules. They are read on first use, because only the
+# sizer needs them.
+proc platiq::kit::resistor_minimum {kind} {
+    variable current
+    Resistor $kind
+    if {![dict exists $current resistor $kind minimum]} {
+        set path [file join [Fact base] [Fact pcell_rules]]
+        set text [Read $path]
+        set minimum {}
+        foreach name {minL minW} {
+            if {![regexp "\"${kind}_$name\"\\s*:\\s*\"(\[0-9.\]+)u\"" $text -> value]
+                    || ![string is double -strict $value] || $value <= 0} {
+                error "$path: no usable ${kind}_$name"
+            }
+            lappend minimum $value
+        }
+        dict set current resistor $kind minimum $minimum
+    }
+    return [Fact resistor $kind minimum]
 }
 
 # tc1 and tc2 of the body and tc1rc and tc2rc of the heads, in 1/K and 1/K^2

@@ -24,7 +24,14 @@ namespace eval platiq::size {
         ac.bw_worst_tap_mhz      {key bw_worst_tap_mhz worst min}
         ac.peaking_worst_tap_db  {key peaking_worst_tap_db worst max}
         ac.gain_range_db         {key gain_range_db worst min}
+        range.max_input_ua       {key reach_ua worst min costly 1}
+        pam4.level_error_pct     {key pam4_pct worst max costly 1}
+        mc.offset_mv             {key offset_mv worst max costly 1}
     }
+
+    # Resistor roles of the design file: the main feedback, the main load,
+    # the taps' feedback paths and the switched loads
+    variable roles {feedback load tap switched_load}
 }
 
 # Design choices under designs/<cell>/design.tcl
@@ -59,28 +66,70 @@ proc platiq::size::CheckChoices {choices cell path} {
             }
         }
     }
-    platiq::design::Count $choices {search candidates} $path
+    platiq::design::Count $choices {search evaluations} $path
     platiq::design::Number $choices {search settle_percent} $path
     set extra [platiq::design::Value $choices {search extra_units} $path]
     if {![string is integer -strict $extra] || $extra < 0} {
         error "$path: 'search extra_units' is '$extra', not a whole number"
     }
+    foreach key {load_share load_switch_um window_high_v} {
+        set values [platiq::design::Value $choices [list search $key] $path]
+        if {[llength $values] == 0} {
+            error "$path: 'search $key' lists nothing"
+        }
+        foreach value $values {
+            if {![platiq::design::Positive $value] || ($key eq "load_share" && $value >= 1)} {
+                error "$path: 'search $key' holds '$value', not a positive number[expr {$key eq "load_share" ? " below 1" : ""}]"
+            }
+        }
+    }
+    set profiles [platiq::design::Value $choices {search step_weights} $path]
+    if {[llength $profiles] == 0} {
+        error "$path: 'search step_weights' lists nothing"
+    }
+    foreach profile $profiles {
+        set numbers 0
+        foreach weight $profile {
+            incr numbers [platiq::design::Positive $weight]
+        }
+        if {[llength $profile] != 3 || $numbers != 3} {
+            error "$path: 'search step_weights' holds '$profile', not three positive numbers"
+        }
+    }
+    variable roles
+    foreach role $roles {
+        platiq::design::Dictionary $choices [list resistors $role] $path
+        set kinds [platiq::design::Value $choices [list resistors $role kinds] $path]
+        set widths [platiq::design::Value $choices [list resistors $role w] $path]
+        if {[llength $kinds] == 0 || [llength $widths] == 0} {
+            error "$path: 'resistors $role' lists no kind or no width"
+        }
+        foreach kind $kinds {
+            if {$kind ni $platiq::design::resistors} {
+                error "$path: 'resistors $role kinds' holds '$kind', not [join $platiq::design::resistors { or }]"
+            }
+        }
+        foreach width $widths {
+            if {![platiq::design::Positive $width]} {
+                error "$path: 'resistors $role w' holds '$width', not a positive number"
+            }
+        }
+    }
     platiq::design::Count $choices {input ng} $path
-    platiq::design::Number $choices resistor_w $path
-    platiq::design::Number $choices {taps load_share} $path
     foreach key {l finger_um share} {
         platiq::design::Number $choices [list taps nswitch $key] $path
     }
     foreach key {l ratio} {
         platiq::design::Number $choices [list taps pswitch $key] $path
     }
-    platiq::design::Transistor $choices {taps loadswitch} $path
+    foreach key {l finger_um} {
+        platiq::design::Number $choices [list taps loadswitch $key] $path
+    }
     platiq::design::Transistor $choices {inverter nmos} $path
     platiq::design::Transistor $choices {inverter pmos} $path
     platiq::design::Number $choices {photodiode diameter_um} $path
     platiq::design::Number $choices {photodiode cap_ff_per_um2} $path
     platiq::design::Number $choices output_load_ff $path
-    platiq::design::Number $choices window_high_v $path
     platiq::design::Number $choices detector_offset_v $path
 }
 
@@ -130,9 +179,10 @@ proc platiq::size::targets {spec choices} {
             set bound [expr {$unit eq "%" ? $limit * (1 - $amount / 100.0) : $limit - $amount}]
             set sense max
         }
+        set costly [expr {[dict exists $figures $figure costly] && [dict get $figures $figure costly]}]
         dict set targets $name [dict create figure $figure key [dict get $figures $figure key] \
             sense $sense limit $limit bound $bound unit [dict get $row unit] \
-            stretch [dict get $row stretch]]
+            stretch [dict get $row stretch] costly $costly]
     }
     foreach figure {ac.zt_dbohm ac.bw_mhz ac.peaking_db ac.gain_range_db} {
         platiq::spec::row $spec $figure
@@ -300,7 +350,7 @@ proc platiq::size::Half {sizing switches corner setting photocurrent {vdd {}}} {
         + $thermal * (($band - 1) / $rf ** 2 + $omega2 * ($band ** 3 - 1) / 3)
         + $flicker * (log($band) / $rf ** 2 + $omega2 * ($band ** 2 - 1) / 2)}]
 
-    return [dict create vdd $vdd vin $vin vout $vout id [dict get $point id] gm $gm a0 $a0 \
+    return [dict create vdd $vdd vin $vin vout $vout id [dict get $point id] gm $gm gds [dict get $point gds] a0 $a0 \
         rf $rf tau $tau ct $ct zt_ohm $zt bandwidth $bandwidth peaking $peaking \
         noise_power $power idd [expr {($vdd - $vout) * $load_dc}]]
 }
@@ -370,7 +420,9 @@ proc platiq::size::Corner {sizing corner} {
     set states {}
     set edges {}
     set switches [dict get $sizing switches]
-    foreach setting $settings {
+
+    # The lowest gain runs out of bias first, so it is solved first
+    foreach setting [lreverse $settings] {
         lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
         dict set states $setting dark $dark
         dict set states $setting supply [lindex [Operating $sizing $corner $setting 0 3.3 $switches] 0]
@@ -380,7 +432,7 @@ proc platiq::size::Corner {sizing corner} {
         set edge Inf
         if {$setting < [lindex $settings end]} {
             lassign [Edge $sizing $corner $setting $dark $switches $threshold] edge lit
-            lappend edges [expr {$edge * 1e6}]
+            set edges [linsert $edges 0 [expr {$edge * 1e6}]]
         }
         if {$edge > $end} {
             set lit [lindex [Operating $sizing $corner $setting $end {} $switches] 0]
@@ -667,6 +719,10 @@ proc platiq::size::failures {result targets} {
     dict for {name target} $targets {
         lassign [dict get $result worst [dict get $target key]] value where
         set bound [dict get $target bound]
+        if {$value eq ""} {
+            lappend failed [list $name {} $bound {}]
+            continue
+        }
         set fails [expr {[dict get $target sense] eq "min" ? $value < $bound : $value > $bound}]
         if {$fails} {
             lappend failed [list $name $value $bound $where]
@@ -688,17 +744,6 @@ proc platiq::size::Shortfall {failed} {
         set worst [expr {max($worst, $miss)}]
     }
     return $worst
-}
-
-# Least area among passing candidates; ties go to the earlier one
-proc platiq::size::least {candidates} {
-    set best {}
-    foreach candidate $candidates {
-        if {$best eq "" || [dict get $candidate area_um2] < [dict get $best area_um2]} {
-            set best $candidate
-        }
-    }
-    return $best
 }
 
 # Area
@@ -815,12 +860,17 @@ proc platiq::size::run {cell root} {
     set path [file join designs $cell sizing.tcl]
     platiq::write_file [file join $root $path] [text $cell $outcome $targets]
     set chosen [dict get $outcome chosen]
-    puts [format "size: wrote %s, L %s um, gm/ID %s /V, %d x %s um, area %.0f um2 (%d of %d candidates meet every row)" \
+    puts [format "size: wrote %s, L %s um, gm/ID %s /V, %d x %s um, area %.0f um2" \
         $path [dict get $chosen length] [dict get $chosen gm_id] [dict get $chosen units] \
-        [dict get $chosen unit_um] [lindex [dict get $outcome result worst area_um2] 0] \
-        [dict get $outcome passing] [dict get $outcome evaluated]]
+        [dict get $chosen unit_um] [lindex [dict get $outcome result worst area_um2] 0]]
+    puts [format "size: %d of %d candidates sized in area order, %d evaluated, %d passed over as starved like one evaluated, %d meet the binding rows" \
+        [dict get $outcome prepared] [dict get $outcome space] [dict get $outcome evaluated] \
+        [dict get $outcome skipped] [dict get $outcome passing]]
     if {[dict get $outcome unpredicted]} {
-        puts "size: [dict get $outcome unpredicted] candidates had no prediction (no bias point or no edge at some corner)"
+        puts "size: [dict get $outcome unpredicted] candidates had no prediction (taps not sized, not drawable, no bias point or no edge at some corner)"
+    }
+    foreach line [Notes $outcome $targets] {
+        puts "size: $line"
     }
     set spans {}
     dict for {setting extremes} [edge_extremes [dict get $outcome result]] {
@@ -829,6 +879,23 @@ proc platiq::size::run {cell root} {
     }
     puts "size: step-down edges in uA over the corners, [join $spans {, }]"
     return $path
+}
+
+# Lines on a reached bound and on stretch rows that no candidate met
+proc platiq::size::Notes {outcome targets} {
+    set lines {}
+    set left [dict get $outcome left]
+    if {[dict size $left]} {
+        lappend lines [format "the search stopped at its bound of %d evaluations; %d candidates from %.0f um2 up were not evaluated" \
+            [dict get $outcome limit] [dict get $left count] [dict get $left area_um2]]
+    }
+    dict for {name best} [dict get $outcome aside] {
+        lassign $best value where area
+        set target [dict get $targets $name]
+        lappend lines [format "the row %s is met by no candidate that meets the binding rows; its best is %.4g %s at %s (%.0f um2), so the least area without it was taken" \
+            $name $value [dict get $target unit] $where $area]
+    }
+    return $lines
 }
 
 proc platiq::size::search {choices corners targets} {
@@ -843,96 +910,543 @@ proc platiq::size::search {choices corners targets} {
             error "search length $length um is not a length of the gm/ID tables ([join $listed {, }] um)"
         }
     }
-    set limit [dict get $choices search candidates]
+    set limit [dict get $choices search evaluations]
+    set binding [dict filter $targets script {name target} {expr {![dict get $target costly]}}]
+    set costly [dict filter $targets script {name target} {dict get $target costly}]
+    # The taps are sized at tt, and at the slow corners the switches' higher
+    # resistance takes up to about 0.7 dB off the range, so the steps aim
+    # 0.8 dB above the bound
+    set step [expr {([dict get [Target $targets ac.gain_range_db] bound] + 0.8) / 3.0}]
 
-    set step [expr {[dict get [Target $targets ac.gain_range_db] bound] / 3.0}]
-
-    # Operating point per um of width for each length and gm/ID, taken at tt
-    # and carried to every corner with the load scaled by the same factor
-    set starts [Starts $choices $corners $typical]
-    set rejected [dict get $starts rejected]
-
-    # Width and feedback resistor of each start, until C_T settles
-    set candidates {}
-    set left_out 0
-    foreach start [dict get $starts starts] {
-        if {[catch {Settle $start $choices $corners $targets} sized]} {
-            lappend rejected [list [dict get $start length] [dict get $start gm_id] $sized]
-            continue
-        }
-        foreach candidate [Candidates $sized $choices $step] {
-            if {[llength $candidates] < $limit} {
-                lappend candidates $candidate
-            } else {
-                incr left_out
+    # Input device and main resistors for each kind of main load and feedback,
+    # then every variant of taps, switched loads and resistor kinds
+    set products [Starts $choices $typical]
+    set rejected [dict get $products rejected]
+    set groups {}
+    set space 0
+    foreach load_kind [dict get $choices resistors load kinds] {
+        set load [dict create kind $load_kind w [lindex [dict get $choices resistors load w] 0]]
+        set per_um [PerUm [dict get $products starts] $corners $load]
+        lappend rejected {*}[dict get $per_um rejected]
+        foreach feedback_kind [dict get $choices resistors feedback kinds] {
+            set feedback [dict create kind $feedback_kind w [lindex [dict get $choices resistors feedback w] 0]]
+            foreach start [dict get $per_um starts] {
+                if {[catch {Settle $start $choices $corners $binding $feedback} sized]} {
+                    lappend rejected [list [dict get $start length] [dict get $start gm_id] \
+                        "$feedback_kind feedback, $load_kind load: $sized"]
+                    continue
+                }
+                dict set sized typical [dict get $typical name]
+                foreach core [Candidates $sized $choices $step $feedback $load] {
+                    if {[catch {Screen $core $choices $corners $typical} core]} {
+                        lappend rejected [list [dict get $sized length] [dict get $sized gm_id] $core]
+                        continue
+                    }
+                    foreach group [Variants $core $choices] {
+                        lassign $group floor sizings
+                        lappend groups [list $floor group $sizings]
+                        incr space [llength $sizings]
+                    }
+                }
             }
         }
     }
-    if {$left_out} {
-        puts "size: the search is bounded at $limit candidates, so $left_out more were not evaluated"
-    }
-    if {[llength $candidates] == 0} {
+    if {[llength $groups] == 0} {
         error "no candidate is left to evaluate:\n[Rejections $rejected]"
     }
 
-    # Taps at tt, then every corner. A candidate that misses only rows that
-    # one of its values can mend is changed and evaluated again, at most
-    # three times: a larger Rfb for Zt, more units for bandwidth, and larger
-    # tap steps for the gain range.
-    set results [Evaluate candidates $corners $typical]
-    for {set round 0} {$round < 3} {incr round} {
-        set again {}
-        set index 0
-        foreach candidate $candidates result $results {
-            set mended [Mend $candidate [failures $result $targets] $targets]
-            if {$mended ne ""} {
-                dict set again $index $mended
-            }
-            incr index
+    set steps [dict create \
+        prepare [list apply {{typical sizings} {platiq::size::prepare $sizings $typical 1}} $typical] \
+        judge [list apply {{corners targets sizing area} {platiq::size::Judge $sizing $area $corners $targets}} \
+            $corners $binding] \
+        costly [list apply {{corners typical targets sizing result} {
+            platiq::size::Costly $sizing $result $corners $typical $targets}} $corners $typical $costly] \
+        successors [list apply {{choices sizing failed targets} {platiq::size::Successors $sizing $failed $targets $choices}} \
+            $choices] \
+        area platiq::size::Drawable]
+    set walked [walk [lsort -real -index 0 $groups] $limit $binding $costly $steps]
+    unset groups
+    dict with walked {}
+
+    # A reached bound leaves the rest of the queue unexplored
+    set left {}
+    if {$winner eq "" && [llength $queue]} {
+        set count 0
+        foreach entry $queue {
+            incr count [expr {[lindex $entry 1] eq "group" ? [llength [lindex $entry 2]] : 1}]
         }
-        if {[dict size $again] == 0} {
-            break
-        }
-        set retry [dict values $again]
-        set retried [Evaluate retry $corners $typical]
-        foreach index [dict keys $again] candidate $retry result $retried {
-            lset candidates $index $candidate
-            lset results $index $result
-        }
+        set left [dict create count $count area_um2 [lindex $queue 0 0]]
     }
 
-    set passing {}
-    set closest {}
+    set aside {}
+    if {$winner eq ""} {
+        if {[llength $passers] == 0} {
+            if {$closest eq ""} {
+                error "no candidate could be sized:\n[Rejections $rejected]"
+            }
+            lassign $closest candidate failed
+            set message "no candidate of $evaluations evaluated meets every binding row with margin; the closest,\
+                [Describe $candidate], misses:"
+            foreach failure $failed {
+                append message "\n  [Failure $failure $targets]"
+            }
+            if {[dict size $left]} {
+                append message "\nthe search stopped at its bound of $limit evaluations with [dict get $left count]\
+                    candidates left, from [format %.0f [dict get $left area_um2]] um2 up"
+            }
+            if {[llength $rejected]} {
+                append message "\nrejected before evaluation:\n[Rejections $rejected]"
+            }
+            error $message
+        }
+        lassign [Fallback $passers $costly $targets] winner aside
+    }
+    return [dict create sizing [dict remove $winner result area_um2 switches chosen plan] \
+        switches [dict get $winner switches] result [dict get $winner result] \
+        chosen [dict get $winner chosen] passing [llength $passers] skipped $skipped \
+        evaluated $evaluations prepared $prepared space $space unpredicted $unpredicted \
+        left $left aside $aside limit $limit]
+}
+
+# Walks a queue of {area kind payload} entries in order of area until a
+# sizing meets every row or limit sizings have been evaluated. A group
+# entry holds sizings whose taps are not sized yet, at the floor of their
+# area, and is replaced by its members at their drawn areas, so the first
+# sizing to meet every row has the least area of all. Those that meet the
+# binding rows go on to the costly rows. A failed sizing queues its
+# successors, and one that runs out of bias passes over the sizings that it
+# dominates. steps holds the command prefixes prepare, judge, costly and
+# successors, and area, which the sizer fills with its own procs.
+proc platiq::size::walk {queue limit binding costly steps} {
+    set evaluations 0
+    set skipped 0
+    set starved {}
+    set prepared 0
     set unpredicted 0
-    foreach candidate $candidates result $results {
-        set failed [failures $result $targets]
-        if {[dict exists $result error]} {
-            incr unpredicted
+    set passers {}
+    set closest {}
+    set winner {}
+    set seen {}
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] area kind payload
+        if {$kind eq "group"} {
+            set queue [lreplace $queue[set queue {}] 0 0]
+            incr prepared [llength $payload]
+            foreach sizing [{*}[dict get $steps prepare] $payload] {
+                Enter queue $sizing unpredicted [dict get $steps area]
+            }
+            continue
         }
+        if {$evaluations >= $limit} {
+            break
+        }
+        set queue [lreplace $queue[set queue {}] 0 0]
+        if {[Dominated $payload $starved]} {
+            incr skipped
+            continue
+        }
+        incr evaluations
+        set result [{*}[dict get $steps judge] $payload $area]
+        set failed [failures $result $binding]
+        if {[dict exists $result error] && [string match "*has no bias point*" [dict get $result error]]} {
+            lappend starved [Supply $payload]
+        }
+        set targets $binding
         if {[llength $failed] == 0} {
-            lappend passing [dict merge $candidate [dict create result $result \
-                area_um2 [dict get $result area_um2]]]
-        } elseif {$closest eq "" || [Shortfall $failed] < [lindex $closest 2]} {
-            set closest [list $candidate $failed [Shortfall $failed]]
+            set result [{*}[dict get $steps costly] $payload $result]
+            set candidate [dict merge $payload [dict create result $result area_um2 $area]]
+            lappend passers $candidate
+            set failed [failures $result $costly]
+            if {[llength $failed] == 0} {
+                set winner $candidate
+                break
+            }
+            set targets $costly
+        } else {
+            if {[dict exists $result error]} {
+                incr unpredicted
+            }
+            if {$closest eq "" || [Shortfall $failed] < [lindex $closest 2]} {
+                set closest [list $payload $failed [Shortfall $failed]]
+            }
+        }
+        foreach next [{*}[dict get $steps successors] $payload $failed $targets] {
+            set key [Key $next]
+            if {![dict exists $seen $key]} {
+                dict set seen $key 1
+                incr prepared
+                Enter queue [lindex [{*}[dict get $steps prepare] [list $next]] 0] unpredicted [dict get $steps area]
+            }
         }
     }
-    if {[llength $passing] == 0} {
-        lassign $closest candidate failed
-        set message "no candidate of [llength $candidates] meets every row with margin; the closest,\
-            [Describe $candidate], misses:"
-        foreach failure $failed {
-            append message "\n  [Failure $failure $targets]"
+    return [dict create queue $queue evaluations $evaluations skipped $skipped prepared $prepared \
+        unpredicted $unpredicted passers $passers closest $closest winner $winner]
+}
+
+# Predictions for one sizing, corner by corner, stopping at the first
+# corner after which a row fails. The lowest supply runs out of bias first,
+# so the corners go in order of supply. The result lists the corners in the
+# limits file's order.
+proc platiq::size::Judge {sizing area corners targets} {
+    variable nmos
+    set result [dict create corners {} area_um2 $area]
+    set order [lsort -real -index 1 [lmap name [dict keys $corners] {list $name [dict get $corners $name vdd]}]]
+    foreach pair $order {
+        set name [lindex $pair 0]
+        set corner [dict get $corners $name]
+        Use $nmos [dict get $corner condition]
+        if {[catch {Corner $sizing $corner} figures]} {
+            dict set result error $figures
+            return $result
         }
-        if {[llength $rejected]} {
-            append message "\nrejected before evaluation:\n[Rejections $rejected]"
+        dict set result corners $name $figures
+        set result [Summary $result]
+        if {[llength [failures $result $targets]]} {
+            return $result
         }
-        error $message
     }
-    set best [least $passing]
-    return [dict create sizing [dict remove $best result area_um2 switches chosen plan] \
-        switches [dict get $best switches] result [dict get $best result] \
-        chosen [dict get $best chosen] passing [llength $passing] \
-        evaluated [llength $candidates] unpredicted $unpredicted]
+    set ordered {}
+    foreach name [dict keys $corners] {
+        dict set ordered $name [dict get $result corners $name]
+    }
+    dict set result corners $ordered
+    return [Summary $result]
+}
+
+# Puts a prepared sizing into the queue at its drawn area, or counts it as
+# unpredicted when its taps could not be sized or it cannot be drawn
+proc platiq::size::Enter {name sizing counter {measure platiq::size::Drawable}} {
+    upvar 1 $name queue $counter unpredicted
+    if {[dict exists $sizing prepare_error] || [catch {{*}$measure $sizing} area]} {
+        incr unpredicted
+        return
+    }
+    set index [lsearch -bisect -real -index 0 $queue $area]
+    set queue [linsert $queue[set queue {}] [expr {$index + 1}] [list $area sizing $sizing]]
+}
+
+# Drawn area of a sizing, refused when a resistor is shorter or narrower
+# than the kit's PCell draws
+proc platiq::size::Drawable {sizing} {
+    set parts [list feedback [dict get $sizing feedback] load [dict get $sizing load]]
+    foreach tap {1 2 3} {
+        lappend parts "tap $tap feedback" [dict get $sizing taps $tap feedback] \
+            "tap $tap load" [dict get $sizing taps $tap load]
+    }
+    foreach {name part} $parts {
+        set kind [platiq::kit::resistor_kind $part]
+        lassign [platiq::kit::resistor_minimum $kind] length width
+        if {[dict get $part w] < $width || [Length $part] < $length} {
+            error [format "%s %s of %s Ohm at w=%s um is %.2f um long, below the PCell's %s by %s um" \
+                $name $kind [dict get $part ohm] [dict get $part w] [Length $part] $length $width]
+        }
+    }
+    return [area $sizing]
+}
+
+# What sets the load current at the window edges of a sizing, as
+# {core other share switch threshold}: the share, the load switch width
+# and VH, and the rest that must be equal
+proc platiq::size::Supply {sizing} {
+    set plan [dict get $sizing plan]
+    return [list [list [dict get $sizing input] [dict get $sizing feedback] [dict get $sizing load]] \
+        [list [dict get $plan weights] [dict get $plan parts] [dict get $plan step]] \
+        [dict get $plan share] [dict get $plan loadswitch w] [dict get $sizing window_high_v]]
+}
+
+# Whether a sizing runs out of bias like one that already did: the same
+# core and taps with no larger share, no wider load switch and no lower
+# threshold draw less current where they need more, so they would fail too
+proc platiq::size::Dominated {sizing starved} {
+    lassign [Supply $sizing] core other share switch threshold
+    foreach record $starved {
+        lassign $record starved_core starved_other starved_share starved_switch starved_threshold
+        if {$core eq $starved_core && $other eq $starved_other && $share <= $starved_share
+                && $switch <= $starved_switch && $threshold >= $starved_threshold} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Identity of a sizing for the search, without what is computed from it
+proc platiq::size::Key {sizing} {
+    return [list [dict get $sizing input] [dict get $sizing feedback] [dict get $sizing load] \
+        [dict get $sizing window_high_v] [dict remove [dict get $sizing plan] mends]]
+}
+
+# Sizings that may meet the rows that one missed: the mends of Mend for
+# the binding rows, the next threshold when a lit figure or the 4-PAM
+# spacing misses, and the next wider load or switched loads when the offset
+# misses. Each changes one step along one axis.
+proc platiq::size::Successors {sizing failed targets choices} {
+    set next {}
+    set figures {}
+    set lit 0
+    foreach failure $failed {
+        lassign $failure name value bound where
+        if {$name ne "model" && $value ne ""} {
+            lappend figures [dict get $targets $name figure]
+            if {[lindex $where 1] eq "lit"} {
+                set lit 1
+            }
+        }
+    }
+    set bare [dict remove $sizing switches result area_um2]
+
+    if {[dict get $sizing plan mends] < 3} {
+        set mended [Mend $bare $failed $targets]
+        if {$mended ne ""} {
+            dict set mended plan mends [expr {[dict get $sizing plan mends] + 1}]
+            lappend next $mended
+        }
+    }
+    set thresholds [dict get $choices search window_high_v]
+    set index [dict get $sizing plan threshold]
+    if {($lit || "pam4.level_error_pct" in $figures) && $index + 1 < [llength $thresholds]} {
+        set other $bare
+        dict set other plan threshold [incr index]
+        dict set other window_high_v [lindex $thresholds $index]
+        lappend next $other
+    }
+    if {"mc.offset_mv" in $figures} {
+        foreach role {load switched_load} {
+            set widths [dict get $choices resistors $role w]
+            set index [dict get $sizing plan widths $role]
+            if {$index + 1 < [llength $widths]} {
+                set other $bare
+                dict set other plan widths $role [incr index]
+                set width [lindex $widths $index]
+                if {$role eq "load"} {
+                    dict set other load w $width
+                } else {
+                    dict set other plan parts switched_load w $width
+                }
+                lappend next $other
+            }
+        }
+    }
+    return $next
+}
+
+# The costly rows
+
+# Offset, input range and 4-PAM spacing of a sizing that meets the binding
+# rows, added to its result: the offset at every setting at the typical
+# corner, then the range and the 4-PAM figure at every corner. The offset
+# costs a few lookups and the others some hundreds of solves, so a sizing
+# that misses the offset row gets no range or 4-PAM figure.
+proc platiq::size::Costly {sizing result corners typical targets} {
+    variable nmos
+    set switches [dict get $sizing switches]
+    if {[catch {
+        Use $nmos [dict get $typical condition]
+        set offsets [Offsets $sizing $typical $switches]
+        dict set result corners [dict get $typical name] offset_setting_mv $offsets
+        dict set result corners [dict get $typical name] offset_mv [tcl::mathfunc::max {*}$offsets]
+        set result [Summary $result]
+        set offset [dict filter $targets script {name target} {expr {[dict get $target key] eq "offset_mv"}}]
+        if {[llength [failures $result $offset]] == 0} {
+            dict for {name corner} $corners {
+                Use $nmos [dict get $corner condition]
+                set figures [dict get $result corners $name]
+                dict set figures reach_ua [Reach $sizing $corner $switches]
+                dict set figures pam4_pct [Pam4 $sizing $corner $switches [dict get $figures edges_ua]]
+                dict set result corners $name $figures
+            }
+        }
+    } message]} {
+        dict set result error $message
+        return $result
+    }
+    return [Summary $result]
+}
+
+# Reach of the lowest gain setting in uA: half the photocurrent at which the
+# chord transimpedance from the dark first leaves the 1 dB band around the
+# small-signal transimpedance, as the range bench reads it. The lowest
+# setting reaches furthest, because its output moves least. The small-signal
+# figure is the DC solution's own slope over the first 1 uA, because the
+# switches' chord and 1/gds differ near zero current. A current at which the
+# half has no bias point counts as outside the band. The search stops at
+# 2 mA, so a reach of 1000 uA means at least that.
+proc platiq::size::Reach {sizing corner switches} {
+    variable settings
+    set setting [lindex $settings end]
+    lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
+    set reference [dict get $dark vout]
+    set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
+    set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
+    set top 2e-3
+    if {[Inside $sizing $corner $setting $top $switches $slope $reference]} {
+        return 1000.0
+    }
+    set low 0.0
+    set high $top
+    for {set step 0} {$step < 16} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[Inside $sizing $corner $setting $middle $switches $slope $reference]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 4 * 1e6}]
+}
+
+proc platiq::size::Inside {sizing corner setting current switches slope reference} {
+    if {[catch {Operating $sizing $corner $setting $current {} $switches} solved]} {
+        if {[string match "*no bias*" $solved]} {
+            return 0
+        }
+        error $solved
+    }
+    set vout [dict get [lindex $solved 0] vout]
+    set chord [expr {($vout - $reference) / $current}]
+    return [expr {$chord > 0 && abs(20 * log10($chord / $slope)) <= 1}]
+}
+
+# Largest deviation in % of a 4-PAM level step from the mean step, for
+# averages up to 300 uA on a 25 uA grid and at every step-down edge up to
+# 300 uA, each at the setting that the loop holds there, as the pam4 bench
+# reads it: four levels from the dark to twice the average, against the
+# dummy half in the dark at the same setting.
+proc platiq::size::Pam4 {sizing corner switches edges} {
+    set averages {}
+    for {set average 25} {$average <= 300} {incr average 25} {
+        lappend averages [expr {double($average)}]
+    }
+    foreach edge $edges {
+        if {$edge <= 300} {
+            lappend averages $edge
+        }
+    }
+    set worst 0.0
+    set darks {}
+    foreach average $averages {
+        set setting 0
+        foreach edge $edges {
+            incr setting [expr {$average > $edge}]
+        }
+        if {![dict exists $darks $setting]} {
+            dict set darks $setting [Operating $sizing $corner $setting 0 {} $switches]
+        }
+        lassign [dict get $darks $setting] dark closed
+        set levels [list [dict get $dark vout]]
+        foreach fraction {2 4 6} {
+            set current [expr {$average * $fraction / 3.0 * 1e-6}]
+            lappend levels [dict get [lindex [Operating $sizing $corner $setting $current {} $closed] 0] vout]
+        }
+        set mean [expr {([lindex $levels 3] - [lindex $levels 0]) / 3.0}]
+        set spread 0.0
+        for {set k 0} {$k < 3} {incr k} {
+            set spread [expr {max($spread, abs([lindex $levels $k+1] - [lindex $levels $k] - $mean))}]
+        }
+        set worst [expr {max($worst, 100 * $spread / $mean)}]
+    }
+    return $worst
+}
+
+# Three sigma of the differential offset in mV at every setting, in the
+# dark, from the kit's mismatch parameters with each setting's own bias
+proc platiq::size::Offsets {sizing corner switches} {
+    variable nmos
+    variable settings
+    set condition [dict get $corner condition]
+    set length [dict get $sizing input l]
+    set offsets {}
+    foreach setting $settings {
+        Use $nmos $condition
+        lassign [Operating $sizing $corner $setting 0 {} $switches] half closed
+        set slope [platiq::offset::length_slope $condition $length [dict get $half vin] [dict get $half vout] 0]
+        set bias [dict create id [dict get $half id] gm [dict get $half gm] gds [dict get $half gds] slope $slope]
+        set hand [platiq::offset::sigma $sizing $setting $bias [dict get $closed load] $corner]
+        lappend offsets [expr {3 * [dict get $hand sigma_mv]}]
+    }
+    return $offsets
+}
+
+# Winner when no candidate meets every costly row: a stretch row that no
+# candidate meets is set aside with its best figure, and the least area
+# that meets the rest wins. When no candidate meets the rest together, the
+# last of them in the limits file's order is set aside next.
+proc platiq::size::Fallback {passers costly targets} {
+    set held {}
+    set aside {}
+    dict for {name target} $costly {
+        set met 0
+        foreach candidate $passers {
+            if {[Holds $candidate $name $costly]} {
+                set met 1
+                break
+            }
+        }
+        if {$met} {
+            lappend held $name
+        } elseif {[dict get $target stretch]} {
+            dict set aside $name [Best $passers $name $costly]
+        } else {
+            error "no candidate that meets the binding rows meets $name; the best is\
+                [lindex [Best $passers $name $costly] 0] [dict get $target unit]"
+        }
+    }
+    while {1} {
+        foreach candidate $passers {
+            set ok 1
+            foreach name $held {
+                if {![Holds $candidate $name $costly]} {
+                    set ok 0
+                    break
+                }
+            }
+            if {$ok} {
+                return [list $candidate $aside]
+            }
+        }
+        set name [lindex $held end]
+        set held [lrange $held 0 end-1]
+        set holding {}
+        foreach candidate $passers {
+            set ok 1
+            foreach other $held {
+                set ok [expr {$ok && [Holds $candidate $other $costly]}]
+            }
+            if {$ok} {
+                lappend holding $candidate
+            }
+        }
+        dict set aside $name [Best $holding $name $costly]
+    }
+}
+
+proc platiq::size::Holds {candidate name targets} {
+    foreach failure [failures [dict get $candidate result] $targets] {
+        if {[lindex $failure 0] in [list $name model]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Best worst-case figure of a row over the candidates, with its corner and
+# the candidate's area, as {value where area}
+proc platiq::size::Best {passers name targets} {
+    set target [dict get $targets $name]
+    set best {}
+    foreach candidate $passers {
+        set result [dict get $candidate result]
+        if {[dict exists $result error]} {
+            continue
+        }
+        lassign [dict get $result worst [dict get $target key]] value where
+        if {$value eq ""} {
+            continue
+        }
+        if {$best eq "" || ([dict get $target sense] eq "min" ? $value > [lindex $best 0] : $value < [lindex $best 0])} {
+            set best [list $value $where [dict get $candidate area_um2]]
+        }
+    }
+    return $best
 }
 
 # End of the supported input range in uA, the input range row's limit
@@ -978,18 +1492,20 @@ proc platiq::size::Rejections {rejected} {
 }
 
 # Resistance at a corner over its drawn value, for a resistor near ohm
-proc platiq::size::Ratio {ohm width corner} {
-    set kind [platiq::kit::default_resistor]
+proc platiq::size::Ratio {ohm width corner {kind {}}} {
+    if {$kind eq ""} {
+        set kind [platiq::kit::default_resistor]
+    }
     return [expr {[platiq::kit::resistor_ohm $kind $ohm $width [dict get $corner res] [dict get $corner temp]] / double($ohm)}]
 }
 
-proc platiq::size::Starts {choices corners typical} {
+# Load resistance times device width for each length and gm/ID, at the
+# dark bias at tt
+proc platiq::size::Starts {choices typical} {
     variable nmos
-    set width [dict get $choices resistor_w]
     set vdd [dict get $typical vdd]
     set starts {}
     set rejected {}
-
     Use $nmos [dict get $typical condition]
     foreach length [dict get $choices search lengths] {
         foreach gm_id [dict get $choices search gm_id] {
@@ -1004,13 +1520,18 @@ proc platiq::size::Starts {choices corners typical} {
                 lappend rejected [list $length $gm_id $message]
                 continue
             }
-            # load resistance times device width, in Ohm um
             set product [expr {($vdd - $vds) / [dict get $point id_density]}]
             lappend starts [dict create length $length gm_id $gm_id product $product per_um {}]
         }
     }
+    return [dict create starts $starts rejected $rejected]
+}
 
-    # Dark bias per um of width at every corner
+# Dark bias per um of width at every corner, with the load part's kind and
+# width at that corner
+proc platiq::size::PerUm {starts corners load} {
+    variable nmos
+    set rejected {}
     set conditions {}
     dict for {name corner} $corners {
         dict lappend conditions [dict get $corner condition] $name
@@ -1022,10 +1543,11 @@ proc platiq::size::Starts {choices corners typical} {
             if {[catch {
                 foreach name $names {
                     set corner [dict get $corners $name]
-                    set load [expr {1.0 / ([dict get $start product] * [Ratio 2000 $width $corner])}]
-                    lassign [Bias [dict get $start length] 1.0 1e9 $load [dict get $corner vdd] 0] vin
+                    set ratio [Ratio 2000 [dict get $load w] $corner [dict get $load kind]]
+                    set conductance [expr {1.0 / ([dict get $start product] * $ratio)}]
+                    lassign [Bias [dict get $start length] 1.0 1e9 $conductance [dict get $corner vdd] 0] vin
                     set point [platiq::tables::lookup [dict get $start length] $vin $vin 0 1.0]
-                    dict set start per_um $name [dict merge $point [dict create load $load]]
+                    dict set start per_um $name [dict merge $point [dict create load $conductance]]
                 }
             } message]} {
                 lappend rejected [list [dict get $start length] [dict get $start gm_id] $message]
@@ -1043,14 +1565,15 @@ proc platiq::size::Starts {choices corners typical} {
 # the bandwidth and peaking bounds at the high-resistor corners, with the
 # gate and Miller capacitance of that width in C_T. Rfb loads the amplifier,
 # so the two are repeated until C_T settles.
-proc platiq::size::Settle {start choices corners targets} {
+proc platiq::size::Settle {start choices corners targets feedback} {
     set zt [expr {10 ** ([dict get [Target $targets ac.zt_dbohm] bound] / 20.0)}]
     set bounds [dict create \
         bandwidth [expr {[dict get [Target $targets ac.bw_mhz] bound] * 1e6}] \
         peaking [dict get [Target $targets ac.peaking_db] bound] \
         cpd [platiq::design::photodiode_cap $choices] \
         cload [expr {[dict get $choices output_load_ff] * 1e-15}]]
-    set resistor_w [dict get $choices resistor_w]
+    set resistor_w [dict get $feedback w]
+    set kind [dict get $feedback kind]
     set settle [expr {[dict get $choices search settle_percent] / 100.0}]
 
     set low {}
@@ -1073,7 +1596,7 @@ proc platiq::size::Settle {start choices corners targets} {
         # Rfb from the Zt bound at each low-resistor corner
         set needed 0.0
         foreach name $low {
-            set ratio [Ratio 5000 $resistor_w [dict get $corners $name]]
+            set ratio [Ratio 5000 $resistor_w [dict get $corners $name] $kind]
             set a0 [Gain [dict get $start per_um $name] $width [expr {$rfb * $ratio}]]
             set needed [expr {max($needed, $zt / ($ratio * $a0 / ($a0 + 1)))}]
         }
@@ -1082,12 +1605,12 @@ proc platiq::size::Settle {start choices corners targets} {
         # least width for the bandwidth at each high-resistor corner
         set widest 0.0
         foreach name $high {
-            set rf [expr {$rfb * [Ratio 5000 $resistor_w [dict get $corners $name]]}]
+            set rf [expr {$rfb * [Ratio 5000 $resistor_w [dict get $corners $name] $kind]}]
             set widest [expr {max($widest, [LeastWidth [dict get $start per_um $name] $rf $bounds $name])}]
         }
         set largest 0.0
         foreach name $high {
-            set rf [expr {$rfb * [Ratio 5000 $resistor_w [dict get $corners $name]]}]
+            set rf [expr {$rfb * [Ratio 5000 $resistor_w [dict get $corners $name] $kind]}]
             set largest [expr {max($largest, [lindex [Loop [dict get $start per_um $name] $widest $rf $bounds] 2])}]
         }
         if {$ct > 0 && abs($largest - $ct) / $ct < $settle && abs($widest - $width) / $width < $settle} {
@@ -1156,35 +1679,183 @@ proc platiq::size::LeastWidth {per_um rf bounds corner} {
 }
 
 # Sizings for one settled start: each finger width, with the least number
-# of units that reaches the width and extra_units more
-proc platiq::size::Candidates {sized choices step} {
+# of units that reaches the width and extra_units more. The taps, the
+# switched loads and the threshold come later, from Variants.
+proc platiq::size::Candidates {sized choices step feedback load} {
     set fingers [dict get $choices input ng]
-    set resistor_w [dict get $choices resistor_w]
+    set least_width [expr {max([dict get $sized width], [WindowWidth $sized $choices $step])}]
     set result {}
     foreach finger [dict get $choices search finger_um] {
         set unit [expr {$fingers * $finger}]
-        set least [expr {max(1, int(ceil([dict get $sized width] / $unit - 1e-9)))}]
+        set least [expr {max(1, int(ceil($least_width / $unit - 1e-9)))}]
         for {set units $least} {$units <= $least + [dict get $choices search extra_units]} {incr units} {
             set width [expr {$unit * $units}]
             set sizing [dict create \
                 cell [dict get $choices cell] \
                 input [dict create w [Clean $unit] l [dict get $sized length] ng $fingers m $units] \
-                feedback [dict create ohm [expr {int(ceil([dict get $sized feedback] / 10.0) * 10)}] w $resistor_w] \
-                load [dict create ohm [expr {int(round([dict get $sized product] / $width))}] w $resistor_w] \
+                feedback [dict merge $feedback [dict create ohm [expr {int(ceil([dict get $sized feedback] / 10.0) * 10)}]]] \
+                load [dict merge $load [dict create ohm [expr {int(round([dict get $sized product] / $width))}]]] \
                 taps {} \
                 inverter [dict get $choices inverter] \
                 photodiode [dict get $choices photodiode] \
                 output_load_ff [dict get $choices output_load_ff] \
-                window_high_v [dict get $choices window_high_v] \
+                window_high_v {} \
                 detector_offset_v [dict get $choices detector_offset_v] \
                 range_end_ua [dict get $choices range_end_ua] \
                 chosen [dict create length [dict get $sized length] gm_id [dict get $sized gm_id] \
                     finger_um $finger units $units unit_um [Clean $unit]] \
-                plan [dict create product [dict get $sized product] step $step taps [dict get $choices taps]]]
+                plan [dict create product [dict get $sized product] step $step taps [dict get $choices taps] mends 0]]
             lappend result $sizing
         }
     }
     return $result
+}
+
+# A core with enough units to hold the second tap's window at tt and at the
+# lowest supply, with the most load current and the least step that any
+# variant gives. A core that runs out of bias there is given half as many
+# units again, at most three times, because every variant of it would fail
+# the same way.
+proc platiq::size::Screen {core choices corners typical} {
+    variable nmos
+    set best [dict create \
+        share [tcl::mathfunc::max {*}[dict get $choices search load_share]] \
+        switch_um [tcl::mathfunc::max {*}[dict get $choices search load_switch_um]] \
+        threshold [tcl::mathfunc::min {*}[dict get $choices search window_high_v]]]
+    set weights {}
+    set drop Inf
+    foreach profile [dict get $choices search step_weights] {
+        set total [expr {[tcl::mathop::+ {*}$profile] / 3.0}]
+        set sum [expr {([lindex $profile 0] + [lindex $profile 1]) / $total}]
+        if {$sum < $drop} {
+            set drop $sum
+            set weights $profile
+        }
+    }
+    set names [list [dict get $typical name]]
+    set lowest {}
+    dict for {name corner} $corners {
+        if {$lowest eq "" || [dict get $corner vdd] < [dict get $corners $lowest vdd]} {
+            set lowest $name
+        }
+    }
+    if {$lowest ni $names} {
+        lappend names $lowest
+    }
+
+    for {set round 0} {$round <= 3} {incr round} {
+        set variant [lindex [lindex [Variants $core $choices] 0 1] 0]
+        set rules [dict get $choices taps loadswitch]
+        dict set variant plan share [dict get $best share]
+        dict set variant plan loadswitch [dict create w [dict get $best switch_um] l [dict get $rules l] \
+            ng [expr {int(ceil([dict get $best switch_um] / double([dict get $rules finger_um]) - 1e-9))}] m 1]
+        dict set variant plan weights $weights
+        dict set variant window_high_v [dict get $best threshold]
+        set variant [lindex [prepare [list $variant] $typical 1] 0]
+        if {[dict exists $variant prepare_error]} {
+            error [dict get $variant prepare_error]
+        }
+        set threshold [expr {[dict get $best threshold] + [dict get $variant detector_offset_v]}]
+        set starved ""
+        foreach name $names {
+            set corner [dict get $corners $name]
+            Use $nmos [dict get $corner condition]
+            set switches [dict get $variant switches]
+            lassign [Operating $variant $corner 2 0 {} $switches] dark switches
+            if {[catch {Edge $variant $corner 2 $dark $switches $threshold} message]} {
+                if {![string match "*no bias point*" $message]} {
+                    error $message
+                }
+                set starved $message
+                break
+            }
+        }
+        if {$starved eq ""} {
+            return $core
+        }
+        set units [dict get $core input m]
+        set core [Units $core [expr {$units + max(1, $units / 2)}]]
+    }
+    error "[dict get $core input m] units still starve: $starved"
+}
+
+# Least width at which the input device can carry the top of the second
+# tap's window at tt. There the photocurrent is at least the lowest
+# threshold over that setting's small-signal Zt, and the load current is at
+# most the dark current with every switched load of the largest share, so a
+# narrower device runs out of bias before its edge whatever the taps.
+proc platiq::size::WindowWidth {sized choices step} {
+    set typical [dict get $sized typical]
+    set per_um [dict get $sized per_um $typical]
+    set threshold [expr {[tcl::mathfunc::min {*}[dict get $choices search window_high_v]]
+        + [dict get $choices detector_offset_v]}]
+    set drop Inf
+    foreach weights [dict get $choices search step_weights] {
+        set total [expr {[tcl::mathop::+ {*}$weights] / 3.0}]
+        set drop [expr {min($drop, $step * ([lindex $weights 0] + [lindex $weights 1]) / $total)}]
+    }
+    set share [tcl::mathfunc::max {*}[dict get $choices search load_share]]
+    set rfb [dict get $sized feedback]
+    set a0 [Gain $per_um [dict get $sized width] $rfb]
+    set zt [expr {$rfb * $a0 / ($a0 + 1) / 10 ** ($drop / 20.0)}]
+    return [expr {$threshold / $zt / ([dict get $per_um id] * (1 + 2 * $share))}]
+}
+
+# Every combination of switched-load share, load switch, step weights and
+# the kinds of the tap and switched-load resistors for one sizing, each at
+# the narrowest width of its role and the first threshold. Returns groups
+# that differ only where the area floor does not look (step weights and the
+# tap resistors' kind), each as {floor sizings}.
+proc platiq::size::Variants {sizing choices} {
+    set rules [dict get $choices taps loadswitch]
+    set groups {}
+    foreach share [dict get $choices search load_share] {
+        foreach switch_um [dict get $choices search load_switch_um] {
+            set count [expr {int(ceil($switch_um / double([dict get $rules finger_um]) - 1e-9))}]
+            set loadswitch [dict create w $switch_um l [dict get $rules l] ng $count m 1]
+            foreach switched [dict get $choices resistors switched_load kinds] {
+                set group {}
+                foreach weights [dict get $choices search step_weights] {
+                    foreach tap [dict get $choices resistors tap kinds] {
+                        set variant $sizing
+                        dict set variant plan share $share
+                        dict set variant plan loadswitch $loadswitch
+                        dict set variant plan weights $weights
+                        dict set variant plan parts tap [dict create kind $tap w [lindex [dict get $choices resistors tap w] 0]]
+                        dict set variant plan parts switched_load [dict create kind $switched \
+                            w [lindex [dict get $choices resistors switched_load w] 0]]
+                        dict set variant plan widths {load 0 switched_load 0}
+                        dict set variant plan threshold 0
+                        dict set variant window_high_v [lindex [dict get $choices search window_high_v] 0]
+                        dict set variant chosen load_share $share
+                        dict set variant chosen load_switch_um $switch_um
+                        dict set variant chosen step_weights $weights
+                        lappend group $variant
+                    }
+                }
+                lappend groups [list [Floor [LoadTaps [lindex $group 0]]] $group]
+            }
+        }
+    }
+    return $groups
+}
+
+# Least area that any sizing of a group can have before its taps are sized:
+# each tap's feedback resistor 0.02 um long and its switches one finger of
+# the smallest width
+proc platiq::size::Floor {sizing} {
+    foreach tap {1 2 3} {
+        set part [dict get $sizing taps $tap feedback]
+        set kind [dict get $part kind]
+        set width [dict get $part w]
+        dict set sizing taps $tap feedback ohm [expr {[platiq::kit::head_resistance $kind $width]
+            + [platiq::kit::sheet_resistance $kind typ] * 0.02 / [platiq::kit::resistor_width $kind $width]}]
+        foreach kind {nswitch pswitch} {
+            set rule [dict get $sizing plan taps $kind]
+            dict set sizing taps $tap $kind [dict create w 0.15 l [dict get $rule l] ng 1 m 1]
+        }
+    }
+    return [area $sizing]
 }
 
 proc platiq::size::Clean {value} {
@@ -1320,15 +1991,15 @@ proc platiq::size::prepare {sizings typical {taps 0}} {
 
 # Switched loads and load switches, before the tap resistors are known
 proc platiq::size::LoadTaps {sizing} {
-    set rules [dict get $sizing plan taps]
-    set share [dict get $rules load_share]
-    set load [dict get $sizing load]
+    set plan [dict get $sizing plan]
+    set switched [dict get $plan parts switched_load]
+    set ohm [expr {int(round([dict get $sizing load ohm] / [dict get $plan share]))}]
     foreach tap {1 2 3} {
         dict set sizing taps $tap [dict create \
-            feedback [dict create ohm [dict get $sizing feedback ohm] w [dict get $load w]] \
+            feedback [dict merge [dict get $plan parts tap] [dict create ohm [dict get $sizing feedback ohm]]] \
             nswitch {} pswitch {} \
-            load [dict create ohm [expr {int(round([dict get $load ohm] / $share))}] w [dict get $load w]] \
-            loadswitch [dict get $rules loadswitch]]
+            load [dict merge $switched [dict create ohm $ohm]] \
+            loadswitch [dict get $plan loadswitch]]
     }
     return $sizing
 }
@@ -1373,8 +2044,12 @@ proc platiq::size::SizeTaps {sizing typical step} {
     set vdd [dict get $typical vdd]
     set zt0 [dict get [Half $sizing [dict get $sizing switches] $typical 0 0] zt_ohm]
     set previous [lindex [Network $sizing [dict get $sizing switches] $typical 0] 0]
-    foreach tap {1 2 3} {
-        set target [expr {$zt0 / 10 ** ($tap * $step / 20.0)}]
+    set weights [dict get $sizing plan weights]
+    set total [expr {[tcl::mathop::+ {*}$weights] / 3.0}]
+    set down 0.0
+    foreach tap {1 2 3} weight $weights {
+        set down [expr {$down + $step * $weight / $total}]
+        set target [expr {$zt0 / 10 ** ($down / 20.0)}]
         set half [Half $sizing [dict get $sizing switches] $typical $tap 0]
         set input [dict get $sizing input]
         set point [platiq::tables::lookup [dict get $input l] [dict get $half vin] [dict get $half vout] 0 [Width $input]]
@@ -1383,7 +2058,7 @@ proc platiq::size::SizeTaps {sizing typical step} {
         set g0 [expr {$load + [dict get $point gds]}]
         set rf [expr {($target * ($g0 + $gm) + sqrt(($target * ($g0 + $gm)) ** 2 + 4 * $gm * $target)) / (2 * $gm)}]
         if {$rf >= $previous} {
-            error "tap $tap needs no path for a [format %.2f $step] dB step"
+            error "tap $tap needs no path for a [format %.2f [expr {$step * $weight / $total}]] dB step"
         }
         set path [expr {1.0 / (1.0 / $rf - 1.0 / $previous)}]
 
@@ -1435,9 +2110,13 @@ proc platiq::size::text {cell outcome targets} {
     set result [dict get $outcome result]
     set lines [list \
         "# Written by bin/platiq size $cell from designs/$cell/design.tcl, signoff/$cell.limits.toml and the gm/ID tables; do not edit" \
-        [format "# Least area of %d candidates that meet every row with margin, out of %d evaluated" \
-            [dict get $outcome passing] [dict get $outcome evaluated]] \
-        "" "set design \{" "    cell $cell" ""]
+        [format "# Least area that meets %s with margin, found after %d evaluations in area order" \
+            [expr {[dict size [dict get $outcome aside]] ? "the binding rows and every row that a candidate met" : "every row"}] \
+            [dict get $outcome evaluated]]]
+    foreach line [Notes $outcome $targets] {
+        lappend lines "# [string toupper [string index $line 0]][string range $line 1 end]"
+    }
+    lappend lines "" "set design \{" "    cell $cell" ""
     foreach key {input feedback load} {
         lappend lines "    $key \{[dict get $sizing $key]\}"
     }
@@ -1474,8 +2153,11 @@ proc platiq::size::text {cell outcome targets} {
         foreach key {edges_ua zt_setting_dbohm idd_setting_ma} {
             lappend lines "            $key \{[lmap value [dict get $figures $key] {Round $value}]\}"
         }
-        foreach key {gain_range_db bw_worst_tap_mhz peaking_worst_tap_db} {
+        foreach key {gain_range_db bw_worst_tap_mhz peaking_worst_tap_db reach_ua pam4_pct} {
             lappend lines "            $key [Round [dict get $figures $key]]"
+        }
+        if {[dict exists $figures offset_setting_mv]} {
+            lappend lines "            offset_setting_mv \{[lmap value [dict get $figures offset_setting_mv] {Round $value}]\}"
         }
         lappend lines "        \}"
     }

@@ -16,7 +16,7 @@ The TIA is two identical common-source shunt-feedback stages, one for the signal
 
 Each half has three more feedback paths, each an rppd in series with a CMOS transmission gate. The resistor sits on the input side and the gate on the output side, where the node moves between about 0.9 V and 1.6 V with the average photocurrent. A thermometer code on `t1` to `t3` closes them one by one, and three inverters in the cell make the gate complements `t1_b` to `t3_b` for both halves.
 
-The photocurrent is drawn through the load and comes out of the input device's current. Closing a feedback tap lowers the output excursion but does not give the device more current, so each tap also closes a switched load, an rppd from the output to an sg13_hv_pmos switch to vdd, driven by the same `tk_b`. Each switched load adds 0.32 of the main load's conductance (`load_share` in the design file). We chose switched loads over a DC cancellation source at `inp`, because a cancellation loop driven from the averaged output would remove the very level that the AGC window reads.
+The photocurrent is drawn through the load and comes out of the input device's current. Closing a feedback tap lowers the output excursion but does not give the device more current, so each tap also closes a switched load, a resistor from the output to an sg13_hv_pmos switch to vdd, driven by the same `tk_b`. Each switched load adds a share of the main load's conductance, which the sizer picks from `load_share` in the design file. We chose switched loads over a DC cancellation source at `inp`, because a cancellation loop driven from the averaged output would remove the very level that the AGC window reads.
 
 ## How the sizer works
 
@@ -39,14 +39,19 @@ The search works through the channel lengths and gm/ID values listed in the desi
 1. At tt, `platiq bias` gives the gate voltage and current density for the gm/ID with the drain at the gate voltage, which is the dark bias. That fixes the product of load resistance and device width.
 2. At every corner the dark bias per um of width is solved with that product, scaled by the corner's resistors.
 3. Rfb is the least value that meets the Zt row, with its margin, at both low-resistor corners (slow_lowr and fast, DR1). The width is the least whose exact response meets the bandwidth and peaking rows at both high-resistor corners (slow and fast_highr). Rfb loads the amplifier, so the two are repeated until C_T changes by less than 0.1%. A start that no width can serve is rejected with the bandwidth it reached and the one that equation 6.4 gives.
-4. The width becomes 2-finger units of each finger width in the design file, in the least number of units and one more. The load resistor follows from the product.
-5. The taps are sized at tt in the dark, where no current flows in the feedback paths, so that each step is a third of the gain-range row with its margin. Each tap's nmos switch takes 20% of its path's resistance, and its pmos is twice as wide.
-6. Every candidate is evaluated at the five corners and the four gain settings, in the dark and at the step-down edge of each setting (DR3, DR15, see Window edges below), and the supply current at 3.3 V. A candidate that misses only Zt gets a larger Rfb, one that misses bandwidth gets more units, and one that misses the gain range gets larger tap steps. One whose setting runs out of bias before its edge gets half as many units again, because more current is what it lacks. It is then evaluated again, at most three times.
-7. Of the candidates that meet every row with margin, the one with the least estimated area wins. The estimate follows the floorplan of `layout/tia.py`, so it gives the drawn cell's bounding box.
+4. The width becomes 2-finger units of each finger width in the design file, in the least number of units and one more. The load resistor follows from the product. A width that cannot carry the top of the second tap's window at tt (the lowest VH over that setting's small-signal Zt, against the dark current with every switched load of the largest share) is raised to that width first. Each such core is then screened on the edge of setting 2 at tt and at the lowest supply, with the most load current and the least step that any variant gives, and gets half as many units again, at most three times, if it still runs out of bias there.
+5. Each core is crossed with every switched-load share, load switch width, set of step weights and kind of the tap and switched-load resistors in the design file. The resistors start at the narrowest width listed for their role, the kit's minimum of 0.5 um.
+6. The taps are sized at tt in the dark, where no current flows in the feedback paths, so that the three steps add up to the gain-range row with its margin and 0.8 dB more, split by the step weights. The extra covers the switches' higher resistance at the slow corners, which took up to 0.7 dB off the range. Each tap's nmos switch takes 20% of its path's resistance, and its pmos is twice as wide.
+7. The candidates are walked in order of drawn area (DR19). Each is judged on the binding rows, and on the stretch rows that are met today (gain range, bandwidth and peaking at every tap), at the five corners and the four gain settings, in the dark and at the step-down edge of each setting (DR3, DR15, see Window edges below), and on the supply current at 3.3 V. The corners go in order of supply, lowest first, and the judgement stops at the first corner after which a row fails. A candidate that misses Zt gets a larger Rfb, one that misses bandwidth gets more units, one that misses the gain range gets larger steps, and one whose setting runs out of bias before its edge gets half as many units again, each at most three times. One that misses a lit figure or the 4-PAM spacing is also tried at the next lower VH in the list, and one that misses the offset with the next wider main load or switched loads. Each of these enters the walk at its own area.
+8. A candidate that meets the binding rows gets the costly rows. The offset comes first, at every setting at tt from the kit's mismatch parameters (the hand calculation of `bin/platiq check-offset`, with the bias from the tables). Only if it meets the offset row does it get the input range and the 4-PAM spacing at every corner, from the sizer's own DC solution of each half at the loop's edges. The first candidate that meets every row has the least area of all.
 
-The margins are 0.5 dB on Zt and peaking, 12% on bandwidth, 10% on noise, 5% on supply current and 0.3 dB on the gain range. The bandwidth margin covers the sizer's own error (the exact response reads 4% to 6% high against ngspice) and the wiring added by extraction. If no candidate meets every row, the sizer names the candidate that came closest and each row it missed, with the value, the corner and the shortfall, and it writes nothing.
+The margins are 0.5 dB on Zt and peaking, 12% on bandwidth, 10% on noise, 5% on supply current, 0.3 dB on the gain range, 5% on the input range, 10% on the 4-PAM spacing and 20% on the offset. The bandwidth margin covers the sizer's own error (the exact response reads 4% to 6% high against ngspice) and the wiring added by extraction. The offset margin is wide because signoff judges 30 samples, whose three sigma scatters by about 13% around its true value. If no candidate meets the binding rows, the sizer names the candidate that came closest and each row it missed, with the value, the corner and the shortfall, and it writes nothing.
 
-The search is bounded by a count of candidates (400). With the design file's ranges it evaluates 156 candidates, of which 64 meet every row and 12 have no prediction at some corner, because a setting runs out of bias before it reaches its edge even after mending.
+The walk stops at a count of evaluations (200 in the design file). When it stops without a candidate that meets every row, a stretch row that no evaluated candidate met is set aside with its best figure, and the least area that meets the binding rows and the other rows wins. The sizing file and the sizer's output say which rows were set aside and how much of the queue was left.
+
+A candidate that runs out of bias before one of its edges also passes over every later candidate with the same core and taps, no larger share, no wider load switch and no higher VH, because each of those draws less current where it needs more.
+
+The input range is the reach of setting 3, half the photocurrent at which its chord transimpedance from the dark first leaves the 1 dB band around its slope over the first 1 uA, as the `range` bench reads it from its 1 mA sweep. The sizer looks up to 2 mA, so its figure is not capped at 500 uA. The 4-PAM spacing takes four levels from the dark to twice the average, for averages on a 25 uA grid and at each edge up to 300 uA, each at the setting that the loop holds there, as the `pam4` bench does. `make check-predict` compares both with ngspice at tt on the schematic, within 20% for the reach and 30% for the 4-PAM figure.
 
 Every closed switch is looked up at its own DC operating point at every corner (DR18). A half is solved with the switches' last resistances, each switch is then looked up at the voltages and the current that this gives, and the two steps repeat until no switch moves by more than 0.2%. The DC solution takes each switch's chord resistance (V/I) and the small-signal figures take 1/gds. A switched load's pmos sees its full gate drive and the drop of its branch current. A tap's transmission gate sits between the output and its resistor, so both of its devices see the output voltage, less the drop across the gate. The tables stop at a VSB of 1 V, and both devices of a gate see more than that near the top of a lit output, so there they are looked up at 1 V, which understates the gate's resistance. At slow, on setting 3 with 480 uA, the hand design's 4 um load switch is 1,918 Ohm in the sizer against 1,881 Ohm in an ngspice operating point (`size-tables-switch-1`), where a lookup at tt and 50 mV gives 1,177 Ohm, and the tap 3 gate is 560 Ohm against 543 Ohm.
 
