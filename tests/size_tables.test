@@ -113,6 +113,72 @@ test size-tables-switch-1 {load switch and tap 3 gate at slow against ngspice} -
         [expr {$load > 1.4 * [dict get $switches load 3]}]
 } -result {1 1 1}
 
+# The load switch alone, so it stays checked while the gate above is a listed miss
+test size-tables-switch-2 {load switch at slow against ngspice} -body {
+    set corner [dict get $corners slow]
+    set simulated [switch_point $hand $corner 480e-6]
+    set switches [dict get [lindex [platiq::size::prepare [list $hand] [platiq::size::typical $corners]] 0] switches]
+    platiq::tables::select sg13_hv_nmos [dict get $corner condition]
+    lassign [platiq::size::Operating $hand $corner 3 480e-6 {} $switches] half settled
+    set load [dict get $settled load 3]
+    list [expr {abs($load / [dict get $simulated load_ohm] - 1) < 0.05}] \
+        [expr {$load > 1.4 * [dict get $switches load 3]}]
+} -result {1 1}
+
+# VSB past 1 V: the gate's pmos sits about 2 V below its n-well at vdd
+
+test size-tables-body-1 {the pmos of a tap gate draws less at VSB 1.8 V than at 1 V, at every condition} -body {
+    lmap condition {tt ss ff} {
+        platiq::tables::select sg13_hv_pmos $condition
+        set currents [lmap vsb {1 1.5 1.8 2} {dict get [platiq::tables::lookup 0.4 1.5 0.1 $vsb 3.8] id}]
+        lassign $currents at1 at15 at18 at2
+        list [expr {$at18 < 0.6 * $at1}] [expr {$at1 > $at15 && $at15 > $at18 && $at18 > $at2}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test size-tables-body-2 {past the table's last VSB a lookup is refused and Body clamps to it} -body {
+    platiq::tables::select sg13_hv_pmos tt
+    set refused [catch {platiq::tables::lookup 0.4 1.5 0.1 2.0001 3.8} message]
+    set clamped [dict get [platiq::tables::lookup 0.4 1.5 0.1 [platiq::size::Body 2.5] 3.8] id]
+    list $refused $message [lmap vsb {1.8 2 2.0001 2.5} {platiq::size::Body $vsb}] \
+        [expr {$clamped == [dict get [platiq::tables::lookup 0.4 1.5 0.1 2 3.8] id]}]
+} -result {1 {VSB 2.0001 V is outside the table of sg13_hv_pmos at tt (0 to 2 V)} {1.8 2 2 2} 1}
+
+test size-tables-body-3 {Body with no table loaded, or with a garbled VSB, is an error} -body {
+    platiq::tables::select sg13_hv_pmos tt
+    set garbled [catch {platiq::size::Body high} first]
+    set platiq::tables::table {}
+    list $garbled $first [catch {platiq::size::Body 1.8} second] $second
+} -cleanup {
+    platiq::tables::select sg13_hv_nmos tt
+} -result {1 {expected floating-point number but got "high"} 1 {no gm/ID table is loaded}}
+
+# A pmos table whose VSB ends at 1 V beside the nmos table that goes to 2 V.
+# The synthetic pmos at VSG 1 V, VSD 0.5 V and VBS clamped at 1 V carries
+# 1e-4 * 1.05 * 0.8 A, and at 2 V it would be refused.
+test size-tables-body-4 {each device of a gate is clamped at its own table's last VSB, whichever was loaded before} -setup {
+    set folder [file join $scratch mixed]
+    file mkdir $folder
+    file copy [file join $cases gmid_vsb1 sg13_hv_pmos_tt.tbl] $folder
+    file link -symbolic [file join $folder sg13_hv_nmos_tt.tbl] \
+        [file join $platiq::tables::folder sg13_hv_nmos_tt.tbl]
+    set saved $platiq::tables::folder
+    set platiq::tables::folder $folder
+} -body {
+    set nswitch {w 1.9 l 0.45 ng 1 m 1}
+    set pswitch {w 10 l 1 ng 1 m 1}
+    platiq::tables::select sg13_hv_nmos tt
+    set expected [expr {0.5 / ([dict get [platiq::tables::lookup 0.45 2.8 0.5 0.5 1.9] id] + 8.4e-5)}]
+    lmap first {sg13_hv_nmos sg13_hv_pmos} {
+        platiq::tables::select $first tt
+        set chord [lindex [platiq::size::Transmission $nswitch $pswitch tt 3.3 1.0 0.5] 0]
+        expr {abs($chord / $expected - 1) < 1e-9}
+    }
+} -cleanup {
+    set platiq::tables::folder $saved
+    platiq::tables::select sg13_hv_nmos tt
+} -result {1 1}
+
 # Refusals
 
 # Sandbox whose sizer sees the project's tables and a changed design file

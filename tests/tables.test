@@ -141,6 +141,32 @@ foreach {name arguments message} {
     } -returnCodes error -result $message
 }
 
+# Axes of the loaded table
+
+test tables-axis {listed values of the loaded table} -body {
+    lmap name {lengths vsb vgs vds} {
+        set values [platiq::tables::axis $name]
+        list [llength $values] [lindex $values 0] [lindex $values end]
+    }
+} -result {{2 1 2} {2 0 1} {10 0.1 1.0} {3 0.5 1.5}}
+
+test tables-axis-unknown {an unknown axis is refused} -body {
+    platiq::tables::axis vbs
+} -returnCodes error -result {unknown table axis 'vbs' (known: lengths, vsb, vgs, vds)}
+
+test tables-axis-none {no table loaded} -body {
+    set platiq::tables::table {}
+    platiq::tables::axis vsb
+} -cleanup {
+    platiq::tables::load $table
+} -returnCodes error -result {no gm/ID table is loaded}
+
+# A table whose VSB ends at 1 V, as before the axis went to 2 V, clamps
+# the switches there and not at 2 V
+test tables-body-clamp {Body clamps at the loaded table's own last VSB} -body {
+    lmap vsb {0.4 1 1.0001 1.8 2.5} {platiq::size::Body $vsb}
+} -result {0.4 1 1 1 1}
+
 # From gm/ID to bias
 
 test tables-bias-1 {two targets, then the same two the other way round} -body {
@@ -397,15 +423,16 @@ test tables-deck-4 {unknown device and condition} -body {
         [catch {platiq::tables::sweep_deck sg13_hv_nmos hot 1 0} second] $second
 } -result {1 {kit ihp-sg13g2 has no MOS device 'sg13_lv_nmos' (known: sg13_hv_nmos, sg13_hv_pmos)} 1 {unknown table condition 'hot' (known: tt, ss, ff)}}
 
-test tables-grid {144 sweeps of 133 by 11 points} -body {
+test tables-grid {240 sweeps of 133 by 11 points, VSB up to 2 V} -body {
+    set vsb [dict get $platiq::tables::grid vsb]
     set sweeps 0
     foreach device [platiq::kit::mos_devices] {
-        incr sweeps [expr {[llength [platiq::tables::lengths $device]] * 3 * 3}]
+        incr sweeps [expr {[llength [platiq::tables::lengths $device]] * [llength $vsb] * 3}]
     }
     set vds [platiq::tables::values [dict get $platiq::tables::grid vds]]
     list $sweeps [llength [platiq::tables::values [dict get $platiq::tables::grid vgs]]] \
-        [llength $vds] [lindex $vds 0] [lindex $vds end]
-} -result {144 133 11 0.05 3.3}
+        [llength $vds] [lindex $vds 0] [lindex $vds end] $vsb
+} -result {240 133 11 0.05 3.3 {0 0.5 1 1.5 2}}
 
 # The table conditions are the process and temperature of the corners in
 # the limits file.

@@ -465,10 +465,10 @@ proc platiq::size::Settled {before after setting} {
 # the path current drops across it from the output side. A load switch is a
 # pmos with its source and gate fully on at vdd. Each gives its chord V/I
 # for the DC solution and 1/gds for small signals. The tables start at a
-# VDS of 50 mV, below which a switch is taken at 50 mV. Both devices of a
-# transmission gate can see more than the table's last VSB of 1 V (the nmos
-# source near the output, the pmos source that far below vdd), and there they
-# are looked up at 1 V, which understates the gate's resistance.
+# VDS of 50 mV, below which a switch is taken at 50 mV. Each device of a
+# transmission gate is looked up at its own VSB (the nmos source near the
+# output, the pmos source that far below vdd), clamped at its table's last
+# VSB.
 proc platiq::size::Switches {sizing corner setting half switches} {
     variable nmos
     variable pmos
@@ -506,7 +506,11 @@ proc platiq::size::Transmission {nswitch pswitch condition vdd vout drop} {
     variable nmos
     variable pmos
     set source [expr {$vout - $drop}]
+
+    # Body clamps at the loaded table's last VSB, so each device's table is selected first
+    Use $nmos $condition
     lassign [Chord $nmos $condition $nswitch [expr {min($vdd - $source, 3.3)}] $drop [Body $source]] nchord nsmall
+    Use $pmos $condition
     lassign [Chord $pmos $condition $pswitch [expr {min($vout, 3.3)}] $drop [Body [expr {$vdd - $vout}]]] pchord psmall
     return [list [expr {1.0 / (1.0 / $nchord + 1.0 / $pchord)}] [expr {1.0 / (1.0 / $nsmall + 1.0 / $psmall)}]]
 }
@@ -1342,12 +1346,12 @@ proc platiq::size::SettingBias {sizing typical setting} {
     return $vin
 }
 
-# Source-bulk voltage of a tap's nmos switch. Its source sits at the input,
-# which can rise a little above the table's last VSB of 1 V when all loads
-# are closed; there it is looked up at 1 V, which understates its
-# on-resistance by the body effect of the rest.
-proc platiq::size::Body {vin} {
-    return [expr {min($vin, 1.0)}]
+# VSB at which a switch is looked up in the loaded table. Past the table's
+# last VSB it is taken there, which understates the switch's on-resistance
+# by the body effect of the rest.
+proc platiq::size::Body {vsb} {
+    set last [lindex [platiq::tables::axis vsb] end]
+    return [expr {min($vsb, $last)}]
 }
 
 proc platiq::size::TapSwitches {sizing typical} {

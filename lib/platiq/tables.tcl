@@ -5,7 +5,7 @@ namespace eval platiq::tables {
     # voltages in V as {start stop step}
     variable grid {
         lengths {0.6 0.8 1 1.5 2 3 5}
-        vsb {0 0.5 1}
+        vsb {0 0.5 1 1.5 2}
         vgs {0 3.3 0.025}
         vds {0.05 3.3 0.325}
         width 10
@@ -503,6 +503,14 @@ proc platiq::tables::Loaded {} {
         error "no gm/ID table is loaded"
     }
     return $table
+}
+
+# Listed values of one axis of the loaded table (lengths, vsb, vgs or vds)
+proc platiq::tables::axis {name} {
+    if {$name ni {lengths vsb vgs vds}} {
+        error "unknown table axis '$name' (known: lengths, vsb, vgs, vds)"
+    }
+    return [dict get [Loaded] $name]
 }
 
 proc platiq::tables::Name {} {
