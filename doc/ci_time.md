@@ -29,6 +29,24 @@ Two settings keep the table runs this short. ngspice built with OpenMP runs two 
 
 The first TIA landing measured 44 s on eight cores and 100 s on two, before the tables. The AGC co-simulation, the slowest bench in the plan, is not built yet.
 
+## gm/ID tables to VSB 2 V
+
+From fe7ced5 on, the tables are swept at five source-bulk voltages (0 to 2 V) instead of three (0 to 1 V), so a build runs 240 sweeps instead of 144. Both grids were timed with `/usr/bin/time -v bin/platiq tables` and `/usr/bin/time -v taskset -c 0,1 bin/platiq tables`, the three-value grid with the code of 9ac66db and the five-value grid with that of fe7ced5. Each was run three times on eight cores and three times on two while other runs shared the machine, with a load average between 3.3 and 8.0. The files were measured with `ls -l`, and the resident set was read from `/proc/self/status` in one tclsh process after `platiq::tables::select` of each of the six tables, each select timed there with `clock milliseconds`.
+
+| | 0 to 1 V, 9ac66db | 0 to 2 V, fe7ced5 |
+|---|---|---|
+| sweeps | 144 | 240 |
+| wall time on eight cores | 4.6 to 5.8 s | 8.1 to 11.8 s |
+| wall time on two cores | 9.4 to 10.0 s | 14.7 to 18.5 s |
+| largest process of the build | 28 to 29 MB | 37 to 39 MB |
+| one table file | 5.12 to 5.14 MB | 8.54 to 8.56 MB |
+| six table files | 30.8 MB | 51.3 MB |
+| tclsh after selecting the first table | 59 MB | 94 MB |
+| tclsh after selecting all six | 269 MB | 444 MB |
+| reading one table | 0.34 to 0.54 s | 0.67 to 0.90 s |
+
+A table now takes about 70 MB in memory, against 42 MB before.
+
 ## Extraction
 
 The fourth run was of the commit that moved sign-off onto the klayout-pex netlist (feba941), started as above in a clean clone, alone on the machine. It took 9 min 17 s in all and its largest process stayed at 409 MB. `make pex` took 85 s. Of that, the virtual environment and its packages take about 20 s (21 s when timed alone on eight cores), and klayout-pex itself 60 to 100 s on one thread, about half of it in writing out the RC netlist. The faults group of sign-off took 95 s, because both TIA faults run `make pex` on their copies, side by side. The spec group took 102 s against 31 s for the same benches on eight cores.

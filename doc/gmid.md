@@ -12,18 +12,20 @@ These are the MOS process and temperature of the five corners in the TIA limits.
 
 ## Grid
 
-A device of 10 um in 2 fingers is swept with its source at ground. One ngspice DC sweep covers VGS against VDS at one length and one source-bulk voltage, so a table holds 24 sweeps.
+A device of 10 um in 2 fingers is swept with its source at ground. One ngspice DC sweep covers VGS against VDS at one length and one source-bulk voltage, so a table holds 40 sweeps.
 
 | axis | values |
 |---|---|
 | L | 0.45 um (0.40 um for sg13_hv_pmos), 0.6, 0.8, 1, 1.5, 2, 3 and 5 um |
-| VSB | 0, 0.5 and 1 V |
+| VSB | 0, 0.5, 1, 1.5 and 2 V |
 | VGS | 0 to 3.3 V in 25 mV steps (133 values) |
 | VDS | 0.05 to 3.3 V in 0.325 V steps (11 values) |
 
 For the pmos the gate and drain sources are turned round, so its table holds magnitudes too (VSG, VSD, VBS and a positive drain current), and the two devices read the same way.
 
-We keep VDS coarse on purpose. A full 133 by 133 grid would make about 1.6 GB of text (DR9), while the eleven values cost about 5 MB per table and 30 MB in all.
+VSB goes up to 2 V for the transmission gates of the TIA's taps. The pmos of a gate has its n-well at vdd and its source at the output, so it sits 1.77 to 2.10 V below its well at tt with setting 1 closed and 200 to 67 uA of photocurrent (ngspice operating points of the TIA netlist at 9ac66db). The sizer looks each device up at its own VSB and takes a switch past the table's last VSB at that value.
+
+We keep VDS coarse on purpose. A full 133 by 133 grid would make about 1.6 GB of text (DR9), while the eleven values cost about 8.5 MB per table and 51 MB in all (`bin/platiq tables` at fe7ced5).
 
 ## Columns
 
