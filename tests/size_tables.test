@@ -113,18 +113,6 @@ test size-tables-switch-1 {load switch and tap 3 gate at slow against ngspice} -
         [expr {$load > 1.4 * [dict get $switches load 3]}]
 } -result {1 1 1}
 
-# The load switch alone, so it stays checked while the gate above is a listed miss
-test size-tables-switch-2 {load switch at slow against ngspice} -body {
-    set corner [dict get $corners slow]
-    set simulated [switch_point $hand $corner 480e-6]
-    set switches [dict get [lindex [platiq::size::prepare [list $hand] [platiq::size::typical $corners]] 0] switches]
-    platiq::tables::select sg13_hv_nmos [dict get $corner condition]
-    lassign [platiq::size::Operating $hand $corner 3 480e-6 {} $switches] half settled
-    set load [dict get $settled load 3]
-    list [expr {abs($load / [dict get $simulated load_ohm] - 1) < 0.05}] \
-        [expr {$load > 1.4 * [dict get $switches load 3]}]
-} -result {1 1}
-
 # VSB past 1 V: the gate's pmos sits about 2 V below its n-well at vdd
 
 test size-tables-body-1 {the pmos of a tap gate draws less at VSB 1.8 V than at 1 V, at every condition} -body {
@@ -168,7 +156,11 @@ test size-tables-body-4 {each device of a gate is clamped at its own table's las
     set nswitch {w 1.9 l 0.45 ng 1 m 1}
     set pswitch {w 10 l 1 ng 1 m 1}
     platiq::tables::select sg13_hv_nmos tt
-    set expected [expr {0.5 / ([dict get [platiq::tables::lookup 0.45 2.8 0.5 0.5 1.9] id] + 8.4e-5)}]
+    # the nmos's conductance is interpolated between VDS 0.375 and 0.7 V
+    set low [expr {[dict get [platiq::tables::lookup 0.45 2.8 0.375 0.5 1.9] id] / 0.375}]
+    set high [expr {[dict get [platiq::tables::lookup 0.45 2.8 0.7 0.5 1.9] id] / 0.7}]
+    set nmos [expr {0.5 * ($low + ($high - $low) * (0.5 - 0.375) / 0.325)}]
+    set expected [expr {0.5 / ($nmos + 8.4e-5)}]
     lmap first {sg13_hv_nmos sg13_hv_pmos} {
         platiq::tables::select $first tt
         set chord [lindex [platiq::size::Transmission $nswitch $pswitch tt 3.3 1.0 0.5] 0]

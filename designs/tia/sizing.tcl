@@ -1,36 +1,36 @@
 # Written by bin/platiq size tia from designs/tia/design.tcl, signoff/tia.limits.toml and the gm/ID tables; do not edit
 # Least area that meets the binding rows and every row that a candidate met with margin, found after 200 evaluations in area order
-# The search stopped at its bound of 200 evaluations; 5595 candidates from 1834 um2 up were not evaluated
-# Input_range is met by no candidate that meets the binding rows; its best is 342 uA at slow (1815 um2), so the least area without it was taken
-# Pam4_spacing is met by no candidate that meets the binding rows; its best is 17.64 % at slow (1815 um2), so the least area without it was taken
+# The search stopped at its bound of 200 evaluations; 5588 candidates from 1839 um2 up were not evaluated
+# The row input_range is met by no candidate that meets the binding rows; its best is 240.9 uA at slow (1788 um2), so the least area without it was taken
+# The row pam4_spacing is met by no candidate that meets the binding rows; its best is 58.5 % at slow (1788 um2), so the least area without it was taken
 
 set design {
     cell tia
 
     input {w 12 l 0.45 ng 2 m 3}
-    feedback {kind rppd w 0.5 ohm 5870}
-    load {kind rppd w 0.75 ohm 3471}
+    feedback {kind rppd w 0.5 ohm 5880}
+    load {kind rppd w 0.5 ohm 4194}
 
     taps {
         1 {
-            feedback {kind rppd w 0.5 ohm 4641}
+            feedback {kind rppd w 0.5 ohm 4562}
             nswitch {w 1.85 l 0.45 ng 1 m 1}
             pswitch {w 3.7 l 0.40 ng 1 m 1}
-            load {kind rhigh w 0.75 ohm 7889}
+            load {kind rhigh w 0.75 ohm 11037}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
         2 {
-            feedback {kind rppd w 0.5 ohm 2405}
-            nswitch {w 3.7 l 0.45 ng 1 m 1}
-            pswitch {w 7.4 l 0.40 ng 2 m 1}
-            load {kind rhigh w 0.75 ohm 7889}
+            feedback {kind rppd w 0.5 ohm 2335}
+            nswitch {w 3.65 l 0.45 ng 1 m 1}
+            pswitch {w 7.3 l 0.40 ng 2 m 1}
+            load {kind rhigh w 0.75 ohm 11037}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
         3 {
-            feedback {kind rppd w 0.5 ohm 1295}
+            feedback {kind rppd w 0.5 ohm 1262}
             nswitch {w 7 l 0.45 ng 2 m 1}
             pswitch {w 12 l 0.40 ng 3 m 1}
-            load {kind rhigh w 0.75 ohm 7889}
+            load {kind rhigh w 0.75 ohm 11037}
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
     }
@@ -46,70 +46,70 @@ set design {
     detector_offset_v 0.02
     range_end_ua 500
 
-    chosen {length 0.45 gm_id 5.5 finger_um 6 units 3 unit_um 12 load_share 0.44 load_switch_um 4 step_weights {1 1 1}}
+    chosen {length 0.45 gm_id 6 finger_um 6 units 3 unit_um 12 load_share 0.38 load_switch_um 4 step_weights {1 1 1}}
 
     predicted {
-        area_um2 1797
+        area_um2 1788
         tt {
-            dark {zt_dbohm 74.14 bw_mhz 209.5 peaking_db 0 noise_na 32.02 ct_pf 1.258 a0 6.575 vin_v 0.9631 vout_v 0.9631 iph_ua 0}
-            lit {zt_dbohm 73.99 bw_mhz 188.1 peaking_db 0 noise_na 32.41 ct_pf 1.243 a0 5.809 vin_v 0.8922 vout_v 1.383 iph_ua 83.65}
-            edges_ua {83.65 175.3 380.7}
-            zt_setting_dbohm {74.14 67.68 61.21 54.73}
-            idd_setting_ma {1.346 1.812 2.262 2.697}
-            gain_range_db 19.41
-            bw_worst_tap_mhz 188.1
+            dark {zt_dbohm 74.18 bw_mhz 216.9 peaking_db 0 noise_na 32.32 ct_pf 1.259 a0 6.732 vin_v 0.9333 vout_v 0.9333 iph_ua 0}
+            lit {zt_dbohm 74.01 bw_mhz 191.3 peaking_db 0 noise_na 32.8 ct_pf 1.243 a0 5.83 vin_v 0.863 vout_v 1.353 iph_ua 83.41}
+            edges_ua {83.41 177.1 397}
+            zt_setting_dbohm {74.18 67.63 61.08 54.53}
+            idd_setting_ma {1.129 1.485 1.831 2.167}
+            gain_range_db 19.65
+            bw_worst_tap_mhz 191.3
             peaking_worst_tap_db 0
-            reach_ua 441.2
-            pam4_pct 8.392
-            offset_setting_mv {9.028 10.51 11.23 11.66}
+            reach_ua 323.5
+            pam4_pct 17.01
+            offset_setting_mv {9.984 10.4 10.63 10.79}
         }
         slow {
-            dark {zt_dbohm 74.85 bw_mhz 165 peaking_db 0 noise_na 35.5 ct_pf 1.241 a0 5.654 vin_v 0.999 vout_v 0.999 iph_ua 0}
-            lit {zt_dbohm 74.59 bw_mhz 140.3 peaking_db 0 noise_na 36.31 ct_pf 1.226 a0 4.72 vin_v 0.9131 vout_v 1.419 iph_ua 77.78}
-            edges_ua {77.78 152.8 326}
-            zt_setting_dbohm {74.85 68.77 62.48 56.05}
-            idd_setting_ma {1.184 1.579 1.959 2.327}
-            gain_range_db 18.79
-            bw_worst_tap_mhz 140.3
+            dark {zt_dbohm 74.89 bw_mhz 170.6 peaking_db 0 noise_na 35.96 ct_pf 1.242 a0 5.774 vin_v 0.9686 vout_v 0.9686 iph_ua 0}
+            lit {zt_dbohm 74.6 bw_mhz 142 peaking_db 0 noise_na 36.94 ct_pf 1.225 a0 4.705 vin_v 0.8832 vout_v 1.389 iph_ua 77.57}
+            edges_ua {77.57 155.5 348.2}
+            zt_setting_dbohm {74.89 68.74 62.38 55.91}
+            idd_setting_ma {0.9954 1.301 1.596 1.884}
+            gain_range_db 18.99
+            bw_worst_tap_mhz 142
             peaking_worst_tap_db 0
-            reach_ua 341.9
-            pam4_pct 69.26
+            reach_ua 240.9
+            pam4_pct 311.8
         }
         slow_lowr {
-            dark {zt_dbohm 73.02 bw_mhz 184.2 peaking_db 0 noise_na 37.71 ct_pf 1.237 a0 5.164 vin_v 1.033 vout_v 1.033 iph_ua 0}
-            lit {zt_dbohm 72.74 bw_mhz 156.3 peaking_db 0 noise_na 38.44 ct_pf 1.222 a0 4.294 vin_v 0.9382 vout_v 1.453 iph_ua 96.28}
-            edges_ua {96.28 183.1 382.5}
-            zt_setting_dbohm {73.02 67.18 61.03 54.71}
-            idd_setting_ma {1.417 1.972 2.501 3.007}
-            gain_range_db 18.31
-            bw_worst_tap_mhz 156.3
+            dark {zt_dbohm 73.07 bw_mhz 191.3 peaking_db 0 noise_na 38.08 ct_pf 1.238 a0 5.295 vin_v 1 vout_v 1 iph_ua 0}
+            lit {zt_dbohm 72.75 bw_mhz 158.5 peaking_db 0 noise_na 38.98 ct_pf 1.222 a0 4.289 vin_v 0.9059 vout_v 1.42 iph_ua 96.04}
+            edges_ua {96.04 186 401.9}
+            zt_setting_dbohm {73.07 67.2 61.05 54.75}
+            idd_setting_ma {1.191 1.64 2.069 2.482}
+            gain_range_db 18.32
+            bw_worst_tap_mhz 158.5
             peaking_worst_tap_db 0
-            reach_ua 444.1
-            pam4_pct 19.19
+            reach_ua 327
+            pam4_pct 26.93
         }
         fast {
-            dark {zt_dbohm 73.35 bw_mhz 269.2 peaking_db 0 noise_na 28.25 ct_pf 1.278 a0 7.697 vin_v 0.9144 vout_v 0.9144 iph_ua 0}
-            lit {zt_dbohm 73.26 bw_mhz 251.3 peaking_db 0 noise_na 28.44 ct_pf 1.263 a0 7.07 vin_v 0.8555 vout_v 1.334 iph_ua 91.12}
-            edges_ua {91.12 198.3 431.1}
-            zt_setting_dbohm {73.35 66.64 60.12 53.69}
-            idd_setting_ma {1.546 2.111 2.658 3.189}
-            gain_range_db 19.66
-            bw_worst_tap_mhz 251.3
+            dark {zt_dbohm 73.39 bw_mhz 278.6 peaking_db 0 noise_na 28.42 ct_pf 1.279 a0 7.897 vin_v 0.8857 vout_v 0.8857 iph_ua 0}
+            lit {zt_dbohm 73.29 bw_mhz 256.1 peaking_db 0 noise_na 28.66 ct_pf 1.263 a0 7.134 vin_v 0.8277 vout_v 1.306 iph_ua 90.79}
+            edges_ua {90.79 199.3 443.9}
+            zt_setting_dbohm {73.39 66.6 59.98 53.48}
+            idd_setting_ma {1.293 1.721 2.139 2.547}
+            gain_range_db 19.91
+            bw_worst_tap_mhz 256.1
             peaking_worst_tap_db 0
-            reach_ua 593.7
-            pam4_pct 1.6
+            reach_ua 457.5
+            pam4_pct 4.84
         }
         fast_highr {
-            dark {zt_dbohm 75.13 bw_mhz 239.9 peaking_db 0 noise_na 26.26 ct_pf 1.285 a0 8.384 vin_v 0.885 vout_v 0.885 iph_ua 0}
-            lit {zt_dbohm 75.05 bw_mhz 223.9 peaking_db 0 noise_na 26.48 ct_pf 1.27 a0 7.698 vin_v 0.8312 vout_v 1.305 iph_ua 74.15}
-            edges_ua {74.15 163.6 358.6}
-            zt_setting_dbohm {75.13 68.33 61.76 55.3}
-            idd_setting_ma {1.287 1.655 2.016 2.368}
-            gain_range_db 19.83
-            bw_worst_tap_mhz 223.9
+            dark {zt_dbohm 75.17 bw_mhz 246.9 peaking_db 0 noise_na 26.48 ct_pf 1.287 a0 8.573 vin_v 0.8588 vout_v 0.8588 iph_ua 0}
+            lit {zt_dbohm 75.07 bw_mhz 227.1 peaking_db 0 noise_na 26.75 ct_pf 1.269 a0 7.742 vin_v 0.8056 vout_v 1.279 iph_ua 73.93}
+            edges_ua {73.93 164.5 369.9}
+            zt_setting_dbohm {75.17 68.27 61.58 55.03}
+            idd_setting_ma {1.076 1.351 1.62 1.884}
+            gain_range_db 20.14
+            bw_worst_tap_mhz 227.1
             peaking_worst_tap_db 0
-            reach_ua 443.4
-            pam4_pct 5.423
+            reach_ua 346.3
+            pam4_pct 13.51
         }
     }
 }

@@ -577,12 +577,27 @@ proc platiq::size::Gate {nswitch pswitch condition vdd voltage} {
     return $resistance
 }
 
-# Chord resistance and 1/gds of a switch at a VGS, VDS and VSB
+# Chord resistance and 1/gds of a switch at a VGS, VDS and VSB. A closed
+# switch sits in triode, where its current bends over the coarse VDS steps
+# of the table and a straight line between them reads up to 15% low, so the
+# conductance I/V, which is close to straight there, is interpolated instead.
 proc platiq::size::Chord {device condition size vgs vds vsb} {
     Use $device $condition
     set vds [expr {max(abs($vds), 0.05)}]
-    set point [platiq::tables::lookup [dict get $size l] $vgs $vds $vsb [Width $size]]
-    return [list [expr {$vds / [dict get $point id]}] [expr {1.0 / [dict get $point gds]}]]
+    set length [dict get $size l]
+    set width [Width $size]
+    set point [platiq::tables::lookup $length $vgs $vds $vsb $width]
+    set axis [platiq::tables::axis vds]
+    set above [lsearch -bisect -real $axis $vds]
+    if {$above < 0 || $above >= [llength $axis] - 1 || [lindex $axis $above] == $vds} {
+        return [list [expr {$vds / [dict get $point id]}] [expr {1.0 / [dict get $point gds]}]]
+    }
+    set low [lindex $axis $above]
+    set high [lindex $axis $above+1]
+    set low_g [expr {[dict get [platiq::tables::lookup $length $vgs $low $vsb $width] id] / $low}]
+    set high_g [expr {[dict get [platiq::tables::lookup $length $vgs $high $vsb $width] id] / $high}]
+    set conductance [expr {$low_g + ($high_g - $low_g) * ($vds - $low) / ($high - $low)}]
+    return [list [expr {1.0 / $conductance}] [expr {1.0 / [dict get $point gds]}]]
 }
 
 # Step-down edge of a setting: the photocurrent at which the differential
@@ -867,9 +882,9 @@ proc platiq::size::run {cell root} {
     puts [format "size: wrote %s, L %s um, gm/ID %s /V, %d x %s um, area %.0f um2" \
         $path [dict get $chosen length] [dict get $chosen gm_id] [dict get $chosen units] \
         [dict get $chosen unit_um] [lindex [dict get $outcome result worst area_um2] 0]]
-    puts [format "size: %d of %d candidates sized in area order, %d evaluated, %d passed over as starved like one evaluated, %d meet the binding rows" \
-        [dict get $outcome prepared] [dict get $outcome space] [dict get $outcome evaluated] \
-        [dict get $outcome skipped] [dict get $outcome passing]]
+    puts [format "size: %d of %d candidates sized in area order, %d screened on their reach, %d evaluated, %d passed over as starved like one evaluated, %d meet the binding rows" \
+        [dict get $outcome prepared] [dict get $outcome space] [dict get $outcome screens] \
+        [dict get $outcome evaluated] [dict get $outcome skipped] [dict get $outcome passing]]
     if {[dict get $outcome unpredicted]} {
         puts "size: [dict get $outcome unpredicted] candidates had no prediction (taps not sized, not drawable, no bias point or no edge at some corner)"
     }
@@ -918,9 +933,9 @@ proc platiq::size::search {choices corners targets} {
     set binding [dict filter $targets script {name target} {expr {![dict get $target costly]}}]
     set costly [dict filter $targets script {name target} {dict get $target costly}]
     # The taps are sized at tt, and at the slow corners the switches' higher
-    # resistance takes up to about 0.7 dB off the range, so the steps aim
-    # 0.8 dB above the bound
-    set step [expr {([dict get [Target $targets ac.gain_range_db] bound] + 0.8) / 3.0}]
+    # resistance takes up to about 0.9 dB off the range, so the steps aim
+    # 1 dB above the bound
+    set step [expr {([dict get [Target $targets ac.gain_range_db] bound] + 1.0) / 3.0}]
 
     # Input device and main resistors for each kind of main load and feedback,
     # then every variant of taps, switched loads and resistor kinds
@@ -968,9 +983,46 @@ proc platiq::size::search {choices corners targets} {
         successors [list apply {{choices sizing failed targets} {platiq::size::Successors $sizing $failed $targets $choices}} \
             $choices] \
         area platiq::size::Drawable]
+    # First only the candidates whose reach at the lowest supply meets the
+    # range row, because range is what the small ones miss. When none of
+    # those meets it, the others are walked for the rest, with the range
+    # row left to the fallback below.
+    set reach [dict filter $costly script {name target} {expr {[dict get $target key] eq "reach_ua"}}]
+    if {[dict size $reach]} {
+        set lowest [Lowest $corners]
+        dict set steps screen [list apply {{corner name bound sizing} {
+            platiq::size::Use $platiq::size::nmos [dict get $corner condition]
+            if {![catch {platiq::size::Reaches $sizing $corner [dict get $sizing switches] $bound} held] && $held} {
+                return {}
+            }
+            return [list [list $name 0 $bound [dict get $corner name]]]
+        }} $lowest [lindex [dict keys $reach] 0] [dict get [lindex [dict values $reach] 0] bound]]
+    }
     set walked [walk [lsort -real -index 0 $groups] $limit $binding $costly $steps]
     unset groups
     dict with walked {}
+    set met 0
+    foreach candidate $passers {
+        if {[Holds $candidate [lindex [dict keys $reach] 0] $costly]} {
+            set met 1
+        }
+    }
+    if {$winner eq "" && [dict size $reach] && !$met && [llength $deferred] && $evaluations < $limit} {
+        set rest [dict remove $costly {*}[dict keys $reach]]
+        dict unset steps screen
+        set again [walk $deferred [expr {$limit - $evaluations}] $binding $rest $steps]
+        foreach key {evaluations skipped prepared unpredicted} {
+            incr $key [dict get $again $key]
+        }
+        lappend passers {*}[dict get $again passers]
+        set queue [dict get $again queue]
+        if {$closest eq "" || ([dict get $again closest] ne ""
+                && [lindex [dict get $again closest] 2] < [lindex $closest 2])} {
+            set closest [dict get $again closest]
+        }
+    } elseif {$winner eq ""} {
+        set queue [lsort -real -index 0 [concat $queue $deferred]]
+    }
 
     # A reached bound leaves the rest of the queue unexplored
     set left {}
@@ -1007,7 +1059,7 @@ proc platiq::size::search {choices corners targets} {
     }
     return [dict create sizing [dict remove $winner result area_um2 switches chosen plan] \
         switches [dict get $winner switches] result [dict get $winner result] \
-        chosen [dict get $winner chosen] passing [llength $passers] skipped $skipped \
+        chosen [dict get $winner chosen] passing [llength $passers] skipped $skipped screens $screens \
         evaluated $evaluations prepared $prepared space $space unpredicted $unpredicted \
         left $left aside $aside limit $limit]
 }
@@ -1020,11 +1072,18 @@ proc platiq::size::search {choices corners targets} {
 # binding rows go on to the costly rows. A failed sizing queues its
 # successors, and one that runs out of bias passes over the sizings that it
 # dominates. steps holds the command prefixes prepare, judge, costly and
-# successors, and area, which the sizer fills with its own procs.
+# successors, and area, which the sizer fills with its own procs. An
+# optional screen gives the failures of a sizing that surely misses a costly
+# row; such a sizing, and every one that it dominates in current, is set
+# aside unjudged in the deferred list, in order of area, and its successors
+# are queued.
 proc platiq::size::walk {queue limit binding costly steps} {
     set evaluations 0
     set skipped 0
     set starved {}
+    set screens 0
+    set screened {}
+    set deferred {}
     set prepared 0
     set unpredicted 0
     set passers {}
@@ -1044,10 +1103,32 @@ proc platiq::size::walk {queue limit binding costly steps} {
         if {$evaluations >= $limit} {
             break
         }
+        if {[info exists ::env(SIZE_TRACE)]} {puts "TRACE [format %.0f $area] e $evaluations s $screens d [llength $deferred] p $prepared [clock seconds]"}
         set queue [lreplace $queue[set queue {}] 0 0]
         if {[Dominated $payload $starved]} {
             incr skipped
             continue
+        }
+        if {[dict exists $steps screen]} {
+            if {[Dominated $payload $screened 0]} {
+                lappend deferred [list $area sizing $payload]
+                continue
+            }
+            incr screens
+            set failed [{*}[dict get $steps screen] $payload]
+            if {[llength $failed]} {
+                lappend screened [Supply $payload]
+                lappend deferred [list $area sizing $payload]
+                foreach next [{*}[dict get $steps successors] $payload $failed $costly] {
+                    set key [Key $next]
+                    if {![dict exists $seen $key]} {
+                        dict set seen $key 1
+                        incr prepared
+                        Enter queue [lindex [{*}[dict get $steps prepare] [list $next]] 0] unpredicted [dict get $steps area]
+                    }
+                }
+                continue
+            }
         }
         incr evaluations
         set result [{*}[dict get $steps judge] $payload $area]
@@ -1084,7 +1165,8 @@ proc platiq::size::walk {queue limit binding costly steps} {
         }
     }
     return [dict create queue $queue evaluations $evaluations skipped $skipped prepared $prepared \
-        unpredicted $unpredicted passers $passers closest $closest winner $winner]
+        unpredicted $unpredicted passers $passers closest $closest winner $winner \
+        screens $screens deferred $deferred]
 }
 
 # Predictions for one sizing, corner by corner, stopping at the first
@@ -1115,6 +1197,17 @@ proc platiq::size::Judge {sizing area corners targets} {
     }
     dict set result corners $ordered
     return [Summary $result]
+}
+
+# The corner with the lowest supply, the first of them in the limits file
+proc platiq::size::Lowest {corners} {
+    set lowest {}
+    dict for {name corner} $corners {
+        if {$lowest eq "" || [dict get $corner vdd] < [dict get $lowest vdd]} {
+            set lowest $corner
+        }
+    }
+    return $lowest
 }
 
 # Puts a prepared sizing into the queue at its drawn area, or counts it as
@@ -1160,13 +1253,15 @@ proc platiq::size::Supply {sizing} {
 
 # Whether a sizing runs out of bias like one that already did: the same
 # core and taps with no larger share, no wider load switch and no lower
-# threshold draw less current where they need more, so they would fail too
-proc platiq::size::Dominated {sizing starved} {
+# threshold draw less current where they need more, so they would fail too.
+# The reach of the lowest setting does not depend on the threshold, so a
+# screen on it leaves the threshold out.
+proc platiq::size::Dominated {sizing starved {threshold_counts 1}} {
     lassign [Supply $sizing] core other share switch threshold
     foreach record $starved {
         lassign $record starved_core starved_other starved_share starved_switch starved_threshold
         if {$core eq $starved_core && $other eq $starved_other && $share <= $starved_share
-                && $switch <= $starved_switch && $threshold >= $starved_threshold} {
+                && $switch <= $starved_switch && (!$threshold_counts || $threshold >= $starved_threshold)} {
             return 1
         }
     }
@@ -1296,6 +1391,19 @@ proc platiq::size::Reach {sizing corner switches} {
         }
     }
     return [expr {($low + $high) / 4 * 1e6}]
+}
+
+# Whether the lowest gain setting reaches an average photocurrent in uA: its
+# chord over twice that current is inside the band. Three solutions instead
+# of Reach's twenty, for screening.
+proc platiq::size::Reaches {sizing corner switches average} {
+    variable settings
+    set setting [lindex $settings end]
+    lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
+    set reference [dict get $dark vout]
+    set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
+    set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
+    return [Inside $sizing $corner $setting [expr {2e-6 * $average}] $switches $slope $reference]
 }
 
 proc platiq::size::Inside {sizing corner setting current switches slope reference} {
@@ -1737,12 +1845,7 @@ proc platiq::size::Screen {core choices corners typical} {
         }
     }
     set names [list [dict get $typical name]]
-    set lowest {}
-    dict for {name corner} $corners {
-        if {$lowest eq "" || [dict get $corner vdd] < [dict get $corners $lowest vdd]} {
-            set lowest $name
-        }
-    }
+    set lowest [dict get [Lowest $corners] name]
     if {$lowest ni $names} {
         lappend names $lowest
     }
@@ -1878,9 +1981,7 @@ proc platiq::size::Evaluate {name corners typical} {
 # A changed candidate for the rows it misses, or nothing when a missed row
 # is not one that the sizer can mend
 proc platiq::size::Mend {candidate failed targets} {
-    if {[llength $failed] == 0} {
-        return {}
-    }
+    set original $candidate
     foreach failure $failed {
         lassign $failure name value bound
         if {$name eq "model"} {
@@ -1908,10 +2009,25 @@ proc platiq::size::Mend {candidate failed targets} {
             ac.gain_range_db {
                 dict set candidate plan step [expr {[dict get $candidate plan step] + ($bound - $value) / 3.0 + 0.01}]
             }
+            range.max_input_ua - pam4.level_error_pct {
+                # the half runs short of current at the top of a window, and
+                # both misses may come at once, so the units grow once
+                if {![info exists grown]} {
+                    set grown 1
+                    set units [dict get $candidate input m]
+                    set candidate [Units $candidate [expr {$units + max(1, $units / 2)}]]
+                }
+            }
+            mc.offset_mv {
+                # wider resistors, from Successors
+            }
             default {
                 return {}
             }
         }
+    }
+    if {$candidate eq $original} {
+        return {}
     }
     return $candidate
 }
