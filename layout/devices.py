@@ -24,6 +24,7 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_PAD = 0.05
 PSD_OVER_ACTIV = 0.03
+RES_BODY = 0.5
 
 # Transistor block, in the PCell's frame
 STRIP_OFFSET = 0.07
@@ -216,6 +217,9 @@ class Resistor:
 
     def __init__(self, layout, kind, w, l):
         self.kind, self.w, self.l = kind, w, l
+        # the PCell draws any size, but DRC wants the body 0.5 um wide and long
+        if min(w, l) < RES_BODY:
+            raise ValueError("a %s body of w=%g, l=%g um is under the %g um that DRC allows" % (kind, w, l, RES_BODY))
         self.cell = pcell(layout, kind, {"w": um(w), "l": um(l), "b": 0})
         number, datatype = LAYERS["Metal1"]
         metal = db.Region(self.cell.begin_shapes_rec(layout.layer(number, datatype))).merged()

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, Mos, Resistor, guard_ring, snap, um, use_kit, via, vias_across
+from devices import PSD_OVER_ACTIV, Canvas, Mos, Resistor, guard_ring, snap, um, use_kit, via, vias_across
 
 LANE = 0.8
 GATE_LANE = 0.32
@@ -23,6 +23,9 @@ PTAP_METAL = (0.09, 0.69)
 NTAP_HEIGHT = 1.0
 NWELL_OVER_TAP = 0.62
 INVERTER_PITCH = 3.0
+PSD_SPACE = 0.31
+TIE_OXIDE = 0.3
+OXIDE_SPACE = 0.86
 
 
 def fail(message):
@@ -87,8 +90,11 @@ def transistor(kind, size):
     return Mos(kind, size["w"] * size["m"], size["l"], size["ng"] * size["m"])
 
 
-def resistor(layout, part):
-    return Resistor(layout, part["kind"], part["w"], part["l"])
+def resistor(layout, part, name):
+    try:
+        return Resistor(layout, part["kind"], part["w"], part["l"])
+    except ValueError as error:
+        raise ValueError("%s: %s" % (name, error))
 
 
 def column_step(left, right):
@@ -110,10 +116,10 @@ class Plan:
         # devices
         pair = sizes["input"]
         self.unit = Mos("n", pair["w"], pair["l"], pair["ng"])
-        self.feedback = resistor(layout, sizes["feedback"])
-        self.load = resistor(layout, sizes["load"])
-        self.tap_res = [resistor(layout, t["feedback"]) for t in taps]
-        self.load_res = [resistor(layout, t["load"]) for t in taps]
+        self.feedback = resistor(layout, sizes["feedback"], "feedback")
+        self.load = resistor(layout, sizes["load"], "load")
+        self.tap_res = [resistor(layout, t["feedback"], "taps.%d.feedback" % k) for k, t in enumerate(taps)]
+        self.load_res = [resistor(layout, t["load"], "taps.%d.load" % k) for k, t in enumerate(taps)]
         self.nswitch = [transistor("n", t["nswitch"]) for t in taps]
         self.pswitch = [transistor("p", t["pswitch"]) for t in taps]
         self.loadswitch = [transistor("p", t["loadswitch"]) for t in taps]
@@ -189,6 +195,12 @@ class Plan:
         tops += [y + r.top_head.top for y, r in zip(self.tap_y, self.tap_res)]
         tops += [y + r.top_head.top for y, r in zip(self.load_res_y, self.load_res)]
         res_top = max(tops)
+
+        # A tall pair with short resistors would put the substrate rail on the
+        # ring, so the band is raised until the pSD of the two lies apart.
+        rail_over_band = 0.4 + BUS + 0.4 + 0.145 + 0.23 - PTAP_METAL[0]
+        clearance = PSD_SPACE + 2 * PSD_OVER_ACTIV
+        res_top = max(res_top, snap(self.ring[3] + RING + clearance - rail_over_band))
         self.load_y = snap(res_top - self.load.top_head.top)
 
         # outp bus, then the substrate rail crossed on Metal2 between two vias
@@ -226,7 +238,13 @@ def draw_pair(top, plan):
     x1, y1, x2, y2 = plan.ring
     guard_ring(top, x1, y1, x2, y2, RING)
     margin = RING + 0.3
-    top.box("ThickGateOx", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+    # thick oxide closer than TGO.e to the rail's is joined to it
+    oxide_top = y2 + margin
+    rail_oxide = plan.ptap_y - TIE_OXIDE
+    if rail_oxide - oxide_top < OXIDE_SPACE:
+        oxide_top = max(oxide_top, rail_oxide)
+    top.box("ThickGateOx", x1 - margin, y1 - margin, x2 + margin, oxide_top)
 
 
 def draw_feedback(half, plan):
@@ -277,7 +295,7 @@ def draw_ties(top, plan):
     top.pcell("ntap", {"w": um(width), "l": um(NTAP_HEIGHT)}, -width / 2, plan.ntap_y)
     top.box("Metal1", -width / 2, plan.ntap_y + 0.03, width / 2, plan.ntap_y + NTAP_HEIGHT - 0.03)
     top.box("NWell", -plan.half_width, plan.nwell[0], plan.half_width, plan.nwell[1])
-    top.box("ThickGateOx", -plan.half_width, plan.ptap_y - 0.3, plan.half_width, plan.nwell[1])
+    top.box("ThickGateOx", -plan.half_width, plan.ptap_y - TIE_OXIDE, plan.half_width, plan.nwell[1])
 
 
 # Routing
@@ -308,6 +326,8 @@ def route_pair(top, plan):
         gate = plan.gate_lane[side]
         if side == "A":
             via(frame, centre, gate, nx=vias_across(pad.width()))
+            # one finger's pad and via alone are under the 0.09 um2 of M1.d
+            frame.box("Metal1", centre - 0.145, gate - 0.165, centre + 0.145, gate + 0.165)
         else:
             frame.box("Metal1", centre - 0.145, gate - 0.145, centre + 0.145, pad.top)
             via(frame, centre, gate)
@@ -360,7 +380,11 @@ def route_resistors(half, plan):
     east = plan.load_sw_x[2] + plan.load_res[2].w / 2
     riser = plan.riser_x
     half.box("Metal2", plan.half_start, plan.outp_y - BUS / 2, east, plan.outp_y + BUS / 2)
-    half.box("Metal2", riser - BUS / 2, plan.outp_y - BUS / 2, riser + BUS / 2, plan.bus[1])
+
+    # a load longer than the band above the outp bus hangs below it, and the riser follows
+    head_y = plan.load_y + plan.load.bottom_head.center().y
+    riser_bottom = min(plan.outp_y, head_y) - BUS / 2
+    half.box("Metal2", riser - BUS / 2, riser_bottom, riser + BUS / 2, plan.bus[1])
     half.box("Metal2", plan.feedback_x - LINK / 2, plan.bus[0], riser + BUS / 2, plan.bus[1])
     head = plan.feedback_y + plan.feedback.top_head.bottom
     half.box("Metal1", plan.feedback_x - LINK / 2, head, plan.feedback_x + LINK / 2, plan.bus[1])

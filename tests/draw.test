@@ -96,6 +96,92 @@ test draw-klayout-kind {the generator refuses a resistor kind without a PCell} -
         [file exists $gds]
 } -result {1 1 0}
 
+# Drawn box against the sizer's area
+
+# Figures of tests/cases/tia_geometry.py as a dict: box, rail (the substrate
+# rail's Activ over the guard ring's), oxide (ThickGateOx gaps under 0.86 um),
+# small (Metal1 islands under 0.09 um2) and the resistor heads on the metal of
+# each output label
+proc geometry {gds} {
+    set folder [file dirname $gds]
+    file mkdir [file join $folder tmp]
+    set output [exec env -u KLAYOUT_PATH TMPDIR=[file join $folder tmp] klayout -zz \
+        -r [file join $::cases tia_geometry.py] -rd gds=$gds 2>@1]
+    set figures {}
+    foreach line [split $output \n] {
+        switch -regexp -matchvar match -- $line {
+            {^box (\S+) (\S+) (\S+) (\S+)$} {dict set figures box [lrange $match 1 end]}
+            {^rail over ring (\S+)$} {dict set figures rail [lindex $match 1]}
+            {^oxide gaps (\d+)$} {dict set figures oxide [lindex $match 1]}
+            {^small metal1 (\d+)$} {dict set figures small [lindex $match 1]}
+            {^(outp|outn) heads (\d+)$} {dict set figures [lindex $match 1] [lindex $match 2]}
+            default {error "tia_geometry.py: unexpected line '$line'"}
+        }
+    }
+    return $figures
+}
+
+# Draws a case of tests/cases, with changes to its sizing as for dict set,
+# and gives its area estimate and figures
+proc drawn {name args} {
+    set case [platiq::design::read_file $name.tcl [file join $::cases $name.tcl] tia]
+    foreach {keys value} $args {
+        dict set case {*}$keys $value
+    }
+    lassign [generate $name-[llength $args] [platiq::draw::json tia $case]] status output gds
+    if {$status} {
+        error "tia.py failed on $name: $output"
+    }
+    set figures [geometry $gds]
+    lassign [dict get $figures box] left bottom right top
+    dict set figures drawn [format %.2f [expr {($right - $left) * ($top - $bottom)}]]
+    dict set figures area [format %.2f [platiq::size::area $case]]
+    return $figures
+}
+
+test draw-area-hand {the hand design's drawn box is the sizer's area} -body {
+    set figures [drawn hand_design]
+    dict with figures {
+        list $area $drawn [lindex $box 1] $rail $oxide $small $outp $outn
+    }
+} -result {3488.63 3488.63 -3.100 22.995 0 0 5 5}
+
+test draw-area-tall {a pair taller than its resistors raises the band until the rail clears the ring} -body {
+    set figures [drawn tall_pair]
+    dict with figures {
+        list $area $drawn [lindex $box 1] $rail $oxide $small $outp $outn
+    }
+} -result {2006.86 2006.86 -3.100 0.370 0 0 5 5}
+
+test draw-area-short-load {the riser reaches a main load that hangs below the ring} -body {
+    set figures [drawn short_load]
+    dict with figures {
+        list $area $drawn [lindex $box 1] $oxide $small $outp $outn
+    }
+} -result {2238.45 2238.45 -6.220 0 0 5 5}
+
+test draw-area-one-finger {input units of one finger keep their gate pads above M1.d} -body {
+    set figures [drawn hand_design input {w 6 l 0.45 ng 1 m 6}]
+    dict with figures {
+        list $area $drawn $small $outp $outn
+    }
+} -result {3429.67 3429.67 0 5 5}
+
+test draw-klayout-short-body {the generator refuses a resistor body under 0.5 um} -body {
+    set case [platiq::design::read_file hand_design.tcl [file join $cases hand_design.tcl] tia]
+    set text [platiq::draw::json tia $case]
+    set text [string map {{"l": 4.71} {"l": 0.49}} $text]
+    lassign [generate short-body $text] status output gds
+    list $status [string match {*tia.py: taps.2.feedback: a rppd body of w=1, l=0.49 um is under the 0.5 um that DRC allows*} $output] \
+        [file exists $gds]
+} -result {1 1 0}
+
+test draw-geometry-garbled {the figures script fails on a file that is not GDS} -body {
+    set gds [file join $scratch garbled.gds]
+    write_text $gds "not a layout\n"
+    geometry $gds
+} -returnCodes error -match glob -result {tia_geometry.py: cannot read *garbled.gds*}
+
 # Runs of bin/platiq draw tia, with stand-ins for klayout from tests/cases/klayout
 
 test draw-run-1 {no layout script} -setup {

@@ -169,4 +169,55 @@ test size-area-1 {the hand design's estimate matches its drawn cell of 3488.6 um
     format %.1f [platiq::size::area $hand]
 } -result 3488.6
 
+# Sizes the generator cannot draw, each just past its limit and just inside it
+
+proc hand_area {args} {
+    set sizing [platiq::design::evaluate hand_design.tcl [file join $::cases hand_design.tcl]]
+    foreach {keys value} $args {
+        dict set sizing {*}$keys $value
+    }
+    format %.1f [platiq::size::area $sizing]
+}
+
+test size-area-finger {an input finger under 3 um is refused} -body {
+    hand_area input {w 5.98 l 0.45 ng 2 m 6}
+} -returnCodes error -result {input: a finger of 2.99 um leaves no room for two drain lanes, which need 3 um}
+
+test size-area-finger-limit {an input finger of 3 um is drawn, a box of 3385.7 um2} -body {
+    hand_area input {w 6 l 0.45 ng 2 m 6}
+} -result 3385.7
+
+test size-area-contacts {a switch finger under 0.3 um is refused} -body {
+    hand_area {taps 2 nswitch} {w 0.29 l 0.45 ng 1 m 1}
+} -returnCodes error -result {taps 2 nswitch: a finger of 0.29 um (w 0.29, ng 1) gets no contacts, it must be at least 0.3 um and on the 10 nm grid}
+
+test size-area-grid {a finger off the 10 nm grid is refused} -body {
+    hand_area {inverter pmos} {w 2.005 l 0.40 ng 1 m 1}
+} -returnCodes error -result {inverter pmos: a finger of 2.005 um (w 2.005, ng 1) gets no contacts, it must be at least 0.3 um and on the 10 nm grid}
+
+test size-area-narrow {a resistor under 0.5 um wide is refused} -body {
+    hand_area {taps 3 load} {ohm 6750 w 0.49}
+} -returnCodes error -result {taps 3 load: a rppd body 0.49 um in width cannot be drawn, the kit's rules want at least 0.5 um}
+
+test size-area-short {a resistor body under 0.5 um long is refused} -body {
+    # 197 Ohm at w 1 gives 0.49 um of rppd, 198 Ohm gives 0.50 um
+    hand_area {taps 3 feedback} {ohm 197 w 1.0}
+} -returnCodes error -result {taps 3 feedback: a rppd body 0.49 um in length cannot be drawn, the kit's rules want at least 0.5 um}
+
+test size-area-limits {a resistor of exactly 0.5 um by 0.5 um is drawn} -body {
+    list [hand_area {taps 3 feedback} {ohm 198 w 1.0}] [hand_area {taps 3 load} {ohm 6750 w 0.5}]
+} -result {3488.6 3450.0}
+
+test size-area-garbled {a garbled resistor names its part} -body {
+    hand_area feedback {ohm 58x0 w 1.0}
+} -returnCodes error -result {feedback: rppd resistance '58x0' is not a positive number}
+
+test size-area-heads {a resistor below its head resistance names its part} -body {
+    hand_area {taps 1 load} {ohm 150 w 1.0 kind rhigh}
+} -returnCodes error -result {taps 1 load: rhigh of 150 Ohm at w=1.0 um is not above its head resistance of 160 Ohm}
+
+test size-area-kind {a resistor kind without a PCell names its part} -body {
+    hand_area {taps 1 load} {ohm 6750 w 1.0 kind rpoly}
+} -returnCodes error -match glob -result {taps 1 load: resistor {ohm 6750 w 1.0 kind rpoly}: kind 'rpoly' is not a resistor of kit ihp-sg13g2*}
+
 finish

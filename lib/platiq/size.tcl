@@ -705,11 +705,44 @@ proc platiq::size::least {candidates} {
 
 # Cell area in um2 from the floorplan that layout/tia.py draws: the input
 # pair in its ring on the axis, the resistor columns and switches of each
-# half beside it, and the switch and inverter rows above the tallest resistor.
+# half beside it, and the switch and inverter rows above the resistor band.
+# The band is raised to the ring's height when the resistors are shorter, so
+# that the substrate rail clears the ring, and a main load longer than the
+# band above the outp bus hangs below the ring. A sizing that the generator
+# cannot draw is refused with an error that names the part: an input finger
+# under 3 um, a finger without contacts, or a resistor narrower or shorter
+# than 0.5 um.
 proc platiq::size::area {sizing} {
     set input [dict get $sizing input]
+    set finger [DrawnFinger input $input]
+    if {$finger < 3.0} {
+        error "input: a finger of $finger um leaves no room for two drain lanes, which need 3 um"
+    }
+    set n_finger 0.0
+    set p_finger 0.0
+    foreach tap {1 2 3} {
+        foreach kind {nswitch pswitch loadswitch} {
+            set size [DrawnFinger "taps $tap $kind" [dict get $sizing taps $tap $kind]]
+            if {$kind eq "nswitch"} {
+                set n_finger [expr {max($n_finger, $size)}]
+            } else {
+                set p_finger [expr {max($p_finger, $size)}]
+            }
+        }
+    }
+    set n_finger [expr {max($n_finger, [DrawnFinger "inverter nmos" [dict get $sizing inverter nmos]])}]
+    set p_finger [expr {max($p_finger, [DrawnFinger "inverter pmos" [dict get $sizing inverter pmos]])}]
+    foreach name {feedback load} {
+        set resistor($name) [DrawnResistor $name [dict get $sizing $name]]
+    }
+    foreach tap {1 2 3} {
+        foreach name {feedback load} {
+            set resistor($tap,$name) [DrawnResistor "taps $tap $name" [dict get $sizing taps $tap $name]]
+        }
+    }
+
+    # Widths
     set unit [MosWidth [dict get $input w] [dict get $input l] [dict get $input ng]]
-    set finger [expr {double([dict get $input w]) / [dict get $input ng]}]
     set step [Snap [expr {[dict get $input ng] % 2 == 0 ? $unit - 0.3 : $unit + 0.5}]]
     set pair [Snap [expr {$step * (2 * [dict get $input m] - 1) + $unit}]]
     set ring [Snap [expr {[Snap [expr {$pair / 2}]] + 0.6}]]
@@ -720,8 +753,6 @@ proc platiq::size::area {sizing} {
     set previous $resistor_w
     set edge $column
     set tap_columns {}
-    set n_finger 0.0
-    set p_finger 0.0
     foreach tap {3 2 1} {
         set parts [dict get $sizing taps $tap]
         set width [dict get $parts feedback w]
@@ -737,8 +768,6 @@ proc platiq::size::area {sizing} {
         set previous $width
         set edge [expr {$right + 0.13}]
         dict set tap_columns $tap [list $column $width $right]
-        set n_finger [expr {max($n_finger, [Finger [dict get $parts nswitch]])}]
-        set p_finger [expr {max($p_finger, [Finger [dict get $parts pswitch]], [Finger [dict get $parts loadswitch]])}]
     }
     lassign [dict get $tap_columns 1] column width right
     set riser [Snap [expr {max($right, $column + $width / 2 + 0.9)}]]
@@ -757,26 +786,23 @@ proc platiq::size::area {sizing} {
     }
     set half_width [Snap [expr {$column + $previous / 2 + 1.0}]]
 
-    # Heights: the feedback and tap resistors stand on the input lane, the
-    # switched loads on the output lane, and the rows above add a fixed stack
-    set top 0.0
-    set lengths [list [Length [dict get $sizing feedback]]]
+    # Heights
+    # The feedback and tap resistors stand with their lower head centred on
+    # the inp lane (y = -0.79), the switched loads on the outp lane, and the
+    # rows above add a fixed stack. Each reach runs from the lower head's
+    # centre to the top of the upper head.
+    set outp_lane [Snap [expr {$finger / 2 - 1.1}]]
+    set res_top [expr {-0.79 + $resistor(feedback)}]
     foreach tap {1 2 3} {
-        lappend lengths [Length [dict get $sizing taps $tap feedback]]
+        set res_top [expr {max($res_top, -0.79 + $resistor($tap,feedback), $outp_lane + $resistor($tap,load))}]
     }
-    set res_top [expr {[tcl::mathfunc::max {*}$lengths] - 0.08}]
-    foreach tap {1 2 3} {
-        set res_top [expr {max($res_top, [Length [dict get $sizing taps $tap load]] + $finger / 2 - 0.39)}]
-    }
-    foreach kind {nmos pmos} {
-        set size [dict get $sizing inverter $kind]
-        if {$kind eq "nmos"} {
-            set n_finger [expr {max($n_finger, [Finger $size])}]
-        } else {
-            set p_finger [expr {max($p_finger, [Finger $size])}]
-        }
-    }
-    set height [expr {$res_top + 11.115 + $n_finger + $p_finger + 3.1}]
+    set ring_top [Snap [expr {$finger + 0.6}]]
+    set res_top [expr {max($res_top, $ring_top - 0.615)}]
+
+    # the main load hangs from the band's top, 0.33 um of its cell below its
+    # lower head centre
+    set floor [expr {min(-3.1, $res_top - $resistor(load) - 0.33)}]
+    set height [expr {$res_top + 11.115 + $n_finger + $p_finger - $floor}]
     return [expr {2 * $half_width * $height}]
 }
 
@@ -792,9 +818,41 @@ proc platiq::size::Finger {size} {
     return [expr {double([dict get $size w]) / [dict get $size ng]}]
 }
 
+# The PCell draws a finger below 0.3 um or off the 10 nm grid without contacts
+proc platiq::size::DrawnFinger {name size} {
+    set finger [Finger $size]
+    set grid [expr {$finger * 100}]
+    if {$finger < 0.3 || abs($grid - round($grid)) > 1e-6} {
+        error "$name: a finger of [format %g $finger] um (w [dict get $size w], ng [dict get $size ng])\
+            gets no contacts, it must be at least 0.3 um and on the 10 nm grid"
+    }
+    return [expr {round($grid) / 100.0}]
+}
+
 proc platiq::size::Length {part} {
     set kind [platiq::kit::resistor_kind $part]
     return [platiq::kit::resistor_length $kind [dict get $part ohm] [dict get $part w]]
+}
+
+# Reach in um of a resistor from its lower head's centre to the top of its
+# upper head, as the kit's PCells draw it. The DRC deck wants the body at
+# least 0.5 um wide and long (Rppd.a and Rppd.e, Rhi.a and Rhi.f).
+proc platiq::size::DrawnResistor {name part} {
+    set heads {rppd 0.71 rhigh 0.69}
+    if {[catch {Length $part} length]} {
+        error "$name: $length"
+    }
+    set kind [platiq::kit::resistor_kind $part]
+    if {![dict exists $heads $kind]} {
+        error "$name: no head geometry is known for a $kind resistor"
+    }
+    set width [dict get $part w]
+    foreach {what value} [list width $width length $length] {
+        if {$value < 0.5} {
+            error "$name: a $kind body $value um in $what cannot be drawn, the kit's rules want at least 0.5 um"
+        }
+    }
+    return [expr {$length + [dict get $heads $kind]}]
 }
 
 # Search

@@ -8,6 +8,8 @@ The input pair sits on the vertical axis at the bottom of the cell. Its 2m units
 
 Each half has its resistors standing in columns beside the pair, all drawn straight. The feedback and tap resistors start on the inp bus, the tap loads on the outp bus, and the load resistor hangs from the switch rows. The dummy half is drawn as the mirror image of the signal half, so the two see the same wiring.
 
+The top of the resistor band is set by the tallest resistor, but never lower than the ring. With a tall pair and short resistors (rhigh, or narrow rppd) the band is raised until the substrate rail's pSD lies 0.31 um above the ring's (pSD.b), and the pair's thick oxide is joined to the rail's where the two would be closer than 0.86 um (TGO.e). The load resistor hangs from the top of the band. When it is longer than the band above the outp bus, its lower head ends below the bus and the riser is carried down to it, so the cell can grow downward.
+
 The transmission gates, load switches and the three shared inverters sit in two rows at the top: nmos over a substrate rail (ptap1) and pmos under an n-well tie (ntap1). The six gate tracks (t1 to t3 below t1_b to t3_b) run on Metal2 between the rows. Resistor heads reach the switches on Metal1, crossing the substrate rail on Metal2.
 
 | port | where it is labelled (Metal1 text, 8/25) |
@@ -25,9 +27,11 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
     -rd params=build/tia/layout.json -rd gds=build/gds/tia.gds
 ```
 
-`bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
+`bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size, or when a size cannot be drawn: an input finger under 3 um, a finger without contacts, or a resistor body less than 0.5 um wide or long (Rppd.a and Rppd.e, Rhi.a and Rhi.f). The sizer's area estimate refuses the same sizes, and `tests/draw.test` holds it equal to the drawn bounding box. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
 
 The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`. The kit's own KLayout DRC deck (`run_drc.py`, main and maximal rule sets, density left out) found no violation in the hand-sized TIA of `tests/cases/hand_design.tcl`, nor in its copy `tests/cases/rhigh_load.tcl` with the switched load of tap 1 drawn as rhigh. That deck is not part of CI.
+
+Two cases stand at the edges of the floorplan. In `tests/cases/tall_pair.tcl` the input fingers are 12 um and every resistor is rhigh, so the band sits at the ring's height. In `tests/cases/short_load.tcl` the switched loads and the feedback resistors are short, so the main load hangs below the ring. Both passed signoff's drc and lvs checks when copied to `designs/tia/sizing.tcl` and drawn, and `tests/draw.test` compares only their geometry, because signoff works on the project's own build folder.
 
 ## Guard ring check
 
