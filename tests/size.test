@@ -172,6 +172,7 @@ proc standin_costly {sizing result} {
 
 proc standin_steps {{successors {}}} {
     return [dict create prepare {apply {{sizings} {set sizings}}} judge standin_judge costly standin_costly \
+        current {reach pam4} \
         successors [list apply {{next sizing failed targets} {
             expr {[dict get $sizing name] eq [lindex $next 0] ? [lrange $next 1 end] : {}}}} $successors] \
         area {apply {{sizing} {dict get $sizing area}}}]
@@ -202,8 +203,8 @@ test size-walk-2 {the least area that meets every row wins, smaller last} -body 
 test size-walk-3 {the least area misses a costly row and the next one wins} -body {
     set walked [platiq::size::walk [queue_of \
         [standin a 1800 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 4.6}] \
-        [standin b 1900 vh 0.4 share 0.3 switch 4 figures $good] \
-        [standin c 2000 vh 0.4 share 0.3 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
+        [standin b 1900 vh 0.4 share 0.32 switch 4 figures $good] \
+        [standin c 2000 vh 0.4 share 0.38 switch 4 figures $good]] 10 $binding $costly [standin_steps]]
     list [dict get $walked winner name] [names $walked] [dict get $walked evaluations]
 } -result {b {a b} 2}
 
@@ -222,10 +223,10 @@ test size-walk-5 {the count bound stops the search with the rest left in the que
 } -result {{} 1 1900}
 
 test size-walk-6 {a group is sized and its members enter at their own areas} -body {
-    set members [list [standin c 2100 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}] \
-        [standin a 1850 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}]]
+    set members [list [standin c 2100 vh 0.4 share 0.44 switch 4 figures {zt 73 reach 600 pam4 9}] \
+        [standin a 1850 vh 0.4 share 0.32 switch 4 figures {zt 73 reach 600 pam4 9}]]
     set queue [lsort -real -index 0 [list [list 1700 group $members] \
-        [list 1900 sizing [standin b 1900 vh 0.4 share 0.3 switch 4 figures {zt 73 reach 600 pam4 9}]]]]
+        [list 1900 sizing [standin b 1900 vh 0.4 share 0.38 switch 4 figures {zt 73 reach 600 pam4 9}]]]]
     names [platiq::size::walk $queue 10 $binding $costly [standin_steps]]
 } -result {a b c}
 
@@ -253,6 +254,63 @@ test size-walk-9 {a sizing with a lower VH than a starved one is evaluated} -bod
         [standin b 1810 vh 0.3 share 0.38 switch 8 figures $good]] 10 $binding $costly [standin_steps]]
     list [dict get $walked winner name] [dict get $walked skipped]
 } -result {b 0}
+
+test size-walk-10 {a sizing that misses only rows of current passes over those with less} -body {
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {zt 73 reach 480 pam4 3}] \
+        [standin b 1810 vh 0.35 share 0.32 switch 8 figures $good] \
+        [standin c 1820 vh 0.35 share 0.38 switch 4 figures $good] \
+        [standin d 1830 vh 0.4 share 0.38 switch 8 figures $good] \
+        [standin e 1840 vh 0.35 share 0.44 switch 8 figures $good]] 10 $binding $costly [standin_steps]]
+    list [dict get $walked winner name] [dict get $walked skipped] [names $walked]
+} -result {e 3 {a e}}
+
+test size-walk-11 {a sizing that misses a row besides those of current passes over none} -body {
+    set strict [dict merge $costly [dict create offset {figure mc.offset_mv key offset sense max bound 12 stretch 1 costly 1 unit mV}]]
+    set steps [standin_steps]
+    dict set steps costly {apply {{sizing result} {
+        set result [standin_costly $sizing $result]
+        dict set result worst offset [list [dict get $sizing figures offset] tt]
+        return $result
+    }}}
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {zt 73 reach 480 pam4 3 offset 13}] \
+        [standin b 1810 vh 0.35 share 0.32 switch 8 figures {zt 73 reach 600 pam4 3 offset 11}]] \
+        10 $binding $strict $steps]
+    list [dict get $walked winner name] [dict get $walked skipped]
+} -result {b 0}
+
+# The glance sees a stand-in's reach and 4-PAM figures before it is judged
+proc standin_glance {rows sizing} {
+    set figures [dict get $sizing figures]
+    set failed {}
+    if {[dict get $figures reach] < [dict get $rows reach bound]} {
+        lappend failed [list reach [dict get $figures reach] [dict get $rows reach bound] slow]
+    }
+    if {[dict get $figures pam4] > [dict get $rows pam4 bound]} {
+        lappend failed [list pam4 [dict get $figures pam4] [dict get $rows pam4 bound] slow]
+    }
+    return $failed
+}
+
+test size-walk-12 {a glance that sees every row of current missed sets the sizing aside unjudged} -body {
+    set steps [standin_steps]
+    dict set steps glance [list standin_glance $costly]
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {zt 73 reach 480 pam4 9}] \
+        [standin b 1810 vh 0.35 share 0.44 switch 8 figures {zt 73 reach 480 pam4 3}] \
+        [standin c 1820 vh 0.35 share 0.44 switch 12 figures $good]] 10 $binding $costly $steps]
+    list [dict get $walked winner name] [dict get $walked evaluations] [dict get $walked glances] \
+        [lmap entry [dict get $walked deferred] {dict get [lindex $entry 2] name}] [names $walked]
+} -result {c 2 3 a {b c}}
+
+test size-walk-13 {a glance that sees one row of current missed lets the sizing be judged} -body {
+    set steps [standin_steps]
+    dict set steps glance [list standin_glance $costly]
+    set walked [platiq::size::walk [queue_of \
+        [standin a 1800 vh 0.35 share 0.38 switch 8 figures {zt 73 reach 600 pam4 9}]] 10 $binding $costly $steps]
+    list [dict get $walked evaluations] [dict get $walked deferred] [names $walked]
+} -result {1 {} a}
 
 # A stretch row that no candidate meets
 

@@ -39,15 +39,15 @@ set design {
     }
 
     search {
-        lengths {0.45 0.6 0.8}
-        gm_id {5 5.5 6 6.5 7 8 9 10 12}
+        lengths {0.45 0.6}
+        gm_id {5 5.5 6 7}
         finger_um {4 5 6}
-        extra_units 1
-        load_share {0.32 0.38 0.44}
-        load_switch_um {4 8 12}
+        extra_units 2
+        load_share {0.38 0.44}
+        load_switch_um {8 12}
         step_weights {{1 1 1} {0.9 1 1.1}}
         window_high_v {0.4 0.35 0.3}
-        evaluations 200
+        evaluations 160
         settle_percent 0.1
     }
 

@@ -940,8 +940,8 @@ proc platiq::size::run {cell root} {
     puts [format "size: wrote %s, L %s um, gm/ID %s /V, %d x %s um, area %.0f um2" \
         $path [dict get $chosen length] [dict get $chosen gm_id] [dict get $chosen units] \
         [dict get $chosen unit_um] [lindex [dict get $outcome result worst area_um2] 0]]
-    puts [format "size: %d of %d candidates sized in area order, %d screened on their reach, %d evaluated, %d passed over as starved like one evaluated, %d meet the binding rows" \
-        [dict get $outcome prepared] [dict get $outcome space] [dict get $outcome screens] \
+    puts [format "size: %d sizings of taps for %d candidates and their successors, %d glanced at in area order, %d evaluated, %d passed over as dominated by one evaluated, %d meet the binding rows" \
+        [dict get $outcome prepared] [dict get $outcome space] [dict get $outcome glances] \
         [dict get $outcome evaluated] [dict get $outcome skipped] [dict get $outcome passing]]
     if {[dict get $outcome unpredicted]} {
         puts "size: [dict get $outcome unpredicted] candidates had no prediction (taps not sized, not drawable, no bias point or no edge at some corner)"
@@ -965,6 +965,11 @@ proc platiq::size::Notes {outcome targets} {
     if {[dict size $left]} {
         lappend lines [format "the search stopped at its bound of %d evaluations; %d candidates from %.0f um2 up were not evaluated" \
             [dict get $outcome limit] [dict get $left count] [dict get $left area_um2]]
+    }
+    foreach failure [dict get $outcome missed] {
+        lassign $failure name value bound where
+        lappend lines [format "the row %s reads %.4g %s at %s, a corner where the walk did not judge it, against %.4g with margin" \
+            $name $value [dict get $targets $name unit] $where $bound]
     }
     dict for {name best} [dict get $outcome aside] {
         lassign $best value where area
@@ -1036,49 +1041,48 @@ proc platiq::size::search {choices corners targets} {
         prepare [list apply {{typical sizings} {platiq::size::prepare $sizings $typical 1}} $typical] \
         judge [list apply {{corners targets sizing area} {platiq::size::Judge $sizing $area $corners $targets}} \
             $corners $binding] \
-        costly [list apply {{corners typical targets sizing result} {
-            platiq::size::Costly $sizing $result $corners $typical $targets}} $corners $typical $costly] \
+        costly [list apply {{corners typical targets names sizing result} {
+            platiq::size::Costly $sizing $result $corners $typical $targets $names}} \
+            $corners $typical $costly [Deciding $corners]] \
         successors [list apply {{choices sizing failed targets} {platiq::size::Successors $sizing $failed $targets $choices}} \
             $choices] \
-        area platiq::size::Drawable]
-    # First only the candidates whose reach at the lowest supply meets the
-    # range row, because range is what the small ones miss. When none of
-    # those meets it, the others are walked for the rest, with the range
-    # row left to the fallback below.
-    set reach [dict filter $costly script {name target} {expr {[dict get $target key] eq "reach_ua"}}]
-    if {[dict size $reach]} {
-        set lowest [Lowest $corners]
-        dict set steps screen [list apply {{corner name bound sizing} {
-            platiq::size::Use $platiq::size::nmos [dict get $corner condition]
-            if {![catch {platiq::size::Reaches $sizing $corner [dict get $sizing switches] $bound} held] && $held} {
-                return {}
-            }
-            return [list [list $name 0 $bound [dict get $corner name]]]
-        }} $lowest [lindex [dict keys $reach] 0] [dict get [lindex [dict values $reach] 0] bound]]
-    }
+        area platiq::size::Drawable \
+        current [dict keys [dict filter $costly script {name target} {
+            expr {[dict get $target key] in {reach_ua pam4_pct}}}]]]
+    # First the candidates that may meet a row of current. When none of
+    # them does, the rest are walked with what is left of the bound, for the
+    # least area that meets the binding rows and the offset.
+    set current [dict filter $costly script {name target} {expr {$name in [dict get $steps current]}}]
+    dict set steps glance [list apply {{corner rows sizing} {
+        platiq::size::Use $platiq::size::nmos [dict get $corner condition]
+        if {[catch {platiq::size::Glance $sizing $corner $rows} failed]} {
+            return {}
+        }
+        return $failed
+    }} [Lowest $corners] $current]
     set walked [walk [lsort -real -index 0 $groups] $limit $binding $costly $steps]
     unset groups
     dict with walked {}
     set met 0
     foreach candidate $passers {
-        if {[Holds $candidate [lindex [dict keys $reach] 0] $costly]} {
-            set met 1
+        foreach name [dict keys $current] {
+            set met [expr {$met || [Holds $candidate $name $costly]}]
         }
     }
-    if {$winner eq "" && [dict size $reach] && !$met && [llength $deferred] && $evaluations < $limit} {
-        set rest [dict remove $costly {*}[dict keys $reach]]
-        dict unset steps screen
-        set again [walk $deferred [expr {$limit - $evaluations}] $binding $rest $steps]
+    if {$winner eq "" && !$met && [llength $deferred] && $evaluations < $limit} {
+        dict unset steps glance
+        set again [walk $deferred [expr {$limit - $evaluations}] $binding $costly $steps]
         foreach key {evaluations skipped prepared unpredicted} {
             incr $key [dict get $again $key]
         }
         lappend passers {*}[dict get $again passers]
         set queue [dict get $again queue]
+        set winner [dict get $again winner]
         if {$closest eq "" || ([dict get $again closest] ne ""
                 && [lindex [dict get $again closest] 2] < [lindex $closest 2])} {
             set closest [dict get $again closest]
         }
-    } elseif {$winner eq ""} {
+    } else {
         set queue [lsort -real -index 0 [concat $queue $deferred]]
     }
 
@@ -1115,11 +1119,24 @@ proc platiq::size::search {choices corners targets} {
         }
         lassign [Fallback $passers $costly $targets] winner aside
     }
+
+    # The walk judged the range and 4-PAM rows at the lowest supply, where
+    # they are worst, and the winner is predicted at every corner for the
+    # record. A row that it then misses elsewhere is named in the output.
+    set complete [Costly $winner [dict remove [dict get $winner result] error] $corners $typical $costly]
+    set missed {}
+    foreach failure [failures $complete $costly] {
+        lassign $failure name value bound where
+        if {$name ni [dict keys $aside] && $value ne ""} {
+            lappend missed $failure
+        }
+    }
+    dict set winner result $complete
     return [dict create sizing [dict remove $winner result area_um2 switches chosen plan] \
         switches [dict get $winner switches] result [dict get $winner result] \
-        chosen [dict get $winner chosen] passing [llength $passers] skipped $skipped screens $screens \
+        chosen [dict get $winner chosen] passing [llength $passers] skipped $skipped glances $glances \
         evaluated $evaluations prepared $prepared space $space unpredicted $unpredicted \
-        left $left aside $aside limit $limit]
+        left $left aside $aside limit $limit missed $missed]
 }
 
 # Walks a queue of {area kind payload} entries in order of area until a
@@ -1130,17 +1147,19 @@ proc platiq::size::search {choices corners targets} {
 # binding rows go on to the costly rows. A failed sizing queues its
 # successors, and one that runs out of bias passes over the sizings that it
 # dominates. steps holds the command prefixes prepare, judge, costly and
-# successors, and area, which the sizer fills with its own procs. An
-# optional screen gives the failures of a sizing that surely misses a costly
-# row; such a sizing, and every one that it dominates in current, is set
-# aside unjudged in the deferred list, in order of area, and its successors
-# are queued.
+# successors and area, which the sizer fills with its own procs, and
+# current, the costly rows that only get worse with less current. A sizing
+# that misses only those rows passes over the later sizings that it
+# dominates: they miss the same rows and, being larger, never win over it.
+# An optional glance gives the rows of current that a sizing surely misses,
+# before it is judged. One that misses them all is set aside unjudged in
+# the deferred list, in order of area, and its successors are queued.
 proc platiq::size::walk {queue limit binding costly steps} {
     set evaluations 0
     set skipped 0
     set starved {}
-    set screens 0
-    set screened {}
+    set lacking {}
+    set glances 0
     set deferred {}
     set prepared 0
     set unpredicted 0
@@ -1161,21 +1180,15 @@ proc platiq::size::walk {queue limit binding costly steps} {
         if {$evaluations >= $limit} {
             break
         }
-        if {[info exists ::env(SIZE_TRACE)]} {puts "TRACE [format %.0f $area] e $evaluations s $screens d [llength $deferred] p $prepared [clock seconds]"}
         set queue [lreplace $queue[set queue {}] 0 0]
-        if {[Dominated $payload $starved]} {
+        if {[Dominated $payload $starved] || [Dominated $payload $lacking]} {
             incr skipped
             continue
         }
-        if {[dict exists $steps screen]} {
-            if {[Dominated $payload $screened 0]} {
-                lappend deferred [list $area sizing $payload]
-                continue
-            }
-            incr screens
-            set failed [{*}[dict get $steps screen] $payload]
-            if {[llength $failed]} {
-                lappend screened [Supply $payload]
+        if {[dict exists $steps glance]} {
+            incr glances
+            set failed [{*}[dict get $steps glance] $payload]
+            if {[llength $failed] && [llength $failed] == [llength [dict get $steps current]]} {
                 lappend deferred [list $area sizing $payload]
                 foreach next [{*}[dict get $steps successors] $payload $failed $costly] {
                     set key [Key $next]
@@ -1204,6 +1217,15 @@ proc platiq::size::walk {queue limit binding costly steps} {
                 set winner $candidate
                 break
             }
+            set current 1
+            foreach failure $failed {
+                if {[lindex $failure 0] ni [dict get $steps current] || [lindex $failure 1] eq ""} {
+                    set current 0
+                }
+            }
+            if {$current} {
+                lappend lacking [Supply $payload]
+            }
             set targets $costly
         } else {
             if {[dict exists $result error]} {
@@ -1224,7 +1246,7 @@ proc platiq::size::walk {queue limit binding costly steps} {
     }
     return [dict create queue $queue evaluations $evaluations skipped $skipped prepared $prepared \
         unpredicted $unpredicted passers $passers closest $closest winner $winner \
-        screens $screens deferred $deferred]
+        glances $glances deferred $deferred]
 }
 
 # Predictions for one sizing, corner by corner, stopping at the first
@@ -1266,6 +1288,13 @@ proc platiq::size::Lowest {corners} {
         }
     }
     return $lowest
+}
+
+# Corners at which the walk judges the range and 4-PAM rows: those of the
+# lowest supply, where the lowest setting has the least current
+proc platiq::size::Deciding {corners} {
+    set lowest [dict get [Lowest $corners] vdd]
+    return [dict keys [dict filter $corners script {name corner} {expr {[dict get $corner vdd] == $lowest}}]]
 }
 
 # Puts a prepared sizing into the queue at its drawn area, or counts it as
@@ -1312,14 +1341,12 @@ proc platiq::size::Supply {sizing} {
 # Whether a sizing runs out of bias like one that already did: the same
 # core and taps with no larger share, no wider load switch and no lower
 # threshold draw less current where they need more, so they would fail too.
-# The reach of the lowest setting does not depend on the threshold, so a
-# screen on it leaves the threshold out.
-proc platiq::size::Dominated {sizing starved {threshold_counts 1}} {
+proc platiq::size::Dominated {sizing records} {
     lassign [Supply $sizing] core other share switch threshold
-    foreach record $starved {
+    foreach record $records {
         lassign $record starved_core starved_other starved_share starved_switch starved_threshold
         if {$core eq $starved_core && $other eq $starved_other && $share <= $starved_share
-                && $switch <= $starved_switch && (!$threshold_counts || $threshold >= $starved_threshold)} {
+                && $switch <= $starved_switch && $threshold >= $starved_threshold} {
             return 1
         }
     }
@@ -1390,12 +1417,16 @@ proc platiq::size::Successors {sizing failed targets choices} {
 
 # Offset, input range and 4-PAM spacing of a sizing that meets the binding
 # rows, added to its result: the offset at every setting at the typical
-# corner, then the range and the 4-PAM figure at every corner. The offset
-# costs a few lookups and the others some hundreds of solves, so a sizing
-# that misses the offset row gets no range or 4-PAM figure.
-proc platiq::size::Costly {sizing result corners typical targets} {
+# corner, then the range and the 4-PAM figure at the corners named, every
+# corner unless told. The offset costs a few lookups and the others some
+# hundreds of solves, so a sizing that misses the offset row gets no range
+# or 4-PAM figure.
+proc platiq::size::Costly {sizing result corners typical targets {names {}}} {
     variable nmos
     set switches [dict get $sizing switches]
+    if {$names eq ""} {
+        set names [dict keys $corners]
+    }
     if {[catch {
         Use $nmos [dict get $typical condition]
         set offsets [Offsets $sizing $typical $switches]
@@ -1404,7 +1435,8 @@ proc platiq::size::Costly {sizing result corners typical targets} {
         set result [Summary $result]
         set offset [dict filter $targets script {name target} {expr {[dict get $target key] eq "offset_mv"}}]
         if {[llength [failures $result $offset]] == 0} {
-            dict for {name corner} $corners {
+            foreach name $names {
+                set corner [dict get $corners $name]
                 Use $nmos [dict get $corner condition]
                 set figures [dict get $result corners $name]
                 dict set figures reach_ua [Reach $sizing $corner $switches]
@@ -1440,7 +1472,7 @@ proc platiq::size::Reach {sizing corner switches} {
     }
     set low 0.0
     set high $top
-    for {set step 0} {$step < 16} {incr step} {
+    for {set step 0} {$step < 11} {incr step} {
         set middle [expr {($low + $high) / 2}]
         if {[Inside $sizing $corner $setting $middle $switches $slope $reference]} {
             set low $middle
@@ -1449,19 +1481,6 @@ proc platiq::size::Reach {sizing corner switches} {
         }
     }
     return [expr {($low + $high) / 4 * 1e6}]
-}
-
-# Whether the lowest gain setting reaches an average photocurrent in uA: its
-# chord over twice that current is inside the band. Three solutions instead
-# of Reach's twenty, for screening.
-proc platiq::size::Reaches {sizing corner switches average} {
-    variable settings
-    set setting [lindex $settings end]
-    lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
-    set reference [dict get $dark vout]
-    set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
-    set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
-    return [Inside $sizing $corner $setting [expr {2e-6 * $average}] $switches $slope $reference]
 }
 
 proc platiq::size::Inside {sizing corner setting current switches slope reference} {
@@ -1492,29 +1511,73 @@ proc platiq::size::Pam4 {sizing corner switches edges} {
         }
     }
     set worst 0.0
-    set darks {}
     foreach average $averages {
         set setting 0
         foreach edge $edges {
             incr setting [expr {$average > $edge}]
         }
-        if {![dict exists $darks $setting]} {
-            dict set darks $setting [Operating $sizing $corner $setting 0 {} $switches]
-        }
-        lassign [dict get $darks $setting] dark closed
-        set levels [list [dict get $dark vout]]
-        foreach fraction {2 4 6} {
-            set current [expr {$average * $fraction / 3.0 * 1e-6}]
-            lappend levels [dict get [lindex [Operating $sizing $corner $setting $current {} $closed] 0] vout]
-        }
-        set mean [expr {([lindex $levels 3] - [lindex $levels 0]) / 3.0}]
-        set spread 0.0
-        for {set k 0} {$k < 3} {incr k} {
-            set spread [expr {max($spread, abs([lindex $levels $k+1] - [lindex $levels $k] - $mean))}]
-        }
-        set worst [expr {max($worst, 100 * $spread / $mean)}]
+        set worst [expr {max($worst, [Levels $sizing $corner $switches $setting $average])}]
     }
     return $worst
+}
+
+# 4-PAM level error in % at one average in uA on one setting
+proc platiq::size::Levels {sizing corner switches setting average} {
+    lassign [Operating $sizing $corner $setting 0 {} $switches] dark closed
+    set levels [list [dict get $dark vout]]
+    foreach fraction {2 4 6} {
+        set current [expr {$average * $fraction / 3.0 * 1e-6}]
+        lappend levels [dict get [lindex [Operating $sizing $corner $setting $current {} $closed] 0] vout]
+    }
+    set mean [expr {([lindex $levels 3] - [lindex $levels 0]) / 3.0}]
+    set spread 0.0
+    for {set k 0} {$k < 3} {incr k} {
+        set spread [expr {max($spread, abs([lindex $levels $k+1] - [lindex $levels $k] - $mean))}]
+    }
+    return [expr {100 * $spread / $mean}]
+}
+
+# A quick look at the costly rows before a sizing is judged: at the given
+# corner, whether the lowest setting's chord holds over twice the range
+# row's bound, and the 4-PAM level error at 300 uA on the setting that the
+# loop holds there, each a point that the full figure includes. Returns
+# the rows that surely miss, as failures.
+proc platiq::size::Glance {sizing corner rows} {
+    variable settings
+    set switches [dict get $sizing switches]
+    set failed {}
+    dict for {name row} $rows {
+        switch -- [dict get $row key] {
+            reach_ua {
+                set setting [lindex $settings end]
+                lassign [Operating $sizing $corner $setting 0 {} $switches] dark
+                set reference [dict get $dark vout]
+                set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
+                set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
+                set current [expr {2e-6 * [dict get $row bound]}]
+                if {![Inside $sizing $corner $setting $current $switches $slope $reference]} {
+                    lappend failed [list $name 0 [dict get $row bound] [dict get $corner name]]
+                }
+            }
+            pam4_pct {
+                set threshold [expr {[dict get $sizing window_high_v] + [dict get $sizing detector_offset_v]}]
+                set setting [lindex $settings end]
+                foreach edge_setting [lrange [lreverse $settings] 1 end] {
+                    lassign [Operating $sizing $corner $edge_setting 0 {} $switches] dark closed
+                    set edge [lindex [Edge $sizing $corner $edge_setting $dark $closed $threshold] 0]
+                    if {$edge < 300e-6} {
+                        break
+                    }
+                    set setting $edge_setting
+                }
+                set error [Levels $sizing $corner $switches $setting 300.0]
+                if {$error > [dict get $row bound]} {
+                    lappend failed [list $name $error [dict get $row bound] [dict get $corner name]]
+                }
+            }
+        }
+    }
+    return $failed
 }
 
 # Three sigma of the differential offset in mV at every setting, in the
@@ -2006,18 +2069,19 @@ proc platiq::size::Variants {sizing choices} {
 }
 
 # Least area that any sizing of a group can have before its taps are sized:
-# each tap's feedback resistor 0.02 um long and its switches one finger of
-# the smallest width
+# each tap's feedback resistor as short as the kit draws it and its
+# switches one finger of the smallest width
 proc platiq::size::Floor {sizing} {
     foreach tap {1 2 3} {
         set part [dict get $sizing taps $tap feedback]
         set kind [dict get $part kind]
         set width [dict get $part w]
+        set shortest [lindex [platiq::kit::resistor_minimum $kind] 0]
         dict set sizing taps $tap feedback ohm [expr {[platiq::kit::head_resistance $kind $width]
-            + [platiq::kit::sheet_resistance $kind typ] * 0.02 / [platiq::kit::resistor_width $kind $width]}]
+            + [platiq::kit::sheet_resistance $kind typ] * ($shortest + 0.005) / [platiq::kit::resistor_width $kind $width]}]
         foreach kind {nswitch pswitch} {
             set rule [dict get $sizing plan taps $kind]
-            dict set sizing taps $tap $kind [dict create w 0.15 l [dict get $rule l] ng 1 m 1]
+            dict set sizing taps $tap $kind [dict create w 0.3 l [dict get $rule l] ng 1 m 1]
         }
     }
     return [area $sizing]
@@ -2068,12 +2132,12 @@ proc platiq::size::Mend {candidate failed targets} {
                 dict set candidate plan step [expr {[dict get $candidate plan step] + ($bound - $value) / 3.0 + 0.01}]
             }
             range.max_input_ua - pam4.level_error_pct {
-                # the half runs short of current at the top of a window, and
-                # both misses may come at once, so the units grow once
+                # the half runs short of current at the top of a window, so
+                # it gets one unit more, and only one when both rows miss,
+                # because the supply row leaves little room above
                 if {![info exists grown]} {
                     set grown 1
-                    set units [dict get $candidate input m]
-                    set candidate [Units $candidate [expr {$units + max(1, $units / 2)}]]
+                    set candidate [Units $candidate [expr {[dict get $candidate input m] + 1}]]
                 }
             }
             mc.offset_mv {

@@ -15,7 +15,7 @@ Only the verdict SIGNOFF PASS counts as signed off. signoff judges the TIA on th
 
 The steps can also be run one at a time with `make tables`, `make size`, `make netlist`, `make benches`, `make draw`, `make pex` (klayout-pex extraction), `make check` (tests only), `make check-tables`, `make check-predict`, `make check-guard` (the input guard ring in the GDS), `make check-pex` (the klayout-pex netlist against Magic's extraction and against its own unreduced form), `make signoff` and `make check-offset` (signoff's mismatch samples at every gain setting against a hand calculation and the sizer's prediction). `make pex-cost` times a transient with data on every netlist and runs outside CI. `make mc` runs 300 mismatch samples outside CI and writes `doc/tia_offset.md`. Each of them calls `bin/platiq`, for example `bin/platiq netlist tia`. The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. When platiq finds an error it prints `platiq: <message>` and exits with status 1, and in that case no file has been written.
 
-`make size` reads the design choices in `designs/tia/design.tcl` (margins, search ranges, tap rules), the rows of `signoff/tia.limits.toml` and the gm/ID tables, and writes `designs/tia/sizing.tcl` with the chosen sizes and the predicted figures at every corner (doc/tia.md). `make check-predict` compares the predictions at tt with an ngspice run of the netlist.
+`make size` reads the design choices in `designs/tia/design.tcl` (margins, search ranges, resistor kinds and widths, tap rules), the rows of `signoff/tia.limits.toml` and the gm/ID tables, and writes `designs/tia/sizing.tcl` with the chosen sizes and the predicted figures at every corner (doc/tia.md). It walks the candidates in order of drawn area and stops at the first that meets every row, or at the count of evaluations in the design file. When it stops at that count, or a stretch row is met by no candidate, it says so on its output and in the first lines of the sizing file. `make check-predict` compares the predictions at tt with an ngspice run of the netlist.
 
 The gm/ID tables (doc/gmid.md) can be read from the command line:
 
