@@ -27,7 +27,7 @@ set noaskquit
 set num_threads=1
 
 * step-down edges of the gain settings
-let vh = 0.4
+let vh = 0.3
 let detector_offset = 0.02
 let upper = vh + detector_offset
 let lower = vh - detector_offset

@@ -92,3 +92,17 @@ With the window edges and the switch operating points (ff4af70) the sizer does m
 
 The lookups were counted in a separate run with the same kind of wrapper. The pmos tables at ss and ff are read now because the load switches and transmission gates are looked up at every corner. The output of ff4af70 differs from that of dcf6950, because the lit figures are judged at other currents.
 
+With the new search axes (DR19) the sizer walks its candidates in order of drawn area, glances at each one's reach and 4-PAM level at 300 uA at the lowest supply before judging it, and runs the costly rows only for those that meet the binding rows. The design file bounds it at 160 evaluations. The tables now run to a VSB of 2 V, so each holds more (see the section on the tables above). Timed once with `/usr/bin/time -v taskset -c 0,1 bin/platiq size tia` in the work tree of this change, with another sizer run and a test run sharing the machine:
+
+| | ff4af70 | this change |
+|---|---|---|
+| wall time on two cores | 93 s | 65 s |
+| peak resident set | 287 MB | 486 MB |
+| candidates (before successors) | 156 | 1,152 |
+| sizings of taps | 156 and the mends | 1,126 |
+| candidates glanced at | | 458 |
+| evaluations on the binding rows | 156 and the mends | 160 (the bound) |
+| passed over as dominated | | 39 |
+| meet the binding rows | 64 | 21 |
+
+The walk stops at its bound here, because no candidate it judges meets the input range row, so the time is set by the bound. Two exploring runs with the bound at 3,000 evaluations and no glance were stopped by hand. With the first search ranges of this change (three lengths, nine gm/ID values, three shares and three load switches) the walk had judged 791 candidates after about 8 minutes and reached 1,960 um2, with the 4-PAM figure at best 7.0% and the range at best 382 uA. With the narrowed ranges it had judged 977 after about 10 minutes and reached 2,150 um2, with the 4-PAM figure at best 4.6%. The ranges were narrowed to the lengths and gm/ID values whose candidates met the binding rows in the first run (L 0.45 and 0.6 um, gm/ID 5 to 7), and to the larger shares and load switches, with which the range and the 4-PAM figure improved in hand probes of single candidates.

@@ -53,23 +53,25 @@ A candidate that runs out of bias before one of its edges also passes over every
 
 The input range is the reach of setting 3, half the photocurrent at which its chord transimpedance from the dark first leaves the 1 dB band around its slope over the first 1 uA, as the `range` bench reads it from its 1 mA sweep. The sizer looks up to 2 mA, so its figure is not capped at 500 uA. The 4-PAM spacing takes four levels from the dark to twice the average, for averages on a 25 uA grid and at each edge up to 300 uA, each at the setting that the loop holds there, as the `pam4` bench does. `make check-predict` compares both with ngspice at tt on the schematic, within 20% for the reach and 30% for the 4-PAM figure.
 
-Every closed switch is looked up at its own DC operating point at every corner (DR18). A half is solved with the switches' last resistances, each switch is then looked up at the voltages and the current that this gives, and the two steps repeat until no switch moves by more than 0.2%. The DC solution takes each switch's chord resistance (V/I) and the small-signal figures take 1/gds. A switched load's pmos sees its full gate drive and the drop of its branch current. A tap's transmission gate sits between the output and its resistor, so both of its devices see the output voltage, less the drop across the gate. The tables stop at a VSB of 1 V, and both devices of a gate see more than that near the top of a lit output, so there they are looked up at 1 V, which understates the gate's resistance. At slow, on setting 3 with 480 uA, the hand design's 4 um load switch is 1,918 Ohm in the sizer against 1,881 Ohm in an ngspice operating point (`size-tables-switch-1`), where a lookup at tt and 50 mV gives 1,177 Ohm, and the tap 3 gate is 560 Ohm against 543 Ohm.
+Every closed switch is looked up at its own DC operating point at every corner (DR18). A half is solved with the switches' last resistances, each switch is then looked up at the voltages and the current that this gives, and the two steps repeat until no switch moves by more than 0.2%. The DC solution takes each switch's chord resistance (V/I) and the small-signal figures take 1/gds. A switched load's pmos sees its full gate drive and the drop of its branch current. A tap's transmission gate sits between the output and its resistor, so both of its devices see the output voltage, less the drop across the gate. The gate's pmos sits about 2 V below its n-well at vdd, so the tables run to a VSB of 2 V (doc/gmid.md). A closed switch drops 40 to 140 mV, between the table's VDS points of 0.05 and 0.375 V, where its current bends over, so the chord is taken from the conductance I/V interpolated between the two points, which is nearly straight in triode. Against a scratch ngspice deck of setting 1 at tt on the first sized design, the tap 1 gate read 10.5% low at 67 uA with the tables stopping at 1 V, and 21% high at 200 uA with the tables to 2 V but the current interpolated, and within 1% from 67 to 200 uA with both changes. At slow, on setting 3 with 480 uA, the hand design's 4 um load switch is 1,901 Ohm in the sizer against 1,881 Ohm in an ngspice operating point (`size-tables-switch-1`), where a lookup at tt and 50 mV gives 1,177 Ohm, and the tap 3 gate is 538 Ohm against 543 Ohm.
 
 ## Sizes
 
 | device | each half | notes |
 |---|---|---|
-| input nmos | 5 x (W 10 um, 2 fingers), L 0.45 um | gm/ID 5 /V at tt, the two devices interdigitated in one p+ guard ring |
-| feedback rppd | 5860 Ohm, W 1 um | |
-| load rppd | 2046 Ohm, W 1 um | |
-| tap 1, 2, 3 rppd | 4470, 2245, 1175 Ohm, W 1 um | in parallel with the feedback resistor |
-| tap 1, 2, 3 switch | nmos 1.95, 3.9, 7.6 um at L 0.45 um, pmos 3.9, 7.8, 15.2 um at L 0.40 um | |
-| switched loads | 6394 Ohm, W 1 um, each with a 4 um pmos switch | |
+| input nmos | 4 x (W 12 um, 2 fingers), L 0.45 um | gm/ID 5.5 /V at tt, the two devices interdigitated in one p+ guard ring |
+| feedback rppd | 5870 Ohm, W 0.5 um | |
+| load rppd | 2603 Ohm, W 0.5 um | |
+| tap 1, 2, 3 rppd | 4472, 2241, 1171 Ohm, W 0.5 um | in parallel with the feedback resistor |
+| tap 1, 2, 3 switch | nmos 1.95, 3.95, 7.8 um at L 0.45 um, pmos 3.9, 7.9, 15.6 um at L 0.40 um | |
+| switched loads | rhigh 5916 Ohm, W 1 um, each with an 8 um pmos switch in 2 fingers | 0.44 of the main load's conductance |
 | inverters (shared) | nmos 1 um, pmos 2 um | |
+
+The upper threshold VH is 0.3 V, the last of the three values in the design file, because at 0.4 and 0.35 V the same circuit missed the 4-PAM row at slow. The sizer chose rhigh for the switched loads, where its spread over the corners barely moves the lowest setting's Zt, and 1 um for them because the offset row at setting 3 needed the width. Every other resistor is rppd at the kit's minimum width. The search stopped at its bound of 160 evaluations without a candidate that meets the input range row, which no candidate it judged met (its best was 454.3 uA at slow, from this design), so the range row was set aside and the least area that meets every other row won.
 
 Resistor lengths follow from the ohm values in `lib/platiq/kit.tcl` (R = 260 Ohm/sq x L / (W + 0.012 um) + 70 Ohm um / W at 27 C).
 
-A resistor can also be drawn as rhigh by giving its part a kind, for example `load {ohm 6750 w 1.0 kind rhigh}`. A part without a kind is rppd, and the TIA uses no rhigh today. The kit module reads both kinds from the kit's subcircuits and their r3_cmc models, which give rhigh as R = 1360 Ohm/sq x L / (W - 0.08 um) + 160 Ohm um / W at 27 C, with the heads following the same tc1 and tc2 as the body. Its sheet moves much further between the resistor corners than rppd's and its tc1 is -2300 ppm/K, so a 20 kOhm rhigh at W 1 um is 0.657 of its typical value at slow_lowr and 1.452 at fast_highr, where an rppd of the same value is 0.910 and 1.089. These figures come from the kit tests `kit-rhigh-corner-slow_lowr`, `kit-rhigh-corner-fast_highr` and `kit-rppd-ratio`, and the first two agree with ngspice within 0.1%. Its local mismatch is 5% um on the sheet, against 1.5% um for rppd.
+A resistor is drawn as rhigh by giving its part a kind, for example `load {ohm 6750 w 1.0 kind rhigh}`. A part without a kind is rppd. The sizer writes the kind of every part. The kit module reads both kinds from the kit's subcircuits and their r3_cmc models, which give rhigh as R = 1360 Ohm/sq x L / (W - 0.08 um) + 160 Ohm um / W at 27 C, with the heads following the same tc1 and tc2 as the body. Its sheet moves much further between the resistor corners than rppd's and its tc1 is -2300 ppm/K, so a 20 kOhm rhigh at W 1 um is 0.657 of its typical value at slow_lowr and 1.452 at fast_highr, where an rppd of the same value is 0.910 and 1.089. These figures come from the kit tests `kit-rhigh-corner-slow_lowr`, `kit-rhigh-corner-fast_highr` and `kit-rppd-ratio`, and the first two agree with ngspice within 0.1%. Its local mismatch is 5% um on the sheet, against 1.5% um for rppd.
 
 ## Results
 
@@ -283,7 +285,7 @@ The samples lie 1.07 to 1.11 times the hand figures and 1.14 to 1.16 times the s
 - `layout/pex.py` sets the tie switch in klayout-pex's LVS runner, which is not an option of its command line. A klayout-pex that renames the runner stops with a Python error, and one that drops the parameter writes taps as devices, which `bin/platiq extract` refuses. `layout/pex-requirements.txt` pins 0.6.12.
 - The costs per simulated microsecond are the analysis times of one run each on a shared machine. They are recorded, not checked in CI.
 
-- Both devices of a transmission gate can see more than the tables' VSB range of 0 to 1 V when the output is lit, and there they are looked up at 1 V, which understates the gate's resistance. The open switches' capacitance is taken once, at tt.
+- The gate's pmos can sit more than 2 V below its n-well in the dark at fast (about 2.7 V at vdd 3.6 V), past the tables' last VSB, and there it is looked up at 2 V. It carries almost nothing there. The open switches' capacitance is taken once, at tt.
 - The detector offset is an assumption (20 mV) until the detector is built, and the AGC bench will replace it with its measured figure.
 - The sizer now takes 93 s on two cores, against 12 s before the edges and switch operating points, because every candidate solves three edges at five corners and the mended candidates are evaluated again (see `doc/ci_time.md`).
 - The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
