@@ -47,7 +47,7 @@ The search works through the channel lengths and gm/ID values listed in the desi
 
 The margins are 0.5 dB on Zt and peaking, 12% on bandwidth, 10% on noise, 5% on supply current, 0.3 dB on the gain range, 5% on the input range, 10% on the 4-PAM spacing and 20% on the offset. The bandwidth margin covers the sizer's own error (the exact response reads 4% to 6% high against ngspice) and the wiring added by extraction. The offset margin is wide because signoff judges 30 samples, whose three sigma scatters by about 13% around its true value. If no candidate meets the binding rows, the sizer names the candidate that came closest and each row it missed, with the value, the corner and the shortfall, and it writes nothing.
 
-The walk stops at a count of evaluations (200 in the design file). When it stops without a candidate that meets every row, a stretch row that no evaluated candidate met is set aside with its best figure, and the least area that meets the binding rows and the other rows wins. The sizing file and the sizer's output say which rows were set aside and how much of the queue was left.
+The walk stops at a count of evaluations (160 in the design file). When it stops without a candidate that meets every row, a stretch row that no evaluated candidate met is set aside with its best figure, and the least area that meets the binding rows and the other rows wins. The sizing file and the sizer's output say which rows were set aside and how much of the queue was left.
 
 A candidate that runs out of bias before one of its edges also passes over every later candidate with the same core and taps, no larger share, no wider load switch and no higher VH, because each of those draws less current where it needs more.
 
@@ -75,45 +75,50 @@ A resistor is drawn as rhigh by giving its part a kind, for example `load {ohm 6
 
 ## Results
 
-The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from a whole `signoff run signoff/tia.toml` (signoff 1.6c) in the work tree at commit ff4af70, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at each setting's own step-down edge (76.6 to 94.9 uA at maximum gain).
+The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from a whole `signoff run signoff/tia.toml` (signoff 1.6c) in the work tree at commit 6a1e935, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification, dark and at each setting's own step-down edge (55.9 to 71.6 uA at maximum gain). That run gave SIGNOFF OPEN with only the two AGC rows failing, and caught all three faults.
 
 | figure | predicted | after extraction | worst corner | limit |
 |---|---|---|---|---|
-| Zt at maximum gain | 72.88 dBOhm | 72.81 dBOhm | slow_lowr, at the edge | at least 72 |
-| bandwidth at maximum gain | 140.5 MHz | 133.5 MHz | slow, at the edge | at least 120 |
+| Zt at maximum gain | 72.99 dBOhm | 72.93 dBOhm | slow_lowr, at the edge | at least 72 |
+| bandwidth at maximum gain | 153.6 MHz | 145.1 MHz | slow, at the edge | at least 120 |
 | peaking at maximum gain | 0 dB | 0 dB | every corner | at most 1.5 |
-| input noise, 1 Hz to 120 MHz | 36.0 nA | 39.6 nA | slow_lowr, at the edge | at most 60 |
-| supply current at 3.3 V | 4.51 mA | 4.43 mA | fast, all taps closed | at most 5 |
-| core area | 3187 um2 | 3187 um2 | | at most 20000 |
-| gain range | 18.33 dB | 18.67 dB | slow_lowr | at least 18 |
-| least bandwidth over the taps | 140.5 MHz | 133.5 MHz | slow, maximum gain | at least 120 |
+| input noise, 1 Hz to 120 MHz | 36.4 nA | 40.2 nA | slow_lowr, at the edge | at most 60 |
+| supply current at 3.3 V | 4.34 mA | 4.24 mA | fast, all taps closed | at most 5 |
+| core area | 2130 um2 | 2130 um2 | | at most 20000 |
+| gain range | 18.32 dB | 18.99 dB | slow_lowr | at least 18 |
+| least bandwidth over the taps | 153.6 MHz | 145.1 MHz | slow, maximum gain | at least 120 |
+| input range | 454.3 uA | 442.3 uA | slow | at least 500 (missed) |
+| 4-PAM level error | 3.76% | 3.88% | slow | at most 5 |
+| offset, three sigma of 30 samples | 11.53 mV (greatest over the settings) | 12.57 mV | tt, maximum gain | at most 15 |
 
-`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking, 10% on the step-down edges and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both. The figures below are from `bin/platiq check-predict tia` at commit ff4af70.
+The first sized design of this release (3187 um2, 1 um rppd everywhere, VH 0.4 V, ff4af70) read 455.8 uA of input range and 9.41% of 4-PAM error at slow in the same kind of run. The new design is a third smaller, meets the 4-PAM row and reaches 3% less far.
+
+`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking, 10% on the step-down edges, 20% on the reach, 30% on the 4-PAM error and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both. The figures below are from `bin/platiq check-predict tia` in the work tree at commit 6a1e935.
 
 | state | Zt | bandwidth | gate and Miller capacitance | noise | supply current |
 |---|---|---|---|---|---|
-| dark | 74.18 against 74.15 dBOhm | 197.6 against 190.0 MHz (+4.0%) | 201.2 against 201.3 fF | 30.40 against 31.90 nA (-4.7%) | 2.251 against 2.251 mA |
-| lit, 82.85 uA | 74.08 against 74.04 dBOhm | 184.6 against 176.6 MHz (+4.5%) | 184.2 against 184.0 fF | 30.61 against 32.57 nA (-6.0%) | |
+| dark | 74.23 against 74.19 dBOhm | 211.3 against 202.4 MHz (+4.4%) | 196.2 against 196.3 fF | 30.77 against 32.46 nA (-5.2%) | 1.796 against 1.791 mA |
+| lit, 62.71 uA | 74.15 against 74.11 dBOhm | 200.5 against 190.2 MHz (+5.4%) | 182.2 against 182.6 fF | 30.95 against 33.05 nA (-6.3%) | |
 
-Judged at the loop's own edges, where the lit figures are taken at 77 to 95 uA instead of the fixed 100 uA of the first sized design, the sizer chose a narrower input device (50 against 60 um, gm/ID 5 against 5.5) and 2% less area. Its bandwidth margin after extraction is about the same (133.5 against 133.3 MHz at slow).
+The reach of setting 3 at tt is 599.4 uA predicted against 591.1 uA in ngspice (+1.4%), and the worst 4-PAM error 2.15% against 2.25% (-4.5%), which ngspice puts at 300 uA on setting 3. `bin/platiq check-offset tia build/signoff/tia/spec/mc` on the run's 30 samples puts the sizer's three sigma at 1.004 to 1.085 of the samples' at the four settings (see Offset below).
 
 Peaking is 0 dB at every tap, so the lowest setting, where the feedback pole moves up towards the amplifier pole (Section 6.7), is still overdamped.
 
 ## Window edges
 
-The AGC loop leaves a setting when the averaged differential output reaches its upper threshold VH (0.4 V, `window_high_v`), and with one VH that photocurrent moves with the corner. So the window tops are not a design input. The `range` bench and the sizer both find each setting's step-down edge at every corner from a DC solution, and the `ac`, `noise`, `psrr` and `pam4` benches judge their lit figures there (DR15). Until the detector is built we assume 20 mV of detector offset (`detector_offset_v`), because a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at three sigma from the kit's delvto. The loop may then step down anywhere between the crossing of VH less 20 mV and that of VH plus 20 mV, so a setting is judged lit at the later one, the most light it can hold. The lowest setting is judged at the end of the supported range, 500 uA, which the sizer takes from the `input_range` row. A setting whose output never reaches the threshold by 1 mA ends its bench with an error and no figure.
+The AGC loop leaves a setting when the averaged differential output reaches its upper threshold VH (`window_high_v`, which the sizer chose as 0.3 V), and with one VH that photocurrent moves with the corner. So the window tops are not a design input. The `range` bench and the sizer both find each setting's step-down edge at every corner from a DC solution, and the `ac`, `noise`, `psrr` and `pam4` benches judge their lit figures there (DR15). Until the detector is built we assume 20 mV of detector offset (`detector_offset_v`), because a comparator pair of 4 um2 sg13_hv_nmos has 15 mV at three sigma from the kit's delvto. The loop may then step down anywhere between the crossing of VH less 20 mV and that of VH plus 20 mV, so a setting is judged lit at the later one, the most light it can hold. The lowest setting is judged at the end of the supported range, 500 uA, which the sizer takes from the `input_range` row. A setting whose output never reaches the threshold by 1 mA ends its bench with an error and no figure.
 
-Step-down edges in uA, from the `range` bench of the same run on the klayout-pex netlist, with the sizer's own prediction beside each:
+Step-down edges in uA, from the `range` bench of the same run on the klayout-pex netlist, with the sizer's own prediction beside each, at VH 0.3 V:
 
 | corner | setting 0 | setting 1 | setting 2 | earliest step (VH less the offset), 0, 1, 2 |
 |---|---|---|---|---|
-| tt | 82.9 (82.9) | 172.2 (172.5) | 365.3 (367.1) | 75.0, 155.9, 330.5 |
-| slow | 76.6 (76.5) | 149.5 (148.8) | 308.9 (307.2) | 69.2, 135.5, 279.9 |
-| slow_lowr | 94.9 (94.9) | 179.3 (178.7) | 364.3 (364.8) | 85.8, 162.6, 330.3 |
-| fast | 90.9 (90.8) | 195.8 (196.8) | 418.5 (424.1) | 82.2, 177.1, 378.4 |
-| fast_highr | 73.8 (73.7) | 161.0 (162.3) | 345.2 (350.7) | 66.7, 145.6, 312.2 |
+| tt | 62.7 (62.7) | 132.7 (133.1) | 285.9 (288.3) | 54.9, 116.2, 250.2 |
+| slow | 58.0 (58.0) | 115.9 (116.3) | 243.9 (246.2) | 50.7, 101.6, 213.8 |
+| slow_lowr | 71.6 (71.6) | 138.8 (139.3) | 285.9 (289.1) | 62.6, 121.7, 250.9 |
+| fast | 68.6 (68.5) | 150.2 (150.7) | 325.3 (329.0) | 60.1, 131.6, 284.7 |
+| fast_highr | 55.9 (55.9) | 123.9 (124.2) | 270.0 (272.7) | 48.9, 108.5, 236.3 |
 
-The sizer's edges agree within 1.6%. They did so only once the pmos of each transmission gate was counted. In a scratch run on the schematic with the nmos alone, the sizer put the tap 2 edge 9.7% low at slow_lowr. `make check-predict` holds the three edges at tt within 10% of ngspice on the schematic. The edges span 73.8 to 94.9 uA at setting 0, 149.5 to 195.8 uA at setting 1 and 308.9 to 418.5 uA at setting 2, so no fixed list of window tops could stand for every corner.
+The sizer's edges agree within 1.2%. They did so only once the pmos of each transmission gate was counted. In a scratch run on the schematic with the nmos alone, the sizer put the tap 2 edge 9.7% low at slow_lowr. `make check-predict` holds the three edges at tt within 10% of ngspice on the schematic. The edges span 55.9 to 71.6 uA at setting 0, 115.9 to 150.2 uA at setting 1 and 243.9 to 325.3 uA at setting 2, so no fixed list of window tops could stand for every corner.
 
 ## Extraction
 
@@ -186,55 +191,55 @@ The klayout-pex column comes from the whole `signoff run` that `.ci/run` made in
 
 The `range` bench sweeps the photocurrent from 0 to 1 mA in 2 uA steps at each gain setting and compares the chord transimpedance, (V(I) - V(0)) / I of the differential output, with the small-signal value that `tf` gives at zero current. On-off data with an average I swings from zero to 2I, so a setting holds an average when its chord stays within 1 dB up to twice that average. The bench prints this reach for each setting and the largest of the four as `max_input_ua`, which the stretch row `input_range` holds to 500 uA. It also prints the fold-back current, where the output at maximum gain has passed VH (`window_high_v`, 0.4 V) and falls below it again, because the input device has turned off and the photodiode model pulls `inp` negative (DR7).
 
-The figures in this section and the next come from the whole `signoff run` (signoff 1.6c) in the work tree at commit ff4af70, on the klayout-pex netlist:
+The figures in this section and the next come from the whole `signoff run` (signoff 1.6c) in the work tree at commit 6a1e935, on the klayout-pex netlist:
 
 | corner | reach, setting 0 | 1 | 2 | 3 | `max_input_ua` | fold-back at maximum gain |
 |---|---|---|---|---|---|---|
-| tt | 171.9 uA | 296.1 | 462.2 | 500 | 500 | 993.7 uA |
-| slow | 132.3 | 222.9 | 343.9 | 455.8 | 455.8 | 891.1 uA |
-| slow_lowr | 158.4 | 261.9 | 399.5 | 500 | 500 | none up to 1 mA |
-| fast | 219.5 | 385.4 | 500 | 500 | 500 | none up to 1 mA |
-| fast_highr | 181.6 | 322.6 | 500 | 500 | 500 | none up to 1 mA |
+| tt | 159.6 uA | 281.0 | 443.4 | 500 | 500 | 784.2 uA |
+| slow | 123.0 | 213.1 | 334.1 | 442.3 | 442.3 | 699.4 uA |
+| slow_lowr | 146.8 | 256.8 | 408.3 | 500 | 500 | 837.2 uA |
+| fast | 203.0 | 364.4 | 500 | 500 | 500 | 990.5 uA |
+| fast_highr | 168.6 | 295.9 | 455.8 | 500 | 500 | 833.0 uA |
 
-A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 9%. Its switched loads give the input device back the current that the photocurrent takes, so the reach is 456 uA against the 340 uA that the second review found for the hand design without them. The first sized design, with a 60 um input device, reached 468.7 uA there. The output at maximum gain rises past VH below 100 uA and stays above it up to at least 891 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1). The bench also prints, for each setting, the mean of its outputs at 0 and 1 mA, which is what on-off data at 500 uA average gives when the TIA follows it without memory:
+A reach of 500 uA means the chord stayed within 1 dB over the whole sweep. The lowest setting misses the 500 uA stretch row only at slow, by 12%. Its switched loads give the input device back the current that the photocurrent takes, but more of them costs supply current: in the sizer's search no candidate reached 525 uA at slow inside the supply row, and the first sized design, at 4.43 mA against 4.24 mA after extraction, reached 455.8 uA there. The output at maximum gain rises past VH below 75 uA and stays above it up to at least 699 uA at every corner, so no current inside the 500 uA range reads as in-window by fold-back. Full-depth data is a different matter (second review, case 1). The bench also prints, for each setting, the mean of its outputs at 0 and 1 mA, which is what on-off data at 500 uA average gives when the TIA follows it without memory:
 
 | corner | data mean, setting 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| tt | 0.196 V | 0.303 | 0.428 | 0.250 |
-| slow | 0.155 | 0.138 | 0.175 | 0.246 |
-| slow_lowr | 0.220 | 0.203 | 0.279 | 0.239 |
-| fast | 0.381 | 0.567 | 0.485 | 0.228 |
-| fast_highr | 0.203 | 0.436 | 0.555 | 0.274 |
+| tt | 0.001 V | 0.188 | 0.373 | 0.236 |
+| slow | 0.001 | 0.051 | 0.125 | 0.228 |
+| slow_lowr | 0.082 | 0.165 | 0.299 | 0.238 |
+| fast | 0.138 | 0.463 | 0.469 | 0.219 |
+| fast_highr | -0.088 | 0.237 | 0.431 | 0.254 |
 
-At maximum gain the data mean lies below VH at every corner (0.155 to 0.381 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, and the AGC bench replaces them with transients.
+At maximum gain the data mean lies below VH at every corner (-0.088 to 0.138 V), so a detector that averages the output would never step down from maximum gain with 500 uA of data. The detector must sense the peak or the input's saturation instead (DR12). These are quasi-static figures, and the AGC bench replaces them with transients.
 
 The `pam4` bench places four equally spaced levels from zero to twice the average, at averages of 25 to 300 uA in 25 uA steps and at every step-down edge up to 300 uA, each at the setting that the loop holds there (the highest gain whose edge the average does not pass, so an edge is judged on its own setting). It prints the largest deviation of a level step from the mean step. Within each setting the error grows towards its edge, where the top level approaches the setting's 1 dB point:
 
 | corner | worst level error | where |
 |---|---|---|
-| tt | 1.54% | 82.9 uA, setting 0 (its edge) |
-| slow | 9.41% | 300 uA, setting 2 (edge at 308.9 uA) |
-| slow_lowr | 2.91% | 94.9 uA, setting 0 (its edge) |
-| fast | 1.30% | 300 uA, setting 2 |
-| fast_highr | 2.01% | 300 uA, setting 2 |
+| tt | 2.42% | 300 uA, setting 3 |
+| slow | 3.88% | 300 uA, setting 3 |
+| slow_lowr | 1.96% | 71.6 uA, setting 0 (its edge) |
+| fast | 1.68% | 300 uA, setting 2 |
+| fast_highr | 2.51% | 270.0 uA, setting 2 (its edge) |
 
-The 5% stretch row is missed only at slow, near the top of setting 2, whose edge lies just above 300 uA there. With the fixed window tops of the first release ({100 200 400 500}) the first sized design read 11.04% at slow on setting 1, and DR15 showed that other lists moved the same circuit's figure between 4.6% and 10.2%. The figure now follows the circuit. More switched-load current per tap, or a lower VH, would meet the row, and both cost supply current or margin elsewhere. We have not re-sized for it.
+Every corner meets the 5% stretch row. The first sized design missed it at slow (9.41%, 300 uA near the top of setting 2, whose edge lay just above it at VH 0.4 V). The sizer now lowers VH to 0.3 V, which puts 300 uA on setting 3 at slow and tt, and gives each switched load 0.44 of the main load's conductance. A lower VH leaves the AGC detector less signal against its offset, which the AGC issue has to weigh.
 
 `make check-predict` runs the control blocks of the `range` and `pam4` benches on the schematic at tt and compares them with the sizer's `reach_ua` (the reach of setting 3) and `pam4_pct` (the worst level error). The range is swept to 2 mA there, because the bench's 1 mA sweep caps every reach at 500 uA and setting 3 reaches further. The reach must agree within 20% and the level error within 30%, so a prediction that is off by a factor of 2 fails. With the sizes of commit 5ea9a70, ngspice gives a reach of 621.6 uA for setting 3 and a worst level error of 1.52% at 82.8 uA, the edge of setting 0 (`bin/platiq check-predict tia` on that sizing with both keys added).
 
 ## Supply rejection
 
-The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's step-down edge (the lowest setting at 500 uA). The halves share the supply and match in the dark, where the klayout-pex netlist gives 62 to 68 dB (same run as above), because the two halves' extracted wiring differs slightly. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
+The `psrr` bench applies 1 V of ac ripple on vdd and reads the differential output from 1 kHz to 10 MHz, at every setting, dark and at the setting's step-down edge (the lowest setting at 500 uA). The halves share the supply and match in the dark, where the klayout-pex netlist gives 62 to 70 dB (same run as above), because the two halves' extracted wiring differs slightly. With light on the signal half its bias moves (the output rises by the signal and the device current falls), so the two resistive loads no longer carry the ripple alike:
 
 | corner | least PSRR, lit, setting 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| tt | 38.8 dB | 32.8 | 28.5 | 30.1 |
-| slow | 34.9 | 27.3 | 22.7 | 22.3 |
-| slow_lowr | 34.5 | 26.3 | 21.6 | 23.4 |
-| fast | 42.6 | 37.9 | 33.9 | 37.2 |
-| fast_highr | 42.9 | 38.7 | 34.8 | 35.5 |
+| tt | 41.4 dB | 36.0 | 31.7 | 30.0 |
+| slow | 37.7 | 30.7 | 26.1 | 22.4 |
+| slow_lowr | 37.3 | 29.7 | 24.9 | 23.5 |
+| fast | 45.0 | 41.1 | 36.9 | 36.8 |
+| fast_highr | 45.3 | 41.9 | 37.6 | 34.5 |
 
-Every corner misses the 40 dB stretch row at some setting, the worst being 21.6 dB at slow_lowr on setting 2 at its edge of 364 uA. Each half passes roughly vdd / (1 + gm RL) to its output, and the lit half's gm is lower, so the difference grows with the photocurrent. A pseudo-differential pair with resistive loads has no common-mode loop to remove it. A filtered or regulated supply for the TIA, or loads that track each other, would be needed, and neither is in this release.
+Every corner misses the 40 dB stretch row at some setting, the worst being 22.4 dB at slow on setting 3 at 500 uA. Each half passes roughly vdd / (1 + gm RL) to its output, and the lit half's gm is lower, so the difference grows with the photocurrent. A pseudo-differential pair with resistive loads has no common-mode loop to remove it. A filtered or regulated supply for the TIA, or loads that track each other, would be needed, and neither is in this release.
 
 ## Offset
 
@@ -244,10 +249,10 @@ In the dark no current flows in the feedback paths, so each half's output sits a
 
 | source | kit parameter | sigma at the differential output |
 |---|---|---|
-| threshold, Pelgrom over the 22.5 um2 gate | delvto 7 mV um | 1.87 mV |
-| mobility, Pelgrom | factuo 0.5% um | 0.27 mV |
-| gate length, 3 nm per instance | dl | 1.32 mV |
-| load rppd, sheet, width and length (r3_cmc) | 1.5% um, 0.01 um, 0.01 um | 1.62 mV |
+| threshold, Pelgrom over the 21.6 um2 gate | delvto 7 mV um | 1.93 mV |
+| mobility, Pelgrom | factuo 0.5% um | 0.25 mV |
+| gate length, 3 nm per instance | dl | 1.40 mV |
+| load rppd, sheet, width and length (r3_cmc) | 1.5% um, 0.01 um, 0.01 um | 2.95 mV |
 
 The gate-length term is a property of the kit's model. It draws dl once per instance, not over the area, and VGS moves by 1.1 mV per nm at the bias, at constant current and VDS. Magic extracts each of the ten fingers of an input device as an instance of its own, so the term falls by the square root of ten. On the schematic, where the device is one instance with m = 5, it is 3.98 mV and the offset is nearly twice as large.
 
@@ -262,22 +267,23 @@ The sizer predicts the same figure from its own gm/ID tables, without ngspice, a
 | `signoff run`, whole, 92574c0 | 30 | 3.03 mV | 9.45 mV | 2.58 mV | 1.17 |
 | `make mc`, work tree of 6300b7a | 300 | 2.45 mV | 7.52 mV | 2.58 mV | 0.95 |
 | `signoff run`, whole, ff4af70, judged by `check-offset` at 2e6ecbc | 30 | 3.11 mV | 9.34 mV | 2.82 mV | 1.11 |
+| `signoff run`, whole, work tree of 6a1e935 (this design) | 30 | 4.00 mV | 12.00 mV | 3.80 mV | 1.05 |
 
-The stretch row allows 15 mV at three sigma, and every run meets it.
+The source table above is for the design of 6a1e935. Its load is rppd at the kit's minimum width of 0.5 um, which the sizer kept because the offset still met its row with margin, so the load term is nearly twice that of the first sized design's 1 um load. The stretch row allows 15 mV at three sigma, and every run meets it. signoff's own figure for the row is 12.57 mV on the same samples, against 12.00 mV from check-offset's sample sigma. We have not traced the difference.
 
-The AGC decides at every setting, so the `mc` bench also prints the offset with one, two and three taps closed, and `bin/platiq check-offset` gives each, with the step of the offset from one setting to the next in the same sample (DR17). The table below comes from `bin/platiq check-offset` at commit 2e6ecbc on the 30 samples of the `signoff run` at commit ff4af70 (sized design of this release, klayout-pex netlist, tt). That sizer does not yet write its prediction, so the last column was worked out with the same procedures on its operating points and added to a copy of the sizing for the run.
+The AGC decides at every setting, so the `mc` bench also prints the offset with one, two and three taps closed, and `bin/platiq check-offset` gives each, with the step of the offset from one setting to the next in the same sample (DR17). The table below comes from `bin/platiq check-offset tia build/signoff/tia/spec/mc` on the 30 samples of the `signoff run` in the work tree of 6a1e935 (klayout-pex netlist, tt).
 
 | offset | mean | 3 sigma | hand 3 sigma | sizer 3 sigma |
 |---|---|---|---|---|
-| setting 0 | 0.489 mV | 9.34 mV | 8.45 mV | 8.05 mV |
-| setting 1 | 0.131 mV | 8.98 mV | 8.19 mV | 7.76 mV |
-| setting 2 | -0.123 mV | 8.61 mV | 8.04 mV | 7.58 mV |
-| setting 3 | -0.445 mV | 8.47 mV | 7.94 mV | 7.46 mV |
-| step from setting 0 to 1 | -0.357 mV | 0.87 mV | | |
-| step from setting 1 to 2 | -0.254 mV | 0.82 mV | | |
-| step from setting 2 to 3 | -0.323 mV | 0.58 mV | | |
+| setting 0 | 0.566 mV | 12.00 mV | 11.39 mV | 11.06 mV |
+| setting 1 | 0.324 mV | 11.61 mV | 11.66 mV | 11.31 mV |
+| setting 2 | 0.168 mV | 12.26 mV | 11.80 mV | 11.45 mV |
+| setting 3 | 0.555 mV | 11.57 mV | 11.89 mV | 11.53 mV |
+| step from setting 0 to 1 | -0.242 mV | 5.91 mV | | |
+| step from setting 1 to 2 | -0.157 mV | 5.56 mV | | |
+| step from setting 2 to 3 | 0.388 mV | 4.20 mV | | |
 
-The samples lie 1.07 to 1.11 times the hand figures and 1.14 to 1.16 times the sizer's. The offset falls a little as taps close. The extra load lowers the gate gain and averages the load resistors (the load term falls from 1.62 to 1.19 mV), while the larger current lifts the length and mobility terms. Both halves close the same rppd paths, so the step from one setting to the next is small, and the AGC's choice of VH/VL has to cover it (under 1 mV) beside the worst tap ratio and the detector offset.
+The samples lie 0.97 to 1.05 times the hand figures and 1.00 to 1.09 times the sizer's. The step from one setting to the next is now 4.2 to 5.9 mV at three sigma, against 0.6 to 0.9 mV for the first sized design, because each closed tap adds a switched load in rhigh, whose sheet matches more than three times worse than rppd's (DR17 found 5.6 to 7.8 mV for rhigh switched loads on the first design). The AGC's choice of VH/VL has to cover this step beside the worst tap ratio and the detector offset.
 
 ## Known limits
 
@@ -287,8 +293,10 @@ The samples lie 1.07 to 1.11 times the hand figures and 1.14 to 1.16 times the s
 
 - The gate's pmos can sit more than 2 V below its n-well in the dark at fast (about 2.7 V at vdd 3.6 V), past the tables' last VSB, and there it is looked up at 2 V. It carries almost nothing there. The open switches' capacitance is taken once, at tt.
 - The detector offset is an assumption (20 mV) until the detector is built, and the AGC bench will replace it with its measured figure.
-- The sizer now takes 93 s on two cores, against 12 s before the edges and switch operating points, because every candidate solves three edges at five corners and the mended candidates are evaluated again (see `doc/ci_time.md`).
+- The sizer takes 65 s on two cores, and its walk stops at its bound of 160 evaluations without a candidate that meets the input range row, so a larger bound might find a smaller cell that meets it or show that none does (CI time, section gm/ID tables in the sizer).
+- The walk judges the range and 4-PAM rows only at the lowest supply (slow and slow_lowr), where they were worst in every run, and predicts the winner at every corner afterwards, naming any row that it then misses.
+- The dominance rules assume that the reach and the 4-PAM error only get worse with less switched-load share, a narrower load switch and a higher VH, which held in the hand probes but is not proved.
 - The bandwidth reads 4% to 6% high and the noise 4% to 9% low, because the model leaves out the feedforward through C_gd and R_fb and the resistors' own capacitance.
 - The search grid is coarse (gm/ID in steps of 0.5 to 2 /V, three finger widths), so a finer grid may find a smaller cell.
 - The sizer's length sensitivity reads 24% low at 0.45 um, because the tables step from 0.45 to 0.6 and 0.8 um where VGS bends hard. Its offset prediction is 5% to 6% below the hand figure from ngspice.
-- The input range and the 4-PAM spacing miss their stretch rows at slow and the PSRR at every corner, as given above. They stay in `signoff/pending` with their figures.
+- The input range misses its stretch row at slow and the PSRR at every corner, as given above. They stay in `signoff/pending` with their figures.
