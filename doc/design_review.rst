@@ -273,10 +273,14 @@ floorplan, which is not built yet.
      - medium
      - The offset was benched at maximum gain only, while the AGC decides at every tap.
      - ``mc`` prints the offset at every setting, and ``bin/platiq check-offset`` gives
-       each and the step from one setting to the next.
-     - ``bench-mc-2`` and ``offset-settings-*``. On the 30 samples of the run at
-       ff4af70 the offset is 8.47 to 9.34 mV at three sigma over the settings and its
-       step 0.58 to 0.87 mV.
+       each and the step from one setting to the next. The sizer predicts the offset
+       at every setting from the kit's mismatch parameters and holds the greatest to
+       the offset row, and check-offset compares each setting with the samples.
+     - ``bench-mc-2``, ``offset-settings-*`` and the per-setting offset tests. On the
+       30 samples of the run at ff4af70 the offset is 8.47 to 9.34 mV at three sigma
+       over the settings and its step 0.58 to 0.87 mV. With rhigh switched loads, at
+       6a1e935, it is 11.57 to 12.26 mV (the sizer's 11.06 to 11.53 mV) and its step
+       4.20 to 5.91 mV.
    * - DR18
      - medium
      - The sizer took every load switch at tt and 50 mV (1,155 Ohm for 12 um), while at
@@ -285,9 +289,11 @@ floorplan, which is not built yet.
        looked up at its own DC operating point at each corner, repeated until the
        half and its switches agree.
      - ``size-tables-switch-1``: the hand design's 4 um load switch at slow, setting 3,
-       480 uA is 1,918 Ohm in the sizer against 1,881 Ohm in ngspice (1,177 Ohm at tt
-       and 50 mV), and its tap 3 gate 560 against 543 Ohm. The supply current at fast
-       reads 4.51 mA predicted and 4.43 mA after extraction.
+       480 uA is 1,901 Ohm in the sizer against 1,881 Ohm in ngspice (1,177 Ohm at tt
+       and 50 mV), and its tap 3 gate 538 against 543 Ohm, with the tables to a VSB of
+       2 V and the switch's conductance interpolated between the table's VDS points.
+       The supply current at fast of the design at 6a1e935 reads 4.34 mA predicted and
+       4.24 mA after extraction.
    * - DR19
      - medium
      - With the range, 4-PAM and offset predictions in the search, each candidate costs

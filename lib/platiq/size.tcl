@@ -1190,14 +1190,7 @@ proc platiq::size::walk {queue limit binding costly steps} {
             set failed [{*}[dict get $steps glance] $payload]
             if {[llength $failed] && [llength $failed] == [llength [dict get $steps current]]} {
                 lappend deferred [list $area sizing $payload]
-                foreach next [{*}[dict get $steps successors] $payload $failed $costly] {
-                    set key [Key $next]
-                    if {![dict exists $seen $key]} {
-                        dict set seen $key 1
-                        incr prepared
-                        Enter queue [lindex [{*}[dict get $steps prepare] [list $next]] 0] unpredicted [dict get $steps area]
-                    }
-                }
+                Follow $payload $failed $costly $steps
                 continue
             }
         }
@@ -1235,18 +1228,25 @@ proc platiq::size::walk {queue limit binding costly steps} {
                 set closest [list $payload $failed [Shortfall $failed]]
             }
         }
-        foreach next [{*}[dict get $steps successors] $payload $failed $targets] {
-            set key [Key $next]
-            if {![dict exists $seen $key]} {
-                dict set seen $key 1
-                incr prepared
-                Enter queue [lindex [{*}[dict get $steps prepare] [list $next]] 0] unpredicted [dict get $steps area]
-            }
-        }
+        Follow $payload $failed $targets $steps
     }
     return [dict create queue $queue evaluations $evaluations skipped $skipped prepared $prepared \
         unpredicted $unpredicted passers $passers closest $closest winner $winner \
         glances $glances deferred $deferred]
+}
+
+# Queues the successors of a sizing that missed rows, each once, for the
+# walk that calls it
+proc platiq::size::Follow {sizing failed targets steps} {
+    upvar 1 queue queue seen seen prepared prepared unpredicted unpredicted
+    foreach next [{*}[dict get $steps successors] $sizing $failed $targets] {
+        set key [Key $next]
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
+            incr prepared
+            Enter queue [lindex [{*}[dict get $steps prepare] [list $next]] 0] unpredicted [dict get $steps area]
+        }
+    }
 }
 
 # Predictions for one sizing, corner by corner, stopping at the first
