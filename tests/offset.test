@@ -354,9 +354,10 @@ test offset-slope-7 {an unknown condition} -body {
 
 test offset-deck-1 {one kit sigma longer, and a load switch per closed tap} -body {
     set deck [platiq::offset::device_deck $design $corner]
+    set width [dict get $design taps 1 loadswitch w]
     list [string match "offset: *(written by bin/platiq check-offset tia)" [lindex [split $deck \n] 0]] \
         [regexp -line {^Xlonger0 long0 long0 0 0 sg13_hv_nmos .* l=0\.453u$} $deck] \
-        [llength [regexp -all -inline -line {^Xswitch\d_\d switch\d_\d 0 vdd vdd sg13_hv_pmos w=4u } $deck]] \
+        [llength [regexp -all -inline -line "^Xswitch\\d_\\d switch\\d_\\d 0 vdd vdd sg13_hv_pmos w=${width}u " $deck]] \
         [regexp -line {^Xswitch0} $deck]
 } -result {1 1 6 0}
 

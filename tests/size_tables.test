@@ -191,13 +191,15 @@ proc sizer_sandbox {changes} {
 }
 
 set narrow {
-    "lengths {0.45 0.6 0.8}" "lengths {0.45}"
-    "gm_id {5 5.5 6 6.5 7 8 9 10 12}" "gm_id {5.5 6}"
+    "lengths {0.45 0.6}" "lengths {0.45}"
+    "gm_id {5 5.5 6 7}" "gm_id {5.5 6}"
     "finger_um {4 5 6}" "finger_um {6}"
-    "load_share {0.32 0.38 0.44}" "load_share {0.44}"
-    "load_switch_um {4 8 12}" "load_switch_um {4}"
+    "extra_units 2" "extra_units 1"
+    "load_share {0.38 0.44}" "load_share {0.44}"
+    "load_switch_um {8 12}" "load_switch_um {8}"
     "step_weights {{1 1 1} {0.9 1 1.1}}" "step_weights {{1 1 1}}"
-    "switched_load {kinds {rhigh rppd} w {0.5 0.75 1.0}}" "switched_load {kinds {rhigh} w {0.75}}"
+    "window_high_v {0.4 0.35 0.3}" "window_high_v {0.3}"
+    "switched_load {kinds {rhigh rppd} w {0.5 0.75 1.0}}" "switched_load {kinds {rhigh} w {1.0}}"
 }
 
 test size-tables-refuse-1 {with no candidate left the sizer names the row, corner and shortfall, and writes nothing} -setup {
@@ -226,7 +228,7 @@ test size-tables-run-1 {a narrow search writes a sizing that meets every target}
 } -result {0 1 0.45 1 6 1 1}
 
 test size-tables-run-2 {a bound of one evaluation leaves nothing that meets the binding rows, and says so} -setup {
-    set folder [sizer_sandbox [list {*}$narrow "evaluations 200" "evaluations 1"]]
+    set folder [sizer_sandbox [list {*}$narrow "evaluations 160" "evaluations 1"]]
     set before [snapshot [file join $folder designs]]
 } -body {
     set run [platiq_run $folder {} size tia]
