@@ -416,12 +416,22 @@ test size-area-grid {a finger off the 10 nm grid is refused} -body {
 
 test size-area-narrow {a resistor under 0.5 um wide is refused} -body {
     hand_area {taps 3 load} {ohm 6750 w 0.49}
-} -returnCodes error -result {taps 3 load: a rppd body 0.49 um in width cannot be drawn, the kit's rules want at least 0.5 um}
+} -returnCodes error -result {taps 3 load: a rppd body 0.49 um in width cannot be drawn, the kit's PCell wants at least 0.50 um}
 
 test size-area-short {a resistor body under 0.5 um long is refused} -body {
     # 197 Ohm at w 1 gives 0.49 um of rppd, 198 Ohm gives 0.50 um
     hand_area {taps 3 feedback} {ohm 197 w 1.0}
-} -returnCodes error -result {taps 3 feedback: a rppd body 0.49 um in length cannot be drawn, the kit's rules want at least 0.5 um}
+} -returnCodes error -result {taps 3 feedback: a rppd body 0.49 um in length cannot be drawn, the kit's PCell wants at least 0.50 um}
+
+# rhigh's PCell wants a longer body: 1570 Ohm at w 1 gives 0.95 um of rhigh,
+# 1579 Ohm gives 0.96 um
+test size-area-short-rhigh {an rhigh body under its PCell's 0.96 um is refused} -body {
+    hand_area {taps 3 load} {ohm 1570 w 1.0 kind rhigh}
+} -returnCodes error -result {taps 3 load: a rhigh body 0.95 um in length cannot be drawn, the kit's PCell wants at least 0.96 um}
+
+test size-area-rhigh-limit {an rhigh body of exactly 0.96 um is drawn} -body {
+    string is double -strict [hand_area {taps 3 load} {ohm 1579 w 1.0 kind rhigh}]
+} -result 1
 
 test size-area-limits {a resistor of exactly 0.5 um by 0.5 um is drawn} -body {
     list [hand_area {taps 3 feedback} {ohm 198 w 1.0}] [hand_area {taps 3 load} {ohm 6750 w 0.5}]

@@ -899,8 +899,9 @@ proc platiq::size::Length {part} {
 }
 
 # Reach in um of a resistor from its lower head's centre to the top of its
-# upper head, as the kit's PCells draw it. The DRC deck wants the body at
-# least 0.5 um wide and long (Rppd.a and Rppd.e, Rhi.a and Rhi.f).
+# upper head, as the kit's PCells draw it. The body must be at least as
+# wide and long as the PCell's own rules allow (0.5 um each for rppd, and
+# 0.96 um long for rhigh).
 proc platiq::size::DrawnResistor {name part} {
     set heads {rppd 0.71 rhigh 0.69}
     if {[catch {Length $part} length]} {
@@ -911,9 +912,9 @@ proc platiq::size::DrawnResistor {name part} {
         error "$name: no head geometry is known for a $kind resistor"
     }
     set width [dict get $part w]
-    foreach {what value} [list width $width length $length] {
-        if {$value < 0.5} {
-            error "$name: a $kind body $value um in $what cannot be drawn, the kit's rules want at least 0.5 um"
+    foreach what {length width} value [list $length $width] least [platiq::kit::resistor_minimum $kind] {
+        if {$value < $least} {
+            error "$name: a $kind body $value um in $what cannot be drawn, the kit's PCell wants at least $least um"
         }
     }
     return [expr {$length + [dict get $heads $kind]}]
@@ -1046,7 +1047,7 @@ proc platiq::size::search {choices corners targets} {
             $corners $typical $costly [Deciding $corners]] \
         successors [list apply {{choices sizing failed targets} {platiq::size::Successors $sizing $failed $targets $choices}} \
             $choices] \
-        area platiq::size::Drawable \
+        area platiq::size::area \
         current [dict keys [dict filter $costly script {name target} {
             expr {[dict get $target key] in {reach_ua pam4_pct}}}]]]
     # First the candidates that may meet a row of current. When none of
@@ -1299,7 +1300,7 @@ proc platiq::size::Deciding {corners} {
 
 # Puts a prepared sizing into the queue at its drawn area, or counts it as
 # unpredicted when its taps could not be sized or it cannot be drawn
-proc platiq::size::Enter {name sizing counter {measure platiq::size::Drawable}} {
+proc platiq::size::Enter {name sizing counter {measure platiq::size::area}} {
     upvar 1 $name queue $counter unpredicted
     if {[dict exists $sizing prepare_error] || [catch {{*}$measure $sizing} area]} {
         incr unpredicted
@@ -1307,25 +1308,6 @@ proc platiq::size::Enter {name sizing counter {measure platiq::size::Drawable}} 
     }
     set index [lsearch -bisect -real -index 0 $queue $area]
     set queue [linsert $queue[set queue {}] [expr {$index + 1}] [list $area sizing $sizing]]
-}
-
-# Drawn area of a sizing, refused when a resistor is shorter or narrower
-# than the kit's PCell draws
-proc platiq::size::Drawable {sizing} {
-    set parts [list feedback [dict get $sizing feedback] load [dict get $sizing load]]
-    foreach tap {1 2 3} {
-        lappend parts "tap $tap feedback" [dict get $sizing taps $tap feedback] \
-            "tap $tap load" [dict get $sizing taps $tap load]
-    }
-    foreach {name part} $parts {
-        set kind [platiq::kit::resistor_kind $part]
-        lassign [platiq::kit::resistor_minimum $kind] length width
-        if {[dict get $part w] < $width || [Length $part] < $length} {
-            error [format "%s %s of %s Ohm at w=%s um is %.2f um long, below the PCell's %s by %s um" \
-                $name $kind [dict get $part ohm] [dict get $part w] [Length $part] $length $width]
-        }
-    }
-    return [area $sizing]
 }
 
 # What sets the load current at the window edges of a sizing, as
@@ -1462,10 +1444,7 @@ proc platiq::size::Costly {sizing result corners typical targets {names {}}} {
 proc platiq::size::Reach {sizing corner switches} {
     variable settings
     set setting [lindex $settings end]
-    lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
-    set reference [dict get $dark vout]
-    set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
-    set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
+    lassign [Origin $sizing $corner $setting $switches] reference slope switches
     set top 2e-3
     if {[Inside $sizing $corner $setting $top $switches $slope $reference]} {
         return 1000.0
@@ -1481,6 +1460,15 @@ proc platiq::size::Reach {sizing corner switches} {
         }
     }
     return [expr {($low + $high) / 4 * 1e6}]
+}
+
+# Dark output of a setting and its DC slope over the first 1 uA, with the
+# switches settled in the dark, as {reference slope switches}
+proc platiq::size::Origin {sizing corner setting switches} {
+    lassign [Operating $sizing $corner $setting 0 {} $switches] dark switches
+    set reference [dict get $dark vout]
+    set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
+    return [list $reference [expr {([dict get $small vout] - $reference) / 1e-6}] $switches]
 }
 
 proc platiq::size::Inside {sizing corner setting current switches slope reference} {
@@ -1550,10 +1538,7 @@ proc platiq::size::Glance {sizing corner rows} {
         switch -- [dict get $row key] {
             reach_ua {
                 set setting [lindex $settings end]
-                lassign [Operating $sizing $corner $setting 0 {} $switches] dark
-                set reference [dict get $dark vout]
-                set small [lindex [Operating $sizing $corner $setting 1e-6 {} $switches] 0]
-                set slope [expr {([dict get $small vout] - $reference) / 1e-6}]
+                lassign [Origin $sizing $corner $setting $switches] reference slope
                 set current [expr {2e-6 * [dict get $row bound]}]
                 if {![Inside $sizing $corner $setting $current $switches $slope $reference]} {
                     lappend failed [list $name 0 [dict get $row bound] [dict get $corner name]]

@@ -24,7 +24,7 @@ set design {
             loadswitch {w 4 l 0.40 ng 1 m 1}
         }
         3 {
-            feedback {ohm 1280 w 1.0 kind rhigh}
+            feedback {ohm 1600 w 1.0 kind rhigh}
             nswitch {w 8 l 0.45 ng 2 m 1}
             pswitch {w 16 l 0.40 ng 4 m 1}
             load {ohm 6750 w 1.0 kind rhigh}

@@ -27,7 +27,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
     -rd params=build/tia/layout.json -rd gds=build/gds/tia.gds
 ```
 
-`bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size, or when a size cannot be drawn: an input finger under 3 um, a finger without contacts, or a resistor body less than 0.5 um wide or long (Rppd.a and Rppd.e, Rhi.a and Rhi.f). The sizer's area estimate refuses the same sizes, and `tests/draw.test` holds it equal to the drawn bounding box. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
+`bin/platiq draw tia` runs the same command after writing the parameters. The script exits with status 1 and a message when the parameters file is missing or lacks a size, or when a size cannot be drawn: an input finger under 3 um, a finger without contacts, or a resistor body less than 0.5 um wide or long (Rppd.a and Rppd.e, Rhi.a and Rhi.f). The sizer's area estimate refuses the same sizes, and an rhigh body under 0.96 um long as well, the least that the kit's PCell rules give, and `tests/draw.test` holds it equal to the drawn bounding box. A transistor with m above 1 is drawn as one device with m times the width and the fingers, which LVS merges back.
 
 The layout is judged with `signoff run signoff/tia.toml --only drc,lvs`. The kit's own KLayout DRC deck (`run_drc.py`, main and maximal rule sets, density left out) found no violation in the hand-sized TIA of `tests/cases/hand_design.tcl`, nor in its copy `tests/cases/rhigh_load.tcl` with the switched load of tap 1 drawn as rhigh. That deck is not part of CI.
 
