@@ -63,6 +63,9 @@ foreach {name keys value message} {
     threshold {window_high_v} -0.4 {'window_high_v' is '-0.4', not a positive number}
     offset {detector_offset_v} 20m {'detector_offset_v' is '20m', not a positive number}
     end {range_end_ua} {} {'range_end_ua' is '', not a positive number}
+    overflow {input w} 1e999 {'input w' is '1e999', not a finite number}
+    past {feedback ohm} 1e309 {'feedback ohm' is '1e309', not a finite number}
+    underflow {load w} 1e-999 {'load w' is '1e-999', not a positive number}
     kind {taps 2 load kind} rpoly {'taps 2 load kind' is 'rpoly', not rppd or rhigh}
     nokind {feedback kind} {} {'feedback kind' is '', not rppd or rhigh}
 } {
@@ -72,6 +75,13 @@ foreach {name keys value message} {
         platiq::design::check $design tia case.tcl
     } -returnCodes error -result "case.tcl: $message"
 }
+
+test design-key-largest {the largest finite width is read, one just past it is not} -body {
+    set design $good
+    dict set design input w 1e308
+    platiq::design::check $design tia case.tcl
+    dict get $design input w
+} -result 1e308
 
 test design-kind-1 {a resistor part may name rppd or rhigh} -body {
     set design $good

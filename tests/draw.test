@@ -226,6 +226,53 @@ test draw-run-4 {klayout gets the kit's path, its own temporary folder and the p
     lset lines 1 [string equal [lindex $lines 1] [file join [dict get $run folder] build tia tmp]]
     list [dict get $run status] [dict get $run params] [dict get $run files] $lines
 } -result [list 0 1 tia.gds [list [platiq::kit::klayout_path] 1 \
-    {-zz -r layout/tia.py -rd params=build/tia/layout.json -rd gds=build/gds/tia.partial.gds} {}]]
+    {-zz -r layout/tia.py -rd params=build/tia/layout.partial.json -rd gds=build/gds/tia.partial.gds} {}]]
+
+test draw-run-5 {after a clean run the parameters are in place and no temporary file is left} -body {
+    set run [draw_with writes]
+    list [dict get $run status] [lsort [glob -nocomplain -tails -directory [file join [dict get $run folder] build tia] *.json]]
+} -result {0 layout.json}
+
+test draw-run-kept {a failed run keeps the earlier parameters and GDS together} -setup {
+    set folder [sandbox]
+    write_text [file join $folder layout tia.py] "# stand-in\n"
+    write_text [file join $folder build tia layout.json] "earlier parameters\n"
+    write_text [file join $folder build gds tia.gds] "earlier layout\n"
+    set before [snapshot [file join $folder build]]
+} -body {
+    set run [platiq_run $folder [list PATH=[file join $cases klayout fails]:$env(PATH)] draw tia]
+    set build [snapshot [file join $folder build]]
+    list [dict get $run status] [expr {[dict remove $build [file join $folder build tia tmp]] eq $before}]
+} -result {1 1}
+
+# Runs of bin/platiq draw tia that are interrupted while KLayout is busy. The
+# stand-in writes its process number and its child's into the partial GDS
+# and then waits.
+
+foreach signal {INT TERM KILL} {
+    test draw-run-interrupted-$signal "SIG$signal to platiq ends KLayout and its child and leaves no partial file" -setup {
+        set folder [sandbox]
+        write_text [file join $folder layout tia.py] "# stand-in\n"
+        set partial [file join $folder build gds tia.partial.gds]
+        set processes {}
+    } -body {
+        set channel [platiq_start $folder [list PATH=[file join $cases klayout hangs]:$env(PATH)] draw tia]
+        set platiq [pid $channel]
+        set started [wait_until {[file exists $partial] && [llength [read_text $partial]] == 2}]
+        set processes [read_text $partial]
+        exec kill -$signal $platiq
+        set ended [wait_until {![alive [lindex $processes 0]] && ![alive [lindex $processes 1]]
+            && ![file exists $partial]}]
+        catch {close $channel}
+        list $started [alive $platiq] $ended [glob -nocomplain -tails -directory [file join $folder build gds] *] \
+            [glob -nocomplain -tails -directory [file join $folder build tia] *.json]
+    } -cleanup {
+        foreach process $processes {
+            if {[string is integer -strict $process] && [alive $process]} {
+                exec kill $process
+            }
+        }
+    } -result {1 0 1 {} {}}
+}
 
 finish

@@ -85,6 +85,7 @@ foreach {name case message} {
     missing {} {platiq: designs/tia/sizing.tcl not found}
     tap missing_tap.tcl {platiq: designs/tia/sizing.tcl: taps are '1 3', expected exactly '1 2 3'}
     number not_a_number.tcl {platiq: designs/tia/sizing.tcl: 'input w' is 'twelve', not a positive number}
+    overflow overflow_width.tcl {platiq: designs/tia/sizing.tcl: 'input w' is '1e999', not a finite number}
     short low_resistor.tcl {platiq: rppd of 50 Ohm at w=1.0 um is not above its head resistance of 70 Ohm}
     kind garbled_kind.tcl {platiq: designs/tia/sizing.tcl: 'feedback kind' is 'rpoly', not rppd or rhigh}
 } {

@@ -32,7 +32,7 @@ test offset-samples-1 {values in the order of the sample numbers} -body {
 
 test offset-samples-2 {missing folder} -body {
     platiq::offset::samples [file join $scratch nowhere]
-} -returnCodes error -match glob -result {*nowhere not found, run the mc bench first}
+} -returnCodes error -match glob -result {*nowhere not found, run the mc bench first (make signoff, or make mc)}
 
 test offset-samples-3 {no samples} -body {
     platiq::offset::samples [sample_folder {}]
@@ -446,13 +446,19 @@ test offset-run-2 {twice the hand sigma fails both} -body {
     list [dict get $run status] [dict get $run stderr]
 } -result {1 {platiq: the simulated offset differs from the hand calculation at settings 0, 1, 2, 3 and from the sizer's prediction at settings 0, 1, 2, 3 by more than a factor of 1.5}}
 
+test offset-run-report-miss {a run that misses writes no report} -body {
+    set report [file join $scratch missed.md]
+    set run [platiq_run $folder {} check-offset tia [samples_at [hand_times {2 2 2 2}]] $report]
+    list [dict get $run status] [file exists $report]
+} -result {1 0}
+
 test offset-run-3 {half the hand sigma fails} -body {
     dict get [platiq_run $folder {} check-offset tia [samples_at [hand_times {0.5 0.5 0.5 0.5}]]] status
 } -result 1
 
 test offset-run-4 {no samples folder} -body {
     platiq_run $folder {} check-offset tia [file join $scratch none]
-} -match glob -result {status 1 stderr {platiq: *none not found, run the mc bench first}}
+} -match glob -result {status 1 stderr {platiq: *none not found, run the mc bench first (make signoff, or make mc)}}
 
 test offset-run-5 {cell name only} -body {
     dict get [platiq_run $folder {} check-offset tia] stderr

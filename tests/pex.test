@@ -128,6 +128,26 @@ foreach {name case environment message} [list \
     } -result [list 1 "platiq: $message" {0 0}]
 }
 
+test pex-extract-killed {SIGKILL to platiq ends klayout-pex and the KLayout child it started} -setup {
+    set folder [pex_sandbox]
+    set pids [file join $folder build pex tia.run hang.pids]
+    set processes {}
+} -body {
+    set channel [platiq_start $folder [list PLATIQ_KPEX=$standin STAND_IN_CASE=hang] extract tia]
+    set started [wait_until {[file exists $pids] && [llength [read_text $pids]] == 2}]
+    set processes [read_text $pids]
+    exec kill -KILL [pid $channel]
+    set ended [wait_until {![alive [lindex $processes 0]] && ![alive [lindex $processes 1]]}]
+    catch {close $channel}
+    list $started $ended [netlists_left $folder]
+} -cleanup {
+    foreach process $processes {
+        if {[string is integer -strict $process] && [alive $process]} {
+            exec kill $process
+        }
+    }
+} -result {1 1 {0 0}}
+
 test pex-extract-tap {a tap written as a device} -body {
     lassign [refused tap] status message left
     list $status [string match {*: the tap X$21 is written as a ntap1 device, so its well is not tied} $message] $left

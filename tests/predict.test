@@ -107,7 +107,7 @@ test predict-expected-4 {garbled predicted value} -body {
     set garbled $design
     dict set garbled predicted tt dark zt_dbohm high
     platiq::predict::expected $garbled tt
-} -returnCodes error -result {designs/tia/sizing.tcl: 'predicted tt dark zt_dbohm' is 'high', not a number}
+} -returnCodes error -result {designs/tia/sizing.tcl: 'predicted tt dark zt_dbohm' is 'high', not a finite number}
 
 test predict-expected-5 {sizing with two step-down edges at tt} -body {
     set short $design
@@ -132,7 +132,7 @@ foreach {name value} {garbled wide nan NaN infinite Inf list {1.5 2}} {
         set garbled $design
         dict set garbled predicted tt pam4_pct $value
         platiq::predict::expected_range $garbled tt
-    } -returnCodes error -result "designs/tia/sizing.tcl: 'predicted tt pam4_pct' is '$value', not a number"
+    } -returnCodes error -result "designs/tia/sizing.tcl: 'predicted tt pam4_pct' is '$value', not a finite number"
 }
 
 test predict-expected-range-pex {the dark and lit values need no range keys} -body {

@@ -40,6 +40,21 @@ test size-choices-1 {a margin without its unit is refused} -body {
     platiq::size::CheckChoices $broken tia designs/tia/design.tcl
 } -returnCodes error -result {designs/tia/design.tcl: margin of bw_3db is '12', not a number and dB or %}
 
+foreach {name keys value message} {
+    share {search load_share} {0.44 1e999} {'search load_share' holds '1e999', not a finite number}
+    whole {search load_share} {0.44 1} {'search load_share' holds '1', not a positive number below 1}
+    margin {margins bw_3db} {1e999 %} {margin of bw_3db is '1e999 %', not a number and dB or %}
+    width {resistors load w} {0.5 1e309} {'resistors load w' holds '1e309', not a finite number}
+    threshold {search window_high_v} {0.3 1e999} {'search window_high_v' holds '1e999', not a finite number}
+    diameter {photodiode diameter_um} 1e999 {'photodiode diameter_um' is '1e999', not a finite number}
+} {
+    test size-choices-$name "design choice $keys = '$value' is refused where it is read" -body {
+        set broken $choices
+        dict set broken {*}$keys $value
+        platiq::size::CheckChoices $broken tia designs/tia/design.tcl
+    } -returnCodes error -result "designs/tia/design.tcl: $message"
+}
+
 test size-choices-2 {an empty search range is refused} -body {
     set broken $choices
     dict set broken search gm_id {}

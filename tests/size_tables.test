@@ -213,6 +213,14 @@ test size-tables-refuse-1 {with no candidate left the sizer names the row, corne
         [expr {[snapshot [file join $folder designs]] eq $before}]
 } -result {1 1 1}
 
+test size-tables-refuse-overflow {a share that overflows to infinity is refused before the search, and nothing is written} -setup {
+    set folder [sizer_sandbox {"load_share {0.38 0.44}" "load_share {0.38 1e999}"}]
+    set before [snapshot [file join $folder designs]]
+} -body {
+    set run [platiq_run $folder {} size tia]
+    list [dict get $run status] [dict get $run stderr] [expr {[snapshot [file join $folder designs]] eq $before}]
+} -result {1 {platiq: designs/tia/design.tcl: 'search load_share' holds '1e999', not a finite number} 1}
+
 test size-tables-run-1 {a narrow search writes a sizing that meets every target} -setup {
     set folder [sizer_sandbox $narrow]
 } -body {

@@ -58,9 +58,13 @@ foreach {name corner row message} {
     twice     {} "name = \"bw_3db\"\nfigure = \"ac.bw_mhz\"\nmin = 120\nmin = 150"
               {LIMITS line 13: min is given twice in one [[spec]]}
     vdd       "name = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 27" {}
-              {LIMITS: corner tt has vdd 'high', not a number}
+              {LIMITS: corner tt has vdd 'high', not a finite number}
     bound     {} "name = \"bw_3db\"\nfigure = \"ac.bw_mhz\"\nmin = \"fast\""
-              {LIMITS: row bw_3db has min 'fast', not a number}
+              {LIMITS: row bw_3db has min 'fast', not a finite number}
+    overflow  {} "name = \"bw_3db\"\nfigure = \"ac.bw_mhz\"\nmin = 1e309"
+              {LIMITS: row bw_3db has min '1e309', not a finite number}
+    hot       "name = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 1e999" {}
+              {LIMITS: corner tt has temp '1e999', not a finite number}
 } {
     test spec-refuse-$name "limits text refused ($name)" -body {
         platiq::spec::parse [small $corner $row] LIMITS

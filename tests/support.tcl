@@ -87,6 +87,29 @@ proc platiq_run {folder environment args} {
     return [list status $status stderr [string trim [read_text $errors]]]
 }
 
+proc alive {process} {
+    expr {![catch {exec kill -0 $process 2>/dev/null}]}
+}
+
+# Waits for a condition, looked at up to 400 times 25 ms apart
+proc wait_until {condition} {
+    for {set count 0} {$count < 400} {incr count} {
+        if {[uplevel 1 [list expr $condition]]} {
+            return 1
+        }
+        after 25
+    }
+    return 0
+}
+
+# Starts bin/platiq of a sandbox in the background and returns its channel.
+# A shell without job control starts its children with SIGINT ignored, so
+# the default is put back for platiq.
+proc platiq_start {folder environment args} {
+    open |[list env --default-signal=INT {*}$environment [info nameofexecutable] \
+        [file join $folder bin platiq] {*}$args 2>@1] r
+}
+
 proc finish {} {
     file delete -force $::scratch
     cleanupTests

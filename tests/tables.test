@@ -71,11 +71,17 @@ test tables-lookup-3 {id between grid points is the straight line between them} 
     near [dict get $point id] [expr {1e-4 * (0.16 + 0.25) / 2 * 1.05}]
 } -result 1
 
-test tables-lookup-4 {nearest listed length, a tie going to the shorter} -body {
-    lmap length {1.4 1.6 1.5 2} {
+test tables-lookup-4 {a listed length, also as it is written in another form} -body {
+    lmap length {1 2.0 2e0 1.0000000001} {
         dict get [platiq::tables::lookup $length 0.5 1.0 0] length
     }
-} -result {1 2 1 2}
+} -result {1 2 2 1}
+
+foreach {name length} {between 1.5 near-shorter 1.001 near-longer 1.999} {
+    test tables-lookup-length-$name "length $length um, not a listed one, is refused" -body {
+        platiq::tables::lookup $length 0.5 1.0 0
+    } -returnCodes error -result "length $length um is not a listed length of sg13_hv_nmos at tt (1, 2 um), and a lookup does not interpolate between lengths"
+}
 
 test tables-lookup-5 {width scales current, conductance, capacitance and noise, not voltages} -body {
     set narrow [platiq::tables::lookup 1 0.5 1.0 0]
@@ -364,6 +370,30 @@ test tables-select-kit {a table of another kit is refused on every select} -setu
     platiq::tables::load $table
 } -result {1 {FOLDER/sg13_hv_nmos_tt.tbl holds kit nokit, not ihp-sg13g2} {} 1 {FOLDER/sg13_hv_nmos_tt.tbl holds kit nokit, not ihp-sg13g2} {}}
 
+test tables-select-rebuild {a damaged table in the project's folder is refused with the command that rebuilds it} -setup {
+    set folder [table_set rebuild {sg13_hv_nmos tt 1e-4}]
+    set path [file join $folder sg13_hv_nmos_tt.tbl]
+    set lines [split [string trimright [read_text $path] \n] \n]
+    write_text $path [join [lrange $lines 0 end-1] \n]\n
+    set project $platiq::tables::folder
+    set platiq::tables::folder $folder
+} -body {
+    catch {platiq::tables::select sg13_hv_nmos tt} message
+    string map [list $folder FOLDER] $message
+} -cleanup {
+    set platiq::tables::folder $project
+    platiq::tables::load $table
+} -result {FOLDER/sg13_hv_nmos_tt.tbl is truncated or has lines after its last sweep (no single 'end' line at its end); rebuild it with bin/platiq tables sg13_hv_nmos tt}
+
+test tables-cli-truncated {lookup on a table cut by its last line names the command that rebuilds it} -setup {
+    set folder [sandbox]
+    set path [synthetic [file join $folder build gmid sg13_hv_nmos_tt.tbl]]
+    set lines [split [string trimright [read_text $path] \n] \n]
+    write_text $path [join [lrange $lines 0 end-1] \n]\n
+} -body {
+    platiq_run $folder {} lookup sg13_hv_nmos tt 1 0.5 1.0 0
+} -result {status 1 stderr {platiq: build/gmid/sg13_hv_nmos_tt.tbl is truncated or has lines after its last sweep (no single 'end' line at its end); rebuild it with bin/platiq tables sg13_hv_nmos tt}}
+
 test tables-select-missing {a missing table is looked for again on the next select} -body {
     set folder [file join $scratch missing]
     set first [catch {platiq::tables::select sg13_hv_nmos tt $folder} message]
@@ -564,10 +594,21 @@ test tables-cli {lookup and bias from the command line} -setup {
     synthetic [file join $folder build gmid sg13_hv_nmos_tt.tbl]
 } -body {
     set platiq [list [info nameofexecutable] [file join $folder bin platiq]]
-    set point [exec {*}$platiq lookup sg13_hv_nmos tt 1 0.5 1.0 0 20]
-    set bias [exec {*}$platiq bias sg13_hv_nmos tt 1 4 1.0 0]
-    list [lsearch -inline -regexp [split $point \n] {^id }] [lsearch -inline -regexp [split $bias \n] {^vgs }]
-} -result {{id         5.5e-05} {vgs        0.5}}
+    set point [split [exec {*}$platiq lookup sg13_hv_nmos tt 1 0.5 1.0 0 20] \n]
+    set plain [split [exec {*}$platiq lookup sg13_hv_nmos tt 1 0.5 1.0 0] \n]
+    set bias [split [exec {*}$platiq bias sg13_hv_nmos tt 1 4 1.0 0] \n]
+    list [lrange $point 0 1] [lsearch -inline -regexp $point {^id }] [lsearch -all -inline -regexp $plain {^(width|id) }] \
+        [lsearch -all -inline -regexp $bias {^(width|vgs|gm_id|id_density) }]
+} -result {{{length     1            um} {width      20           um}} {id         5.5e-05      A}\
+    {{width      10           um} {id         2.75e-05     A}}\
+    {{width      10           um} {vgs        0.5          V} {gm_id      4            1/V} {id_density 2.75e-06     A/um}}}
+
+test tables-cli-length {lookup at a length between the table's lengths is refused} -setup {
+    set folder [sandbox]
+    synthetic [file join $folder build gmid sg13_hv_nmos_tt.tbl]
+} -body {
+    platiq_run $folder {} lookup sg13_hv_nmos tt 1.5 0.5 1.0 0
+} -result {status 1 stderr {platiq: length 1.5 um is not a listed length of sg13_hv_nmos at tt (1, 2 um), and a lookup does not interpolate between lengths}}
 
 # The second simulation's judgement, just inside and just past each limit
 

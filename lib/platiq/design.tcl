@@ -107,14 +107,24 @@ proc platiq::design::Dictionary {design keys path} {
     return $value
 }
 
+# A plain decimal above zero and below infinity, which 1e999 is not
 proc platiq::design::Positive {value} {
-    expr {[regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] && $value > 0}
+    expr {[regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+        && $value > 0 && [platiq::finite $value]}
+}
+
+# Why a value is refused where a positive number is wanted
+proc platiq::design::refusal {value} {
+    if {[string is double -strict $value] && ![platiq::finite $value]} {
+        return "not a finite number"
+    }
+    return "not a positive number"
 }
 
 proc platiq::design::Number {design keys path} {
     set value [Value $design $keys $path]
     if {![Positive $value]} {
-        error "$path: '[join $keys]' is '$value', not a positive number"
+        error "$path: '[join $keys]' is '$value', [refusal $value]"
     }
     return $value
 }

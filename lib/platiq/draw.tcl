@@ -14,13 +14,15 @@ proc platiq::draw::run {cell design root} {
     set gds [file join build gds $cell.gds]
     set text [json $cell $design]
 
-    platiq::write_file [file join $root $params] $text
-
-    # KLayout writes under a temporary name too, and the GDS is renamed only
-    # after a clean exit, so a failed run leaves the earlier GDS as it was.
-    set partial [file join build gds $cell.partial.gds]
+    # Parameters and GDS are written under temporary names and renamed
+    # together after a clean exit, so a failed or interrupted run leaves the
+    # earlier pair as it was and the two on file always belong together.
+    set partials [list [file join build $cell layout.partial.json] [file join build gds $cell.partial.gds]]
+    lassign $partials partial_params partial
+    set leftovers [lmap path $partials {file join $root $path}]
     file mkdir [file join $root build gds]
-    file delete [file join $root $partial]
+    file delete {*}$leftovers
+    platiq::write_file [file join $root $partial_params] $text
     set ::env(KLAYOUT_PATH) [platiq::kit::klayout_path]
 
     # The kit's PCell library writes its modules under fixed names in the
@@ -30,21 +32,22 @@ proc platiq::draw::run {cell design root} {
     set temporary [file normalize [file join $root build $cell tmp]]
     file mkdir $temporary
     set ::env(TMPDIR) $temporary
-    set command [list klayout -zz -r $script -rd params=$params -rd gds=$partial]
+    set command [list klayout -zz -r $script -rd params=$partial_params -rd gds=$partial]
     try {
-        exec {*}$command >@ stdout 2>@ stderr
+        platiq::run_tied $command $leftovers
     } trap CHILDSTATUS {message options} {
-        file delete [file join $root $partial]
+        file delete {*}$leftovers
         error "klayout failed on $script with exit status [lindex [dict get $options -errorcode] 2]"
     } on error {message} {
-        file delete [file join $root $partial]
+        file delete {*}$leftovers
         error "klayout failed on $script: $message"
     }
     if {![file isfile [file join $root $partial]] || [file size [file join $root $partial]] == 0} {
-        file delete [file join $root $partial]
+        file delete {*}$leftovers
         error "klayout ran $script but wrote no $gds"
     }
     file rename -force [file join $root $partial] [file join $root $gds]
+    file rename -force [file join $root $partial_params] [file join $root $params]
     return $gds
 }
 

@@ -67,7 +67,7 @@ proc platiq::pex::extract {cell} {
         --reduce $method --reduce-tau $tau --threads 1 \
         --out-dir $run --out-netlist $reduced]
     try {
-        exec env OMP_NUM_THREADS=1 {*}$command {*}$arguments > $log 2>@1
+        platiq::run_tied [list env OMP_NUM_THREADS=1 {*}$command {*}$arguments] {} [list > $log 2>@1]
     } trap CHILDSTATUS {message options} {
         error "klayout-pex exited with status [lindex [dict get $options -errorcode] 2], see $log"
     } on error {message} {

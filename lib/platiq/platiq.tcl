@@ -29,11 +29,14 @@ commands:
                       left in FOLDER, at every setting, with a hand calculation
                       and with the sizer's prediction in
                       designs/CELL/sizing.tcl, and write REPORT (Markdown)
-                      when it is given
+                      when it is given and every comparison agrees
   lookup DEVICE CONDITION L VGS VDS VSB [W]
-                      print the table values at a point
+                      print the table values at a point, for a width of W
+                      um or else the table's own width; L must be one of
+                      the table's lengths
   bias DEVICE CONDITION L GM/ID VDS VSB
-                      print the VGS and current density for a gm/ID
+                      print the VGS and current density for a gm/ID, with
+                      the gm/ID reached at that VGS
   help                print this text
 
 --kit NAME overrides the kit given in signoff/CELL.limits.toml, or for the
@@ -44,6 +47,12 @@ foreach part {kit spec design netlist draw bench spice tables size predict offse
     source [file join $platiq::folder $part.tcl]
 }
 unset part
+
+# A number that is neither NaN nor infinite. Tcl reads 1e999 as Inf, which
+# passes every check against a lower bound.
+proc platiq::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
 
 # Writes to a temporary name beside the file and renames it when complete,
 # so a failed run never leaves a half-written file under the real name.
@@ -63,6 +72,57 @@ proc platiq::write_file {path text} {
         return -options $options $message
     }
     return $path
+}
+
+# Runs a command, with its output on ours unless redirected, and ties its
+# life to this process. The command runs under bash, whose standard input is
+# a pipe that only platiq holds open. When the pipe closes before the command
+# has ended, platiq has been interrupted or killed (SIGKILL too), so bash
+# stops the command's whole process group and removes the files named.
+# klayout-pex runs KLayout as a child of its own, which is why the group is
+# stopped. SIGINT and SIGHUP from a terminal reach platiq's process group,
+# and bash ignores them to be left to clean up.
+namespace eval platiq {
+    variable tied {
+        files=()
+        while [ "$1" != -- ]; do
+            files+=("$1")
+            shift
+        done
+        shift
+        trap '' INT HUP
+        set -m
+        exec 3<&0
+        "$@" </dev/null 3<&- &
+        command=$!
+        { read -r -u 3 _; } &
+        watcher=$!
+        exec 3<&-
+        wait -n -p ended "$command" "$watcher"
+        status=$?
+        if [ "$ended" = "$command" ]; then
+            kill "$watcher" 2>/dev/null
+            exit "$status"
+        fi
+        kill -- -"$command" 2>/dev/null
+        wait "$command"
+        rm -f "${files[@]}"
+        exit 1
+    }
+}
+
+proc platiq::run_tied {command files {output {>@ stdout 2>@ stderr}}} {
+    variable tied
+    if {[auto_execok bash] eq ""} {
+        error "bash not found on PATH"
+    }
+    lassign [chan pipe] reader writer
+    try {
+        exec bash -c $tied bash {*}$files -- {*}$command <@ $reader {*}$output
+    } finally {
+        close $reader
+        close $writer
+    }
 }
 
 proc platiq::main {root arguments} {
@@ -194,12 +254,17 @@ proc platiq::main {root arguments} {
         lookup {
             lassign $words device condition length vgs vds vsb width
             tables::select $device $condition
-            Print [tables::lookup $length $vgs $vds $vsb $width]
+            set point [tables::lookup $length $vgs $vds $vsb $width]
+            if {$width eq ""} {
+                set width [tables::width]
+            }
+            Print [dict merge [dict create length [dict get $point length] width $width] $point]
         }
         bias {
             lassign $words device condition length gm_id vds vsb
             tables::select $device $condition
-            Print [tables::bias $length $gm_id $vds $vsb]
+            set point [tables::bias $length $gm_id $vds $vsb]
+            Print [dict merge [dict create length [dict get $point length] width [tables::width]] $point]
         }
     }
 }
@@ -241,7 +306,7 @@ proc platiq::ProjectKit {} {
 
 proc platiq::Print {values} {
     dict for {name value} $values {
-        puts [format "%-10s %.6g" $name $value]
+        puts [format "%-10s %-12.6g %s" $name $value [tables::unit $name]]
     }
 }
 

@@ -39,8 +39,8 @@ proc platiq::predict::expected {design corner} {
                 error "$path has no [join $keys], run platiq size tia"
             }
             set value [dict get $design {*}$keys]
-            if {![string is double -strict $value]} {
-                error "$path: '[join $keys]' is '$value', not a number"
+            if {![platiq::finite $value]} {
+                error "$path: '[join $keys]' is '$value', not a finite number"
             }
             dict set result $state $key $value
         }
@@ -53,8 +53,8 @@ proc platiq::predict::expected {design corner} {
         error "$path has no [join $keys] with three edges, run platiq size tia"
     }
     foreach setting {0 1 2} value [dict get $design {*}$keys] {
-        if {![string is double -strict $value]} {
-            error "$path: '[join $keys]' holds '$value', not a number"
+        if {![platiq::finite $value]} {
+            error "$path: '[join $keys]' holds '$value', not a finite number"
         }
         dict set result dark edge_tap${setting}_ua $value
     }
@@ -65,8 +65,8 @@ proc platiq::predict::expected {design corner} {
         error "$path has no [join $keys], run platiq size tia"
     }
     set value [lindex [dict get $design {*}$keys] 0]
-    if {![string is double -strict $value]} {
-        error "$path: '[join $keys]' starts with '$value', not a number"
+    if {![platiq::finite $value]} {
+        error "$path: '[join $keys]' starts with '$value', not a finite number"
     }
     dict set result dark idd_ma $value
     return $result
@@ -83,8 +83,8 @@ proc platiq::predict::expected_range {design corner} {
             error "$path has no [join $keys], run platiq size tia"
         }
         set value [dict get $design {*}$keys]
-        if {![platiq::tables::Finite $value]} {
-            error "$path: '[join $keys]' is '$value', not a number"
+        if {![platiq::finite $value]} {
+            error "$path: '[join $keys]' is '$value', not a finite number"
         }
         dict set result $state $key $value
     }
@@ -198,7 +198,7 @@ proc platiq::predict::pam4_worst {log} {
         if {$average eq ""} {
             error "ngspice printed level_error_pct = $value without its average"
         }
-        if {![platiq::tables::Finite $value]} {
+        if {![platiq::finite $value]} {
             error "ngspice printed level_error_pct = $value at $average uA, which is not a number"
         }
         if {$worst eq "" || $value > [lindex $worst 0]} {

@@ -50,7 +50,7 @@ proc platiq::size::CheckChoices {choices cell path} {
     }
     platiq::design::Dictionary $choices margins $path
     dict for {row margin} [dict get $choices margins] {
-        if {[llength $margin] != 2 || ![string is double -strict [lindex $margin 0]]
+        if {[llength $margin] != 2 || ![platiq::finite [lindex $margin 0]]
                 || [lindex $margin 0] < 0 || [lindex $margin 1] ni {dB %}} {
             error "$path: margin of $row is '$margin', not a number and dB or %"
         }
@@ -62,7 +62,7 @@ proc platiq::size::CheckChoices {choices cell path} {
         }
         foreach value $values {
             if {![platiq::design::Positive $value]} {
-                error "$path: 'search $key' holds '$value', not a positive number"
+                error "$path: 'search $key' holds '$value', [platiq::design::refusal $value]"
             }
         }
     }
@@ -79,7 +79,11 @@ proc platiq::size::CheckChoices {choices cell path} {
         }
         foreach value $values {
             if {![platiq::design::Positive $value] || ($key eq "load_share" && $value >= 1)} {
-                error "$path: 'search $key' holds '$value', not a positive number[expr {$key eq "load_share" ? " below 1" : ""}]"
+                set reason [platiq::design::refusal $value]
+                if {$key eq "load_share" && $reason eq "not a positive number"} {
+                    append reason " below 1"
+                }
+                error "$path: 'search $key' holds '$value', $reason"
             }
         }
     }
@@ -111,7 +115,7 @@ proc platiq::size::CheckChoices {choices cell path} {
         }
         foreach width $widths {
             if {![platiq::design::Positive $width]} {
-                error "$path: 'resistors $role w' holds '$width', not a positive number"
+                error "$path: 'resistors $role w' holds '$width', [platiq::design::refusal $width]"
             }
         }
     }
@@ -985,8 +989,7 @@ proc platiq::size::search {choices corners targets} {
     variable nmos
     set typical [typical $corners]
 
-    # The tables hold a few lengths and a lookup takes the nearest, so a
-    # length between them would be drawn other than it was predicted
+    # A lookup would refuse these too; this message names the design file
     set listed [platiq::tables::lengths $nmos]
     foreach length [dict get $choices search lengths] {
         if {[lsearch -real $listed $length] < 0} {

@@ -60,8 +60,8 @@ proc platiq::spec::parse {text path} {
             }
         }
         foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "$path: corner [dict get $corner name] has $key '[dict get $corner $key]', not a number"
+            if {![platiq::finite [dict get $corner $key]]} {
+                error "$path: corner [dict get $corner name] has $key '[dict get $corner $key]', not a finite number"
             }
         }
         foreach key {res cap} {
@@ -87,8 +87,8 @@ proc platiq::spec::parse {text path} {
         foreach key {min max} {
             if {[dict exists $row $key]} {
                 incr bounds
-                if {![string is double -strict [dict get $row $key]]} {
-                    error "$path: row $name has $key '[dict get $row $key]', not a number"
+                if {![platiq::finite [dict get $row $key]]} {
+                    error "$path: row $name has $key '[dict get $row $key]', not a finite number"
                 }
             }
         }

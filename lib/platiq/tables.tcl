@@ -142,10 +142,6 @@ proc platiq::tables::sweep_deck {device condition length vsb} {
     return [join $lines \n]\n
 }
 
-proc platiq::tables::Finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
-}
-
 # Rows of one sweep from ngspice's sweep.dat, checked against the grid and
 # rounded to six digits
 proc platiq::tables::read_sweep {path} {
@@ -187,7 +183,7 @@ proc platiq::tables::read_sweep {path} {
                 error "[file tail $path] line $row has [llength $fields] fields, not $width"
             }
             foreach field $fields {
-                if {![Finite $field]} {
+                if {![platiq::finite $field]} {
                     error "[file tail $path] line $row: '$field' is not a number"
                 }
             }
@@ -362,7 +358,7 @@ proc platiq::tables::load {path} {
             error "$path: $key needs at least two values"
         }
         foreach value $list {
-            if {![Finite $value]} {
+            if {![platiq::finite $value]} {
                 error "$path: $key value '$value' is not a number"
             }
         }
@@ -374,7 +370,7 @@ proc platiq::tables::load {path} {
     }
     foreach key {vgs vds width} {
         foreach value [dict get $header $key] {
-            if {![Finite $value]} {
+            if {![platiq::finite $value]} {
                 error "$path: $key value '$value' is not a number"
             }
         }
@@ -414,7 +410,7 @@ proc platiq::tables::load {path} {
                     error "$path line $index: [llength $fields] values, not $count"
                 }
                 foreach field $fields {
-                    if {![Finite $field]} {
+                    if {![platiq::finite $field]} {
                         error "$path line $index: '$field' is not a number"
                     }
                 }
@@ -467,6 +463,7 @@ proc platiq::tables::select {device condition {where {}}} {
             set table {}
             return -options $options $message
         } on error {message options} {
+            set message [Rebuild $message $device $condition $where]
             dict set refusals $key $message
             set table {}
             return -options $options $message
@@ -478,7 +475,7 @@ proc platiq::tables::select {device condition {where {}}} {
     set header [dict get $table header]
     foreach {name wanted} [list kit [platiq::kit::name] device $device condition $condition] {
         if {[dict get $header $name] ne $wanted} {
-            set message "$path holds $name [dict get $header $name], not $wanted"
+            set message [Rebuild "$path holds $name [dict get $header $name], not $wanted" $device $condition $where]
             dict set refusals $key $message
             dict unset tables $key
             set table {}
@@ -486,6 +483,16 @@ proc platiq::tables::select {device condition {where {}}} {
         }
     }
     return $path
+}
+
+# make tables leaves a table alone once it is newer than the code that
+# writes it, so a damaged one in the project's folder needs its own command
+proc platiq::tables::Rebuild {message device condition where} {
+    variable folder
+    if {$where ne $folder} {
+        return $message
+    }
+    return "$message; rebuild it with bin/platiq tables $device $condition"
 }
 
 # A table written anew is read again on its next select
@@ -505,6 +512,23 @@ proc platiq::tables::Loaded {} {
     return $table
 }
 
+# Width in um that the loaded table's values are for
+proc platiq::tables::width {} {
+    return [dict get [Loaded] width]
+}
+
+# Unit of a value that lookup or bias gives
+proc platiq::tables::unit {name} {
+    variable columns
+    variable units
+    set known [dict merge {length um width um gm_id 1/V id_density A/um vsb V} \
+        [concat {*}[lmap column $columns unit $units {list $column $unit}]]]
+    if {![dict exists $known $name]} {
+        error "no unit is known for '$name'"
+    }
+    return [dict get $known $name]
+}
+
 # Listed values of one axis of the loaded table (lengths, vsb, vgs or vds)
 proc platiq::tables::axis {name} {
     if {$name ni {lengths vsb vgs vds}} {
@@ -521,7 +545,7 @@ proc platiq::tables::Name {} {
 # Index below x in a rising list, and the fraction of the step to the next
 # value. A point outside the list is refused, never extrapolated.
 proc platiq::tables::Bracket {quantity unit list x} {
-    if {![Finite $x]} {
+    if {![platiq::finite $x]} {
         error "$quantity '$x' is not a number"
     }
     set first [lindex $list 0]
@@ -547,30 +571,36 @@ proc platiq::tables::Bracket {quantity unit list x} {
     return [list $low [expr {$fraction < 1.0 ? $fraction : 1.0}]]
 }
 
-# Listed length nearest to length; a tie goes to the shorter one. The
-# sizer asks for a handful of lengths many times over, so every answer is
-# kept by the list and the length asked for.
+# Index of a listed length. A length between two of them is refused, since
+# the values change too much from one listed length to the next to stand in
+# for it: at tt, VGS 0.9 V and VDS 1.2 V the 0.6 um values carry 21% more
+# current than ngspice gives at 0.7 um. The sizer asks for a handful of
+# lengths many times over, so every answer is kept by the list and the
+# length asked for.
 proc platiq::tables::Length {length} {
-    variable Nearest
+    variable Listed
     set lengths [dict get [Loaded] lengths]
     set key "$lengths/$length"
-    if {[info exists Nearest($key)]} {
-        return $Nearest($key)
+    if {[info exists Listed($key)]} {
+        return $Listed($key)
     }
-    if {![Finite $length]} {
+    if {![platiq::finite $length]} {
         error "length '$length' is not a number"
     }
     if {$length < [lindex $lengths 0] - 1e-9 || $length > [lindex $lengths end] + 1e-9} {
         error "length $length um is outside the table of [Name] ([lindex $lengths 0] to [lindex $lengths end] um)"
     }
-    set best 0
-    for {set index 1} {$index < [llength $lengths]} {incr index} {
-        if {abs([lindex $lengths $index] - $length) < abs([lindex $lengths $best] - $length) - 1e-12} {
-            set best $index
+    set index -1
+    for {set listed 0} {$index < 0 && $listed < [llength $lengths]} {incr listed} {
+        if {abs([lindex $lengths $listed] - $length) < 1e-9} {
+            set index $listed
         }
     }
-    set Nearest($key) $best
-    return $best
+    if {$index < 0} {
+        error "length $length um is not a listed length of [Name] ([join $lengths {, }] um), and a lookup does not interpolate between lengths"
+    }
+    set Listed($key) $index
+    return $index
 }
 
 # Lambda for the weighted sums over some grid points, given a weight and
@@ -593,7 +623,7 @@ proc platiq::tables::Summer {points} {
 }
 
 # Values of the loaded table at a point, interpolated linearly in VGS, VDS
-# and VSB at the nearest listed length. With a width in um, the values that
+# and VSB at one of the listed lengths. With a width in um, the values that
 # grow with width are scaled to it.
 proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
     variable columns
@@ -606,7 +636,7 @@ proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
     lassign [Bracket VSB V [dict get $table vsb] $vsb] body body_fraction
     set scale 1.0
     if {$width ne ""} {
-        if {![Finite $width] || $width <= 0} {
+        if {![platiq::finite $width] || $width <= 0} {
             error "width '$width' is not a positive number"
         }
         set scale [expr {$width / [dict get $table width]}]
@@ -642,13 +672,13 @@ proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
 }
 
 # VGS and current density (A per um of width) at which the loaded table
-# gives a gm/ID target, at the nearest listed length. gm/ID rises as VGS
-# falls, and the search runs down from the top of the table, so the
-# crossing nearest strong inversion is taken.
+# gives a gm/ID target, at a listed length. gm/ID rises as VGS falls, and
+# the search runs down from the top of the table, so the crossing nearest
+# strong inversion is taken.
 proc platiq::tables::bias {length gm_id vds vsb} {
     set table [Loaded]
     set header [dict get $table header]
-    if {![Finite $gm_id] || $gm_id <= 0} {
+    if {![platiq::finite $gm_id] || $gm_id <= 0} {
         error "gm/ID target '$gm_id' is not a positive number"
     }
     set gates [dict get $table vgs]
@@ -734,7 +764,7 @@ proc platiq::tables::figures {log names} {
             error "ngspice printed [expr {[llength $found] / 2}] values of $name, not one"
         }
         set value [lindex $found 1]
-        if {![Finite $value]} {
+        if {![platiq::finite $value]} {
             error "ngspice printed $name = $value, which is not a number"
         }
         dict set result $name $value
@@ -745,7 +775,7 @@ proc platiq::tables::figures {log names} {
 # Relative error of the table against ngspice and whether it is inside limit
 proc platiq::tables::judge {table simulated limit} {
     foreach value [list $table $simulated $limit] {
-        if {![Finite $value]} {
+        if {![platiq::finite $value]} {
             error "'$value' is not a number"
         }
     }
