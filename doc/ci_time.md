@@ -66,7 +66,7 @@ These are the figures that the AGC bench lengths are to be derived from.
 
 The sizer alternates between the nmos tables at tt, ss and ff and the pmos table at tt. Up to d1ff925, `platiq::tables::select` held one table and read the file again whenever another one was selected, so one sizer run read 27 tables to use 4. From dcf6950 on, every table that has been read stays in memory under its path, and a select only switches to it. A table that was refused (truncated, garbled, or from another kit, device or condition) stays refused for the rest of the run. A missing table is looked for again on the next select, and a table that `platiq tables` writes is read again on its next select.
 
-The lookup also got cheaper without changing a value. In Tcl 8.6 `min()` and `max()` are Tcl procedures, and the clamp of the interpolation fractions with them took about a fifth of a lookup, so it is written out with the same comparisons. The nearest listed length is remembered for every length asked for. The weighted sum over the grid points around a point is now one pass over all values, adding the points from 0.0 in the same order as the loop it replaces, so every sum rounds the same way.
+The lookup also got cheaper without changing a value. In Tcl 8.6 `min()` and `max()` are Tcl procedures, and the clamp of the interpolation fractions with them took about a fifth of a lookup, so it is written out with the same comparisons. The index of the listed length is remembered for every length asked for. The weighted sum over the grid points around a point is now one pass over all values, adding the points from 0.0 in the same order as the loop it replaces, so every sum rounds the same way.
 
 Both commits were timed with `/usr/bin/time -v taskset -c 0,1 bin/platiq size tia` in the work tree, against the tables in `build/gmid`, four times each (the last three alternating). Other runs shared the machine, with a load average between 0.8 and 5.4. Table reads and lookups were counted in a separate run, with a wrapper around `platiq::tables::load` and `platiq::tables::lookup` that is not kept in the repository.
 

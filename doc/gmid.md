@@ -46,20 +46,23 @@ A table file starts with a header of `key value` lines (kit, device, condition, 
 
 ## Lookup
 
-`platiq::tables::select DEVICE CONDITION` loads one table, replacing the one loaded before, and refuses a file whose header names another device, condition or kit. `platiq::tables::lookup L VGS VDS VSB ?W?` then interpolates linearly in VGS, VDS and VSB at the nearest listed length, a tie going to the shorter one. With a width in um, the currents, conductances, capacitances and noise are scaled from 10 um. A point outside the grid, by any amount, is an error, and nothing is extrapolated.
+`platiq::tables::select DEVICE CONDITION` loads one table, replacing the one loaded before, and refuses a file whose header names another device, condition or kit. `platiq::tables::lookup L VGS VDS VSB ?W?` then interpolates linearly in VGS, VDS and VSB at one of the listed lengths. A length between them is refused, because the values change too much from one listed length to the next: at tt, VGS 0.9 V and VDS 1.2 V the 0.6 um values carry 21% more current than ngspice gives at 0.7 um (one ngspice operating point against the table). With a width in um, the currents, conductances, capacitances and noise are scaled from 10 um. A point outside the grid, by any amount, is an error, and nothing is extrapolated.
 
 `platiq::tables::bias L GM/ID VDS VSB` goes the other way. It searches down from the top of VGS for the gm/ID target and returns the VGS, the current density `id_density` in A per um of width, and the other values at that point. When gm/ID crosses the target more than once, the crossing nearest strong inversion is taken.
 
-The same lookups work from the command line:
+The same lookups work from the command line, with the unit of each value and the width that the values are for:
 
 ```
 $ bin/platiq bias sg13_hv_nmos tt 0.45 10 1.2 0
-length     0.45
-vgs        0.778047
+length     0.45         um
+width      10           um
+vgs        0.778047     V
 ...
-gm_id      9.97342
-id_density 4.98135e-06
+gm_id      9.97342      1/V
+id_density 4.98135e-06  A/um
 ```
+
+The gm/ID printed is the table's at the VGS found, which lies between grid points, so it differs a little from the request.
 
 ## Accuracy
 
