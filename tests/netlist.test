@@ -85,7 +85,6 @@ foreach {name case message} {
     missing {} {platiq: designs/tia/sizing.tcl not found}
     tap missing_tap.tcl {platiq: designs/tia/sizing.tcl: taps are '1 3', expected exactly '1 2 3'}
     number not_a_number.tcl {platiq: designs/tia/sizing.tcl: 'input w' is 'twelve', not a positive number}
-    overflow overflow_width.tcl {platiq: designs/tia/sizing.tcl: 'input w' is '1e999', not a finite number}
     short low_resistor.tcl {platiq: rppd of 50 Ohm at w=1.0 um is not above its head resistance of 70 Ohm}
     kind garbled_kind.tcl {platiq: designs/tia/sizing.tcl: 'feedback kind' is 'rpoly', not rppd or rhigh}
 } {
@@ -102,5 +101,15 @@ foreach {name case message} {
         list [dict get $run status] [dict get $run stderr] [expr {[snapshot $folder] eq $before}]
     } -result [list 1 $message 1]
 }
+
+test netlist-refuse-overflow {an input width that overflows to infinity is refused and the earlier netlist kept} -setup {
+    set folder [sandbox]
+    set hand [read_text [file join $cases hand_design.tcl]]
+    write_text [file join $folder designs tia sizing.tcl] [string map {"w 12 l 0.45 ng 2 m 6" "w 1e999 l 0.45 ng 2 m 6"} $hand]
+    set before [snapshot $folder]
+} -body {
+    set run [platiq_run $folder {} netlist tia]
+    list [dict get $run status] [dict get $run stderr] [expr {[snapshot $folder] eq $before}]
+} -result {1 {platiq: designs/tia/sizing.tcl: 'input w' is '1e999', not a finite number} 1}
 
 finish
