@@ -247,10 +247,11 @@ test draw-run-kept {a failed run keeps the earlier parameters and GDS together} 
 
 # Runs of bin/platiq draw tia that are interrupted while KLayout is busy. The
 # stand-in writes its process number and its child's into the partial GDS
-# and then waits.
+# and then waits. A signal to the group goes to platiq's whole process
+# group, as timeout sends it.
 
-foreach signal {INT TERM KILL} {
-    test draw-run-interrupted-$signal "SIG$signal to platiq ends KLayout and its child and leaves no partial file" -setup {
+foreach {signal target} {INT platiq TERM platiq KILL platiq TERM group} {
+    test draw-run-interrupted-$signal-$target "SIG$signal to $target ends KLayout and its child and leaves no partial file" -setup {
         set folder [sandbox]
         write_text [file join $folder layout tia.py] "# stand-in\n"
         set partial [file join $folder build gds tia.partial.gds]
@@ -260,7 +261,7 @@ foreach signal {INT TERM KILL} {
         set platiq [pid $channel]
         set started [wait_until {[file exists $partial] && [llength [read_text $partial]] == 2}]
         set processes [read_text $partial]
-        exec kill -$signal $platiq
+        exec kill -$signal -- [expr {$target eq "group" ? "-$platiq" : $platiq}]
         set ended [wait_until {![alive [lindex $processes 0]] && ![alive [lindex $processes 1]]
             && ![file exists $partial]}]
         catch {close $channel}

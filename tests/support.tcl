@@ -102,11 +102,11 @@ proc wait_until {condition} {
     return 0
 }
 
-# Starts bin/platiq of a sandbox in the background and returns its channel.
-# A shell without job control starts its children with SIGINT ignored, so
-# the default is put back for platiq.
+# Starts bin/platiq of a sandbox in the background, leading a process group
+# of its own, and returns its channel. A shell without job control starts its
+# children with SIGINT ignored, so the default is put back for platiq.
 proc platiq_start {folder environment args} {
-    open |[list env --default-signal=INT {*}$environment [info nameofexecutable] \
+    open |[list setsid env --default-signal=INT {*}$environment [info nameofexecutable] \
         [file join $folder bin platiq] {*}$args 2>@1] r
 }
 

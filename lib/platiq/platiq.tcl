@@ -80,8 +80,9 @@ proc platiq::write_file {path text} {
 # has ended, platiq has been interrupted or killed (SIGKILL too), so bash
 # stops the command's whole process group and removes the files named.
 # klayout-pex runs KLayout as a child of its own, which is why the group is
-# stopped. SIGINT and SIGHUP from a terminal reach platiq's process group,
-# and bash ignores them to be left to clean up.
+# stopped. SIGINT and SIGHUP from a terminal, and SIGTERM from timeout, reach
+# platiq's whole process group, so bash ignores them to be left to clean up,
+# and puts them back for the command.
 namespace eval platiq {
     variable tied {
         files=()
@@ -90,10 +91,10 @@ namespace eval platiq {
             shift
         done
         shift
-        trap '' INT HUP
+        trap '' INT HUP TERM
         set -m
         exec 3<&0
-        "$@" </dev/null 3<&- &
+        (trap - INT HUP TERM; exec "$@") </dev/null 3<&- &
         command=$!
         { read -r -u 3 _; } &
         watcher=$!
