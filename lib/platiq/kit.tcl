@@ -550,7 +550,7 @@ proc platiq::kit::resistor_ohm {kind ohm width corner temperature} {
 proc platiq::kit::resistor_length {kind ohm width} {
     Resistor $kind
     foreach {name value} [list resistance $ohm width $width] {
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "$kind $name '$value' is not a positive number"
         }
     }

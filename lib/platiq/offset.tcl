@@ -214,7 +214,7 @@ proc platiq::offset::sigma {design setting bias switches corner} {
             error "the input device's bias gives no $name"
         }
         set value [dict get $bias $name]
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "the input device's $name is '$value', not a positive number"
         }
         set $name $value
@@ -227,7 +227,7 @@ proc platiq::offset::sigma {design setting bias switches corner} {
             error "setting $setting closes tap $tap, but its load switch has no resistance"
         }
         set switch [dict get $switches $tap]
-        if {![string is double -strict $switch] || !($switch > 0 && $switch < Inf)} {
+        if {![platiq::finite $switch] || $switch <= 0} {
             error "the load switch of tap $tap is '$switch' Ohm, not a positive number"
         }
         lappend parts [list [dict get $design taps $tap load] $switch]
@@ -277,7 +277,7 @@ proc platiq::offset::sigma {design setting bias switches corner} {
 proc platiq::offset::hand {design bias corner {setting 0} {switches {}}} {
     foreach name {id vgs vgs_longer gm gds} {
         set value [dict get $bias $name]
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "the input device's $name is '$value', not a positive number"
         }
         set $name $value
@@ -363,7 +363,7 @@ proc platiq::offset::SameCurrent {length current vgs vds vsb} {
 proc platiq::offset::judge {simulated hand} {
     variable bound
     foreach value [list $simulated $hand] {
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "sigma '$value' is not a positive number"
         }
     }
@@ -466,7 +466,7 @@ proc platiq::offset::predicted {cell design corner} {
         error "$path: predicted $corner offset_setting_mv is '$values', not [llength $settings] values"
     }
     foreach value $values {
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "$path: predicted $corner offset_setting_mv holds '$value', not a positive number"
         }
     }

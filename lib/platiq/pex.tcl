@@ -221,7 +221,7 @@ proc platiq::pex::Number {text} {
         }
     }
     set value [expr {$mantissa * $scale}]
-    if {!($value > -Inf && $value < Inf)} {
+    if {![platiq::finite $value]} {
         error "'$text' is not a finite number"
     }
     return $value
@@ -271,7 +271,7 @@ proc platiq::pex::net_capacitance {text net separator source} {
 # Larger over smaller of two capacitances and whether it is inside the bound
 proc platiq::pex::compare_capacitance {first second bound} {
     foreach value [list $first $second] {
-        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        if {![platiq::finite $value] || $value <= 0} {
             error "'$value' is not a positive capacitance"
         }
     }
@@ -283,7 +283,7 @@ proc platiq::pex::compare_capacitance {first second bound} {
 # bound: dB figures by difference, the others by ratio less one
 proc platiq::pex::judge {value reference bound unit} {
     foreach number [list $value $reference] {
-        if {![string is double -strict $number] || !($number > -Inf && $number < Inf)} {
+        if {![platiq::finite $number]} {
             error "'$number' is not a number"
         }
     }

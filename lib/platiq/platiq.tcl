@@ -256,16 +256,12 @@ proc platiq::main {root arguments} {
             lassign $words device condition length vgs vds vsb width
             tables::select $device $condition
             set point [tables::lookup $length $vgs $vds $vsb $width]
-            if {$width eq ""} {
-                set width [tables::width]
-            }
-            Print [dict merge [dict create length [dict get $point length] width $width] $point]
+            Print $point [expr {$width eq "" ? [tables::width] : $width}]
         }
         bias {
             lassign $words device condition length gm_id vds vsb
             tables::select $device $condition
-            set point [tables::bias $length $gm_id $vds $vsb]
-            Print [dict merge [dict create length [dict get $point length] width [tables::width]] $point]
+            Print [tables::bias $length $gm_id $vds $vsb] [tables::width]
         }
     }
 }
@@ -305,7 +301,9 @@ proc platiq::ProjectKit {} {
     return [lindex [dict keys $kits] 0]
 }
 
-proc platiq::Print {values} {
+# Table values with their units, and the width they are for after the length
+proc platiq::Print {values width} {
+    set values [dict merge [dict create length [dict get $values length] width $width] $values]
     dict for {name value} $values {
         puts [format "%-10s %-12.6g %s" $name $value [tables::unit $name]]
     }

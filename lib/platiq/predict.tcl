@@ -224,7 +224,7 @@ proc platiq::predict::judge {name predicted simulated} {
         error "no bound is set for $name"
     }
     foreach value [list $predicted $simulated] {
-        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+        if {![platiq::finite $value]} {
             error "$name: '$value' is not a number"
         }
     }
