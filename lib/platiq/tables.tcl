@@ -672,9 +672,12 @@ proc platiq::tables::lookup {length vgs vds vsb {width {}}} {
 }
 
 # VGS and current density (A per um of width) at which the loaded table
-# gives a gm/ID target, at a listed length. gm/ID rises as VGS falls, and
-# the search runs down from the top of the table, so the crossing nearest
-# strong inversion is taken.
+# gives a gm/ID target, at a listed length. Only a crossing where gm/ID falls
+# as VGS rises counts, and the search runs down from the top of the table, so
+# the crossing nearest strong inversion is taken. gm/ID peaks in weak
+# inversion and falls again below it, where leakage sets the current (28.1 /V
+# at 0.45 V for the nmos at tt and 0.45 um), so a target near the peak is
+# met twice and the crossing above the peak is returned.
 proc platiq::tables::bias {length gm_id vds vsb} {
     set table [Loaded]
     set header [dict get $table header]
@@ -714,8 +717,19 @@ proc platiq::tables::bias {length gm_id vds vsb} {
 }
 
 # Second simulation: a device of another width, finger count and length,
-# simulated directly, against the table scaled to its width. id and gm come
-# from an operating point, cgg from the gate current of an ac run.
+# simulated directly, against the table scaled to its width. The check takes
+# each value another way than the sweep where ngspice has one: the small-signal
+# values from the terminal currents of an ac run, sid and sfl from a noise run.
+# vth and vdsat exist only as the model's operating-point outputs, so for them
+# the check is a second run of the same output at another size and point.
+#
+# Three limits are wide because the tables differ from the device here. The
+# nmos gate overlap holds 0.6 fF per device beside 1.27 fF per 5 um finger,
+# so the two-finger table scaled to seven fingers reads cgd 16 to 18% high. The drain
+# junction goes with the drain regions, not the width, which leaves cdd 7% low
+# for the pmos. The noise run adds the noise of the model's gate, drain,
+# source and bulk resistances to the channel noise that sid holds, 9 to 15%
+# more. Each limit still fails a value off by a factor of 2.
 namespace eval platiq::tables {
     variable check {
         device {width 35 fingers 7 length 0.8}
@@ -723,11 +737,40 @@ namespace eval platiq::tables {
             nmos {vgs 1.0125 vds 1.6 vsb 0.5}
             pmos {vgs 1.2125 vds 1.6 vsb 0.5}
         }
-        limits {id 0.02 gm 0.02 cgg 0.05}
+        limits {
+            id 0.02 gm 0.02 gds 0.05 gmbs 0.02
+            cgg 0.05 cgs 0.05 cgd 0.2 cdd 0.15
+            vth 0.02 vdsat 0.02
+            sid 0.2 sfl 0.02
+        }
     }
 }
 
-# The check's own size and point unless others are given
+# A copy of the device for one driven terminal: its four sources at the
+# check's bias, set the other way round for a pmos as in the sweep, with ac 1
+# on the terminal named.
+proc platiq::tables::Copy {device size point number driven} {
+    set polarity [dict get [platiq::kit::mos $device] polarity]
+    set bias [dict create g [dict get $point vgs] d [dict get $point vds] s 0 b [dict get $point vsb]]
+    set lines {}
+    foreach terminal {g d s b} {
+        set node $terminal$number
+        set nodes [expr {($polarity > 0) == ($terminal ne "b") ? "$node 0" : "0 $node"}]
+        set value "dc [dict get $bias $terminal]"
+        if {$terminal eq $driven} {
+            append value " ac 1"
+        }
+        lappend lines "V$terminal$number $nodes $value"
+    }
+    lappend lines "XM$number d$number g$number s$number b$number $device\
+        w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]"
+    return $lines
+}
+
+# The check's own size and point unless others are given. Copy 1 has its
+# gate driven, 2 its drain, 3 its source and 4 its bulk, and every source
+# stands the other way round for a pmos, so one set of signs serves both.
+# Hsense turns the drain current of copy 1 into a voltage for the noise run.
 proc platiq::tables::check_deck {device condition {size {}} {point {}}} {
     variable check
     if {$point eq ""} {
@@ -736,22 +779,45 @@ proc platiq::tables::check_deck {device condition {size {}} {point {}}} {
     if {$size eq ""} {
         set size [dict get $check device]
     }
+    set setting [Condition $condition]
     set lines [list \
         "$device $condition: check of the gm/ID table (written by bin/platiq check-tables)" \
-        {*}[Circuit $device $condition $size "dc [dict get $point vgs] ac 1" \
-            "dc [dict get $point vds]" "dc [dict get $point vsb]"] \
+        [platiq::kit::mos_lib_line [dict get $setting process]] \
+        ".temp [dict get $setting temp]"]
+    foreach number {1 2 3 4} driven {g d s b} {
+        lappend lines "" {*}[Copy $device $size $point $number $driven]
+    }
+    lappend lines "" "Hsense sense 0 Vd1 1"
+    foreach name {vth vdsat} {
+        lappend vectors "let $name = [join [platiq::kit::probes $device xm1 $name] { + }]"
+    }
+    lappend lines \
         "" \
         ".control" \
         "set noaskquit" \
         "op" \
-        "let id = [platiq::kit::probe $device xm1 ids]" \
-        "let gm = [platiq::kit::probe $device xm1 gm]" \
-        "print id gm" \
+        "let id = -i(vd1)" \
+        {*}$vectors \
+        "print id vth vdsat" \
         "ac lin 1 1meg 1meg" \
-        "let cgg = -imag(i(vg)) / (2 * pi * 1e6)" \
-        "print cgg" \
+        "let omega = 2 * pi * 1e6" \
+        "let gm = -real(i(vd1))" \
+        "let cgg = -imag(i(vg1)) / omega" \
+        "let gds = -real(i(vd2))" \
+        "let cgd = imag(i(vg2)) / omega" \
+        "let cdd = -imag(i(vd2)) / omega" \
+        "let cgs = imag(i(vg3)) / omega" \
+        "let gmbs = real(i(vd4))" \
+        "print gm gds gmbs cgg cgs cgd cdd" \
+        "noise v(sense) vg1 lin 1 1 1" \
+        "let total = onoise_spectrum^2" \
+        "set at_1hz = \"\$&total\"" \
+        "noise v(sense) vg1 lin 1 1g 1g" \
+        "let sid = onoise_spectrum^2" \
+        "let sfl = \$at_1hz - sid" \
+        "print sid sfl" \
         ".endc" \
-        ".end"]
+        ".end"
     return [join $lines \n]\n
 }
 
@@ -817,17 +883,14 @@ proc platiq::tables::check_all {where {devices {}} {condition_names {}}} {
         foreach condition $condition_names {
             select $device $condition $where
             set point [dict get $check points [dict get [platiq::kit::mos $device] kind]]
-            set table [lookup [dict get $size length] [dict get $point vgs] [dict get $point vds] \
-                [dict get $point vsb] [dict get $size width]]
-            set simulated [dict get $Check $device $condition]
-            dict for {name limit} [dict get $check limits] {
-                lassign [judge [dict get $table $name] [dict get $simulated $name] $limit] error ok
+            foreach row [compare $device [dict get $Check $device $condition]] {
+                lassign $row name table simulated error limit ok
                 if {!$ok} {
                     incr misses
                 }
                 puts [format "%-13s %-9s %-5s %-6s %-6s %-6s %-12.5g %-12.5g %7.2f%% %5.0f%%  %s" \
                     $device $condition $name [dict get $point vgs] [dict get $point vds] \
-                    [dict get $point vsb] [dict get $table $name] [dict get $simulated $name] \
+                    [dict get $point vsb] $table $simulated \
                     [expr {100 * $error}] [expr {100 * $limit}] [expr {$ok ? "ok" : "MISS"}]]
             }
         }
@@ -836,7 +899,28 @@ proc platiq::tables::check_all {where {devices {}} {condition_names {}}} {
     return $misses
 }
 
+# The selected table at the check's size and point against the simulated
+# values, one row {name table simulated error limit ok} per value
+proc platiq::tables::compare {device simulated} {
+    variable check
+    set size [dict get $check device]
+    set point [dict get $check points [dict get [platiq::kit::mos $device] kind]]
+    set table [lookup [dict get $size length] [dict get $point vgs] [dict get $point vds] \
+        [dict get $point vsb] [dict get $size width]]
+    set rows {}
+    dict for {name limit} [dict get $check limits] {
+        if {![dict exists $simulated $name]} {
+            error "no simulated $name to compare with the table"
+        }
+        lassign [judge [dict get $table $name] [dict get $simulated $name] $limit] error ok
+        lappend rows [list $name [dict get $table $name] [dict get $simulated $name] $error $limit $ok]
+    }
+    return $rows
+}
+
 proc platiq::tables::Checked {job folder log} {
+    variable check
     variable Check
-    dict set Check [dict get $job device] [dict get $job condition] [figures $log {id gm cgg}]
+    dict set Check [dict get $job device] [dict get $job condition] \
+        [figures $log [dict keys [dict get $check limits]]]
 }
