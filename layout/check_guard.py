@@ -190,16 +190,23 @@ def check(path):
     # A ring counts for an input when its hole holds every gate. The ring is
     # shrunk by just under half the minimum Activ width first, so a neck
     # narrower than Act.a or two pieces that touch at one corner leave it open.
+    # Half of Act.a is no whole number of database units, so the shrink works
+    # on a copy at twice the scale, where a 0.149 um neck closes and a
+    # 0.150 um one stays open.
     pieces = layers["ptap"].merged(True, 0)
-    reach = int(round(ACTIV_WIDTH / 2 / dbu)) - 1
+    double = db.ICplxTrans(2.0)
+    doubled = pieces.transformed(double)
+    reach = int(round(ACTIV_WIDTH / dbu)) - 1
     rings = []
-    for core in pieces.sized(-reach).merged(True, 0).each():
+    for core in doubled.sized(-reach).merged(True, 0).each():
         if core.holes() > 0:
-            piece = next(pieces.interacting(db.Region(core)).each())
-            rings.append((core, piece))
-    around = {name: [(core, piece) for core, piece in rings if encloses(core, gates[name])]
+            piece = next(doubled.interacting(db.Region(core)).each())
+            rings.append((core, piece.transformed(double.inverted())))
+    around = {name: [(core, piece) for core, piece in rings
+                     if encloses(core, gates[name].transformed(double))]
               for name in INPUTS}
-    both = [(core, piece) for core, piece in around["inp"] if encloses(core, gates["inn"])]
+    both = [(core, piece) for core, piece in around["inp"]
+            if encloses(core, gates["inn"].transformed(double))]
     if not both:
         if around["inp"] and around["inn"]:
             faults.append("inp and inn sit in separate p+ rings, not in one")

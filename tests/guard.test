@@ -77,7 +77,7 @@ if {[file isfile $intact]} {
     close $channel
 }
 
-set names {intact gap corner neck neck_at_limit metal_gap no_psd in_nwell floating one_input two_rings
+set names {intact gap corner neck neck_at_limit neck_just_under metal_gap no_psd in_nwell floating one_input two_rings
     no_metal no_contacts no_label no_inputs thin_oxide empty two_tops garbled truncated}
 set running {}
 foreach name $names {
@@ -118,6 +118,10 @@ test guard-neck {ring narrowed to 0.145 um, just under Act.a} -body {
 test guard-neck-at-limit {ring narrowed to 0.15 um, exactly Act.a} -body {
     outcome [dict get $runs neck_at_limit]
 } -result {0 {{guard ring: ok}}}
+
+test guard-neck-just-under {ring narrowed to 0.149 um, one database unit under Act.a} -body {
+    outcome [dict get $runs neck_just_under]
+} -result {1 {{guard ring: no closed p+ ring around inp} {guard ring: no closed p+ ring around inn}}}
 
 test guard-metal-gap {5 nm slot through Metal1 only} -body {
     outcome [dict get $runs metal_gap]

@@ -154,6 +154,10 @@ def neck_at_limit(top, unit):
     narrowed(top, unit, 0.15)
 
 
+def neck_just_under(top, unit):
+    narrowed(top, unit, 0.149)
+
+
 def metal_gap(top, unit):
     box = intact(top, unit)
     remove(top, ("Metal1",), left_slot(box))
@@ -235,7 +239,7 @@ def no_inputs(top, unit):
     label_vss(top, box)
 
 
-CASES = [intact, gap, corner, neck, neck_at_limit, metal_gap, no_psd, in_nwell, floating, one_input, two_rings,
+CASES = [intact, gap, corner, neck, neck_at_limit, neck_just_under, metal_gap, no_psd, in_nwell, floating, one_input, two_rings,
          no_metal, no_contacts, no_label, no_inputs, thin_oxide]
 
 
