@@ -405,7 +405,8 @@ test bench-mc-2 {offset at every setting, rising and falling with the taps} -bod
 } -match regexp -result {^\{1(\.0+)?(e\+?0+)? 1\S* 3\S* 5\S* 7\S*\} \{1\S* 1\S* -1\S* -3\S* -5\S*\}$}
 
 test bench-broken {a stand-in that ngspice cannot read stops the run} -body {
-    dict exists [run_deck [platiq::bench::ac_deck $design] no_such_standin.spice] exit
-} -result 1
+    set figures [dict merge {exit 0 error {}} [run_deck [platiq::bench::ac_deck $design] no_such_standin.spice]]
+    list [dict get $figures exit] [lsearch -inline -glob [dict get $figures error] {*include file*}]
+} -result [list 1 "Error: Could not find include file [file join $cases no_such_standin.spice]"]
 
 finish

@@ -46,8 +46,14 @@ test offset-samples-4 {a sample without its log} -setup {
 } -returnCodes error -match glob -result {*tt_sample_2/run.log not found}
 
 test offset-samples-5 {a log without the figure} -body {
-    platiq::offset::samples [sample_folder [list tt_sample_1 "Error: no such vector offset_mv\n"]]
+    platiq::offset::samples [sample_folder [list tt_sample_1 "No. of Data Rows : 1\n"]]
 } -returnCodes error -match glob -result {*run.log: ngspice printed 0 values of offset_mv, not one}
+
+test offset-samples-error {a log that prints its figure and then an error} -body {
+    platiq::offset::samples [sample_folder [list tt_sample_1 [log_of 1] \
+        tt_sample_2 "[log_of 2]doAnalyses: Too many iterations without convergence\nrun simulation(s) aborted\n"]]
+} -returnCodes error -match glob \
+    -result {*/tt_sample_2/run.log: ngspice reported an error: doAnalyses: Too many iterations without convergence}
 
 test offset-samples-6 {a log with the figure twice} -body {
     platiq::offset::samples [sample_folder [list tt_sample_1 "[log_of 1][log_of 2]"]]
@@ -147,27 +153,24 @@ test offset-resistor-kind {a garbled kind} -body {
 
 set bias {id 1e-3 vgs 1.0 vgs_longer 1.003 gm 5e-3 gds 1e-4}
 
-# The copy is diode-connected, so its 3 mV step is taken back to constant
-# VDS by (gm + gds) / gm
-test offset-hand-1 {each term and the gate gain} -body {
-    set result [platiq::offset::hand $design $bias $corner]
-    set load [platiq::size::resistance [dict get $design load] $corner]
-    set gain [expr {5e-3 / (5e-3 + 1e-4 + 1 / $load)}]
-    set scale [expr {sqrt(2) * $gain * 1e3}]
-    set input [dict get $design input]
-    set area [expr {[dict get $input m] * [dict get $input w] * [dict get $input l]}]
-    set fingers [expr {[dict get $input m] * [dict get $input ng]}]
-    set expected [dict create \
-        threshold [expr {$scale * 0.007 / sqrt($area)}] \
-        mobility [expr {$scale * 0.2 * 0.005 / sqrt($area)}] \
-        length [expr {$scale * 0.003 * 5.1 / 5 / sqrt($fingers)}] \
-        width [expr {$scale * 0.2 * 0.003 / ([dict get $input w] / double([dict get $input ng])) / sqrt($fingers)}] \
-        load [expr {$scale * 0.2 * [platiq::offset::resistor_sigma [dict get $design load]]}]]
-    set checks [lmap name [dict keys $expected] {
-        near [dict get $result terms $name] [dict get $expected $name] 1e-9
-    }]
-    set total [expr {sqrt([tcl::mathop::+ {*}[lmap value [dict values $expected] {expr {$value ** 2}}]])}]
-    list $checks [near [dict get $result sigma_mv] $total 1e-9] [near [dict get $result gain] $gain 1e-12]
+# A half with a 4 um by 0.45 um input in two fingers and a 2082 Ohm rppd
+# load, at setting 0. The copy is diode-connected, so its 3 mV step over
+# 3 nm is taken back to constant VDS by (5 + 0.1) / 5, a slope of 1.02 mV
+# per nm. The load is 2081.66 Ohm at tt and 0.6312% (offset-resistor), so
+# the gate gain is 5 / (5 + 0.1 + 0.480386) = 0.895995, and each term is
+# times sqrt(2) 0.895995 = 1.267129 at the output:
+#   threshold  7 mV um / sqrt(1.8 um2)      = 5.21749 mV -> 6.6112
+#   mobility   0.2 V 0.5% um / sqrt(1.8 um2) = 0.74536 mV -> 0.9445
+#   length     1.02 mV/nm 3 nm / sqrt(2)    = 2.16375 mV -> 2.7417
+#   width      0.2 V 3 nm / 2 um / sqrt(2)  = 0.21213 mV -> 0.2688
+#   load       0.2 V 0.6312%                = 1.26240 mV -> 1.5996
+# The total is 7.3992 mV.
+test offset-hand-1 {each term and the gate gain against the hand working} -body {
+    set half {input {w 4 l 0.45 ng 2 m 1} load {ohm 2082 w 1.0}}
+    set result [platiq::offset::hand $half $bias $corner]
+    set expected {threshold 6.6112 mobility 0.9445 length 2.7417 width 0.2688 load 1.5996}
+    list [lmap {name value} $expected {near [dict get $result terms $name] $value 0.0002}] \
+        [near [dict get $result sigma_mv] 7.3992 0.0002] [near [dict get $result gain] 0.895995 0.000001]
 } -result {{1 1 1 1 1} 1 1}
 
 foreach {name value} {id -1e-3 gm 0 gds x vgs_longer nan} {
@@ -412,16 +415,28 @@ test offset-failure {messages for each comparison} -body {
 
 # Runs of bin/platiq check-offset on the case sizing that carries the
 # sizer's prediction (setting 2 well above the hand figure), with samples
-# whose sigma at each setting is a chosen multiple of the hand figure
+# whose sigma at each setting is a chosen multiple of the hand figure. The
+# samples alternate high and low, with one at zero when the count is odd.
 
-proc samples_at {sigmas} {
+proc samples_at {sigmas {count 30}} {
+    set pairs [expr {$count / 2}]
     set high {}
     set low {}
     foreach sigma $sigmas {
-        lappend high [expr {$sigma / sqrt(2)}]
-        lappend low [expr {-$sigma / sqrt(2)}]
+        set step [expr {$sigma * sqrt(($count - 1) / (2.0 * $pairs))}]
+        lappend high $step
+        lappend low [expr {-$step}]
     }
-    sample_folder [list tt_sample_1 [taps_log $high] tt_sample_2 [taps_log $low]]
+    set logs {}
+    for {set number 1} {$number <= $count} {incr number} {
+        if {$number == $count && $count % 2} {
+            set values {0 0 0 0}
+        } else {
+            set values [expr {$number % 2 ? $high : $low}]
+        }
+        lappend logs tt_sample_$number [taps_log $values]
+    }
+    sample_folder $logs
 }
 
 proc hand_times {factors} {
@@ -471,6 +486,32 @@ test offset-run-6 {setting 2 just past the hand figure} -body {
 test offset-run-7 {setting 2 inside the hand figure but too far below the sizer's} -body {
     dict get [platiq_run $folder {} check-offset tia [samples_at [hand_times {1 1 0.8 1}]]] stderr
 } -result {platiq: the simulated offset differs from the sizer's prediction at setting 2 by more than a factor of 1.5}
+
+test offset-run-count {one sample fewer than the offset row asks for} -body {
+    platiq_run $folder {} check-offset tia [samples_at [hand_times {1 1 1 1}] 29]
+} -match glob -result {status 1 stderr {platiq: *samples-* holds 29 samples, but signoff/tia.limits.toml asks for 30}}
+
+test offset-run-count-more {one sample more passes} -body {
+    dict get [platiq_run $folder {} check-offset tia [samples_at [hand_times {1 1 1 1}] 31]] status
+} -result 0
+
+# The same check on a sandbox whose limits have the offset row's samples
+# line replaced
+proc with_samples_line {line} {
+    set limits_folder [sandbox]
+    file copy -force [file join $::cases offset_predicted.tcl] [file join $limits_folder designs tia sizing.tcl]
+    set limits [file join $limits_folder signoff tia.limits.toml]
+    write_text $limits [string map [list "samples = 30\n" $line] [read_text $limits]]
+    dict get [platiq_run $limits_folder {} check-offset tia [samples_at [hand_times {1 1 1 1}]]] stderr
+}
+
+test offset-run-count-row {the count is read from the offset row} -body {
+    with_samples_line "samples = 31\n"
+} -match glob -result {platiq: * holds 30 samples, but signoff/tia.limits.toml asks for 31}
+
+test offset-run-count-none {an offset row without a sample count} -body {
+    with_samples_line ""
+} -result {platiq: signoff/tia.limits.toml: row offset gives no samples}
 
 test offset-run-8 {a sizing without the prediction} -setup {
     set bare [sandbox]

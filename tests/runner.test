@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # tests/all.tcl on small folders under tests/cases/runner, each with one
-# passing and one failing case
+# passing case and one that fails, is skipped or is never reached
 proc runner {name} {
     set status 0
     if {[catch {exec [info nameofexecutable] [file join $::root tests all.tcl] \
@@ -10,7 +10,7 @@ proc runner {name} {
         regsub {\nchild process exited abnormally$} $output {} output
     }
     list $status [lindex [split [string trim $output] \n] end] \
-        {*}[lsearch -all -inline -regexp [split $output \n] {^  runner-|^no list|garbled line}]
+        {*}[lsearch -all -inline -regexp [split $output \n] {^  runner-|^no list|garbled line|counted as}]
 }
 
 test runner-listed {a listed miss does not fail the run} -body {
@@ -32,6 +32,14 @@ test runner-now-passes {a listed case that passes is reported} -body {
 test runner-garbled {a line without a reason} -body {
     runner garbled
 } -result {1 {1 passed, 2 failed} {tests/misses: garbled line 'runner-fails', counted as one failure}}
+
+test runner-skipped {a skipped case fails the run} -body {
+    runner skipped
+} -result {1 {1 passed, 1 failed} {case.test: 1 skipped, counted as failures}}
+
+test runner-no-totals {a file that stops before its totals fails the run} -body {
+    runner no_totals
+} -result {1 {0 passed, 1 failed} {case.test: no totals line, counted as one failure}}
 
 test runner-no-list {no list of misses} -body {
     lindex [runner no_list] 0

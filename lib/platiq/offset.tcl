@@ -41,6 +41,12 @@ proc platiq::offset::Value {log {name offset_mv}} {
     set text [read $channel]
     close $channel
 
+    # ngspice can print a figure from before the error, so the value is not
+    # taken from a run that reported one.
+    set errors [platiq::spice::log_errors $text]
+    if {[llength $errors]} {
+        error "$log: ngspice reported an error: [lindex $errors 0]"
+    }
     if {[catch {platiq::tables::figures $text $name} figures]} {
         error "$log: $figures"
     }
@@ -384,9 +390,13 @@ proc platiq::offset::run {cell root folder report} {
         error "no offset calculation is known for cell '$cell', only for tia"
     }
     set values [samples $folder]
+    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
+    set wanted [sample_count $spec signoff/$cell.limits.toml]
+    if {[llength $values] < $wanted} {
+        error "$folder holds [llength $values] samples, but signoff/$cell.limits.toml asks for $wanted"
+    }
     set simulated [statistics $values]
     set taps [settings $folder]
-    set spec [platiq::spec::read [file join $root signoff $cell.limits.toml]]
     set corner [platiq::size::typical [platiq::size::corners $spec]]
     set design [platiq::design::load $cell $root]
     set predicted [predicted $cell $design [dict get $corner name]]
@@ -447,6 +457,20 @@ proc platiq::offset::run {cell root folder report} {
     }
     return [dict create ok $ok misses $misses ratio $ratio hand_mv [dict get $calculated sigma_mv] \
         simulated_mv [dict get $simulated sigma] settings $rows summary $summary]
+}
+
+# Sample count of the offset row. A run that stopped early leaves fewer
+# samples and must fail. More are accepted, because make mc runs 300.
+proc platiq::offset::sample_count {spec path} {
+    set row [platiq::spec::row $spec mc.offset_mv]
+    if {![dict exists $row samples]} {
+        error "$path: row [dict get $row name] gives no samples"
+    }
+    set count [dict get $row samples]
+    if {![string is integer -strict $count] || $count < 2} {
+        error "$path: row [dict get $row name] has samples '$count', not a whole number of two or more"
+    }
+    return $count
 }
 
 proc platiq::offset::Collected {job folder log} {
