@@ -93,12 +93,12 @@ The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The seco
 
 The first sized design of this release (3187 um2, 1 um rppd everywhere, VH 0.4 V, ff4af70) read 455.8 uA of input range and 9.41% of 4-PAM error at slow in the same kind of run. The new design is a third smaller, meets the 4-PAM row and reaches 3% less far.
 
-`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking, 10% on the step-down edges, 20% on the reach, 30% on the 4-PAM error and 25% on the rest, which catches a factor of 2. Peaking is 0 dB in both. The figures below are from `bin/platiq check-predict tia` in the work tree at commit 6a1e935.
+`make check-predict` compares the predictions at tt with an ngspice run of the schematic netlist. Its bounds are 1 dB on Zt and peaking, 5% on the gate and Miller capacitance, 10% on A0 and the step-down edges, 25 mV on the input and output voltages, 20% on the reach, 30% on the 4-PAM error and 25% on the rest, so a factor of 2 fails every one. Peaking is 0 dB in both. The capacitance comes from the ac current of a 0 V source placed in the gate of XMINP in a copy of the netlist, because ngspice gives no terminal currents for the OSDI models. A0 comes from the device's gm and gds in the op, the load's current over its drop and the feedback resistance across it over the photocurrent in the lit op (5868 Ohm), which serves for the dark as well. The figures below are from `bin/platiq check-predict tia` at commit f80f354.
 
-| state | Zt | bandwidth | gate and Miller capacitance | noise | supply current |
-|---|---|---|---|---|---|
-| dark | 74.23 against 74.19 dBOhm | 211.3 against 202.4 MHz (+4.4%) | 196.2 against 196.3 fF | 30.77 against 32.46 nA (-5.2%) | 1.796 against 1.791 mA |
-| lit, 62.71 uA | 74.15 against 74.11 dBOhm | 200.5 against 190.2 MHz (+5.4%) | 182.2 against 182.6 fF | 30.95 against 33.05 nA (-6.3%) | |
+| state | Zt | bandwidth | gate and Miller capacitance | A0 | vin, vout | noise | supply current |
+|---|---|---|---|---|---|---|---|
+| dark | 74.23 against 74.19 dBOhm | 211.3 against 202.4 MHz (+4.4%) | 196.2 against 193.7 fF (+1.3%) | 7.114 against 7.147 | 0.963 against 0.968 V | 30.77 against 32.46 nA (-5.2%) | 1.796 against 1.791 mA |
+| lit, 62.71 uA | 74.15 against 74.11 dBOhm | 200.5 against 190.2 MHz (+5.4%) | 182.2 against 180.0 fF (+1.2%) | 6.655 against 6.644 | 0.915 against 0.920 V, 1.283 against 1.288 V | 30.95 against 33.05 nA (-6.3%) | |
 
 The reach of setting 3 at tt is 599.4 uA predicted against 591.1 uA in ngspice (+1.4%), and the worst 4-PAM error 2.15% against 2.25% (-4.5%), which ngspice puts at 300 uA on setting 3. `bin/platiq check-offset tia build/signoff/tia/spec/mc` on the run's 30 samples puts the sizer's three sigma at 1.004 to 1.085 of the samples' at the four settings (see Offset below).
 
