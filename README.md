@@ -26,7 +26,7 @@ Each step can be run on its own:
 | `make draw` | `bin/platiq draw tia` | `build/tia/layout.json` and `build/gds/tia.gds` |
 | `make pex` | `bin/platiq extract tia` | klayout-pex extraction into `build/pex/` |
 | `make check` | `tclsh tests/all.tcl` | the tests |
-| `make check-tables` | `bin/platiq check-tables` | the tables against a direct ngspice run |
+| `make check-tables` | `bin/platiq check-tables` | every column of the tables against direct ac, noise and operating-point runs of another device size |
 | `make check-predict` | `bin/platiq check-predict tia` | the sizer's predictions at tt against ngspice |
 | `make check-guard` | `klayout -zz -r layout/check_guard.py` | the input guard ring in the GDS |
 | `make check-pex` | `signoff extract`, then `bin/platiq check-pex tia` | the klayout-pex netlist against Magic's extraction and its own unreduced form |
@@ -35,7 +35,7 @@ Each step can be run on its own:
 | `make mc` | `signoff sim`, then `bin/platiq check-offset` | 300 mismatch samples and `doc/tia_offset.md`, outside CI |
 | `make pex-cost` | `signoff extract`, then `bin/platiq pex-cost tia` | the time of a transient with data on every netlist, outside CI |
 
-`make check-offset` reads the mc samples that the last sign-off run left, so it needs `make signoff` first. `make tables` rebuilds a table only when the code that writes it changes. A table that is damaged afterwards (cut short, for example) is refused with the command that writes it again, such as `bin/platiq tables sg13_hv_nmos tt`.
+`make check-offset` reads the mc samples that the last sign-off run left, so it needs `make signoff` first. It needs at least the sample count of the offset row in `signoff/tia.limits.toml` (30), so a sign-off run that stopped early fails it, and it refuses a sample whose log holds an ngspice error line, naming that log and the line. `make tables` rebuilds a table only when the code that writes it changes. A table that is damaged afterwards (cut short, for example) is refused with the command that writes it again, such as `bin/platiq tables sg13_hv_nmos tt`. `make check-predict` runs its dark and lit decks on a copy of the netlist, `build/predict/tia_probe.spice`, with a 0 V source in the gate of XMINP, because ngspice gives no terminal currents for the OSDI models and the input capacitance is read from that source's ac current.
 
 The kit of a cell is read from the `kit` line of `signoff/<cell>.limits.toml`, and `--kit NAME` overrides it. Only `PDK_ROOT` must be set. platiq gives every ngspice run the `PDK` name that the kit's `.spiceinit` needs.
 
@@ -55,7 +55,7 @@ bin/platiq bias sg13_hv_nmos ss 1 12 1.2 0.5         # VGS and current density f
 
 Each line gives a name, a value and its unit: currents in A, `id_density` in A/um, capacitances in F and noise in A^2/Hz. The values that grow with width (id, gm, gds, gmbs, the capacitances and the noise) are for the table's own width of 10 um, given on the `width` line, unless W is given. L must be one of the table's lengths (0.45 um for sg13_hv_nmos and 0.40 um for sg13_hv_pmos, then 0.6, 0.8, 1, 1.5, 2, 3 and 5 um). A lookup does not interpolate between lengths and refuses any other: at tt, VGS 0.9 V and VDS 1.2 V, the 0.6 um values carry 21% more current than ngspice gives at 0.7 um.
 
-`bias` interpolates VGS linearly between the table's 25 mV steps and prints the gm/ID that the table gives at that VGS, which can differ a little from the request. The example above prints 11.94 /V. Where gm/ID crosses the request more than once, the crossing nearest strong inversion is taken.
+`bias` interpolates VGS linearly between the table's 25 mV steps and prints the gm/ID that the table gives at that VGS, which can differ a little from the request. The example above prints 11.94 /V. Where gm/ID crosses the request more than once, the crossing nearest strong inversion is taken. gm/ID peaks in weak inversion and falls again at the lowest VGS, so the nmos at tt and 0.45 um (VDS 1.675 V, VSB 0) meets 27 /V both near 0.21 V and near 0.53 V, and `bias` returns 0.53 V.
 
 `make check` ends with a line `N passed, N failed`. A test case that fails on a known weakness stays in and is listed with its reason in `tests/misses`. It is reported but does not fail the run.
 
