@@ -106,6 +106,24 @@ test size-failures-4 {a result that could not be predicted fails} -body {
     platiq::size::failures {error {VSB 1.2 V is outside the table}} $targets
 } -result {{model {VSB 1.2 V is outside the table} {} {}}}
 
+# Maximum rows at their bound and just past it
+
+foreach {row key inside past} {
+    peaking            peaking_db            1.0    1.01
+    noise_rms          noise_na              54     54.01
+    supply_current     idd_ma                4.75   4.76
+    core_area          area_um2              20000  20000.1
+    peaking_every_tap  peaking_worst_tap_db  1.0    1.01
+} {
+    test size-max-$row "$row at its bound fails nothing, just past it fails $row alone" -body {
+        lmap value [list $inside $past] {
+            set judged [result 72.5 134.5]
+            dict set judged worst $key [list $value tt]
+            lmap failure [platiq::size::failures $judged $cheap] {lindex $failure 0}
+        }
+    } -result [list {} $row]
+}
+
 # Worst over corners
 
 proc corner_figures {zt noise} {
@@ -127,6 +145,107 @@ test size-summary-2 {the lower Zt and the higher noise, second corner worst} -bo
     set worst [dict get [platiq::size::Summary $result] worst]
     list [dict get $worst zt_dbohm] [dict get $worst noise_na]
 } -result {{72.8 {slow_lowr dark}} {38 {slow_lowr dark}}}
+
+# Each change is made to corner_figures 73 30 of its corner, and the worst
+# is taken with slow first and with fast first.
+foreach {name slow fast worst} {
+    bw-lit        {lit bw_mhz 131}               {dark bw_mhz 138}              {131 {slow lit}}
+    bw-dark       {lit bw_mhz 138}               {dark bw_mhz 131}              {131 {fast dark}}
+    peaking-lit   {lit peaking_db 0.9}           {dark peaking_db 0.4}          {0.9 {slow lit}}
+    peaking-dark  {lit peaking_db 0.4}           {dark peaking_db 0.9}          {0.9 {fast dark}}
+    zt-lit        {lit zt_dbohm 72.6}            {dark zt_dbohm 72.9}           {72.6 {slow lit}}
+    noise-lit     {dark noise_na 36}             {lit noise_na 41}              {41 {fast lit}}
+    supply        {idd_ma 4.2}                   {idd_ma 4.6}                   {4.6 fast}
+    range         {gain_range_db 18.4}           {gain_range_db 19.1}           {18.4 slow}
+    bw-tap        {bw_worst_tap_mhz 141}         {bw_worst_tap_mhz 128}         {128 fast}
+    peaking-tap   {peaking_worst_tap_db 1.1}     {peaking_worst_tap_db 0.7}     {1.1 slow}
+    reach         {reach_ua 480}                 {reach_ua 530}                 {480 slow}
+    pam4          {pam4_pct 3.2}                 {pam4_pct 4.1}                 {4.1 fast}
+    offset        {offset_mv 11}                 {offset_mv 9}                  {11 slow}
+} {
+    test size-summary-$name "worst [lindex $slow end-1] at [lindex $worst 1], in both orders of the corners" -body {
+        set changes [dict create slow $slow fast $fast]
+        lmap order {{slow fast} {fast slow}} {
+            set corners {}
+            foreach corner $order {
+                set figures [corner_figures 73 30]
+                dict set figures {*}[dict get $changes $corner]
+                dict set corners $corner $figures
+            }
+            dict get [platiq::size::Summary [dict create area_um2 3000 corners $corners]] worst [lindex $slow end-1]
+        }
+    } -result [list $worst $worst]
+}
+
+# Least and greatest over the gain settings, on stand-in halves
+
+# Swaps a proc of the sizer for a stand-in until restore puts it back
+proc stand_in {name arguments body} {
+    rename platiq::size::$name platiq::size::Saved$name
+    proc platiq::size::$name $arguments $body
+}
+
+proc restore {args} {
+    foreach name $args {
+        rename platiq::size::$name {}
+        rename platiq::size::Saved$name platiq::size::$name
+    }
+}
+
+# Bandwidth in MHz and peaking in dB of settings 0 to 3 dark and lit, and
+# the supply current in mA. The arrangement reverses the settings, swaps
+# dark and lit, or both.
+set levels {
+    bw {dark {150 146 142 139} lit {148 144 140 131}}
+    peaking {dark {0.2 0.3 0.5 0.9} lit {0.1 0.2 0.4 0.6}}
+    idd {3.1 3.4 3.8 4.4}
+}
+
+proc standin_half {setting state} {
+    lassign $::arrangement reversed swapped
+    set index [expr {$reversed ? 3 - $setting : $setting}]
+    if {$swapped} {
+        set state [dict get {dark lit lit dark} $state]
+    }
+    dict create zt_ohm [lindex {5000 2500 1000 500} $setting] \
+        bandwidth [expr {[lindex [dict get $::levels bw $state] $index] * 1e6}] \
+        peaking [lindex [dict get $::levels peaking $state] $index] \
+        idd [expr {[lindex [dict get $::levels idd] $index] / 2e3}] \
+        noise_power 1e-15 ct 1.2e-12 a0 8 vin 1.0 vout 1.0 photocurrent 0
+}
+
+test size-settings-1 {least bandwidth, greatest peaking and supply, and the range from setting 0 to 3} -setup {
+    stand_in Operating {sizing corner setting photocurrent vdd switches} {
+        list [standin_half $setting [expr {$photocurrent == 0 ? "dark" : "lit"}]] $switches
+    }
+    stand_in Edge {sizing corner setting dark switches threshold} {
+        list [expr {($setting + 1) * 1e-4}] [standin_half $setting lit]
+    }
+} -body {
+    lmap ::arrangement {{0 0} {1 0} {0 1} {1 1}} {
+        set figures [platiq::size::Corner {window_high_v 0.4 detector_offset_v 0.02 range_end_ua 500 switches {}} \
+            {name slow}]
+        lmap key {bw_worst_tap_mhz peaking_worst_tap_db idd_ma gain_range_db} {format %.4g [dict get $figures $key]}
+    }
+} -cleanup {
+    restore Operating Edge
+} -result [lrepeat 4 {131 0.9 4.4 20}]
+
+test size-settings-2 {the offset row takes the greatest setting, in both orders} -setup {
+    stand_in Use {device condition} {}
+    stand_in Offsets {sizing corner switches} {set ::offsets}
+    stand_in Reach {sizing corner switches} {return 600.0}
+    stand_in Pam4 {sizing corner switches edges} {return 3.0}
+} -body {
+    lmap ::offsets {{9.7 6.2 4.1 3.0} {3.0 4.1 6.2 9.7}} {
+        set result [platiq::size::Costly {switches {}} {area_um2 3000 corners {tt {edges_ua {100 200 300}}}} \
+            {tt {name tt condition tt}} {name tt condition tt} \
+            [dict filter $targets script {name target} {dict get $target costly}]]
+        dict get $result worst offset_mv
+    }
+} -cleanup {
+    restore Use Offsets Reach Pam4
+} -result {{9.7 tt} {9.7 tt}}
 
 # Step-down edges over the corners
 
@@ -463,5 +582,65 @@ test size-area-heads {a resistor below its head resistance names its part} -body
 test size-area-kind {a resistor kind without a PCell names its part} -body {
     hand_area {taps 1 load} {ohm 6750 w 1.0 kind rpoly}
 } -returnCodes error -match glob -result {taps 1 load: resistor {ohm 6750 w 1.0 kind rpoly}: kind 'rpoly' is not a resistor of kit ihp-sg13g2*}
+
+# Settling and the least width
+
+test size-settle-corners {settling is refused without corners at both resistor extremes} -body {
+    set corners [platiq::size::corners $spec]
+    lmap kind {wcs bcs} {
+        set kept [dict filter $corners script {name corner} {expr {[dict get $corner res] ne $kind}}]
+        list [catch {platiq::size::Settle {} $choices $kept $targets {kind rppd w 0.5}} message] $message
+    }
+} -result [lrepeat 2 {1 {the specification needs corners with low (bcs) and high (wcs) resistors}}]
+
+test size-settle-steps {a settle bound of zero is never met, so the 40th step refuses} -body {
+    set per_um {gm 8e-5 gds 2e-6 load 6.5e-6 cdd 4.7e-16 cgg 1.8e-15 cgd 3.1e-16}
+    set start [dict create per_um [dict create slow $per_um slow_lowr $per_um fast $per_um fast_highr $per_um]]
+    lmap percent {0.1 0} {
+        set strict $choices
+        dict set strict search settle_percent $percent
+        if {[catch {platiq::size::Settle $start $strict [platiq::size::corners $spec] $targets {kind rppd w 0.5}} sized]} {
+            set sized
+        } else {
+            expr {[dict get $sized steps] < 40}
+        }
+    }
+} -result {1 {C_T did not settle in 40 steps}}
+
+# Two stand-in devices at Rfb = 1 kOhm and C_T = 1 pF with no output pole.
+# Rising has A0 = 0.1 w, so (A0 + 1) / (2 pi Rfb C_T) = (0.1 w + 1) 159.155 MHz
+# is greatest at the ladder's last width, 0.5 um x 1.05^188 = 4814.6 um.
+# Falling has A0 = 0 and C_T = 1 pF + 2 fF/um w, greatest at the first
+# width of 0.5 um, where C_T = 1.001 pF gives 159.0 MHz.
+foreach {name per_um bandwidth message} {
+    rising {gm 1e-4 gds 0 load 0 cdd 0 cgg 0 cgd 0} 80000e6
+    {bw_3db at slow: the most that any width reaches is 76785.5 MHz at 4815 um, needs at least 80000.0 MHz with margin, short by 3.21e+03 MHz (A0 481.46, C_T 1.000 pF, equation 6.4 gives 76785.5 MHz)}
+    falling {gm 0 gds 0 load 0 cdd 0 cgg 2e-15 cgd 0} 200e6
+    {bw_3db at slow: the most that any width reaches is 159.0 MHz at 0.5 um, needs at least 200.0 MHz with margin, short by 41 MHz (A0 0.00, C_T 1.001 pF, equation 6.4 gives 159.0 MHz)}
+} {
+    test size-least-width-$name "a bandwidth that no width reaches is refused with the greatest reached, $name with width" -body {
+        platiq::size::LeastWidth $per_um 1000 [dict create bandwidth $bandwidth peaking 1.0 cpd 1e-12 cload 0] slow
+    } -returnCodes error -result $message
+}
+
+test size-least-width-inside {just under the greatest bandwidth a width is found near the end of the ladder} -body {
+    # (0.1 w + 1) 159.155 MHz reaches 76000 MHz at w = 4765.2 um
+    set width [platiq::size::LeastWidth {gm 1e-4 gds 0 load 0 cdd 0 cgg 0 cgd 0} 1000 \
+        {bandwidth 76000e6 peaking 1.0 cpd 1e-12 cload 0} slow]
+    expr {$width >= 4765.2 && $width < 4766.2}
+} -result 1
+
+# Switch fingers
+
+test size-fingers-limit {a switch is cut into fingers of at most finger_um on the 50 nm grid} -body {
+    lmap width {4.0 4.05 7.9} {platiq::size::Fingers $width 0.40 4}
+} -result {{w 4 l 0.40 ng 1 m 1} {w 4.1 l 0.40 ng 2 m 1} {w 7.9 l 0.40 ng 2 m 1}}
+
+test size-fingers-whole {a width written as a whole number is cut like any other} -body {
+    lmap width {2 6} {
+        catch {platiq::size::Fingers $width 0.40 4} switch
+        set switch
+    }
+} -result {{w 2 l 0.40 ng 1 m 1} {w 6 l 0.40 ng 2 m 1}}
 
 finish

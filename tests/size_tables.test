@@ -171,6 +171,69 @@ test size-tables-body-4 {each device of a gate is clamped at its own table's las
     platiq::tables::select sg13_hv_nmos tt
 } -result {1 1}
 
+# Bias solve of a 10 um device at tt with Rf = 10 kOhm. A drop of 3.2399 V
+# leaves the bracket from 0.05 to 0.0501 V, where 31 Ohm of load balances
+# the photocurrent. The table ends at 3.3 V, so a supply of 3.6 V leaves
+# no more room.
+
+foreach {name vdd photocurrent load result} {
+    drop-past      3.3  3.2401e-4  0.0322  {1 {the photocurrent drops 3.2401 V over the feedback, no bias is left}}
+    drop-past-3.6  3.6  3.2401e-4  0.0322  {1 {the photocurrent drops 3.2401 V over the feedback, no bias is left}}
+    drop-inside    3.3  3.2399e-4  0.0322  {0 0.050}
+    no-load        3.3  0          0       {1 {no bias point between 0.05 and 3.29 V}}
+    heavy-load     3.3  0          1.0     {1 {no bias point between 0.05 and 3.29 V}}
+} {
+    test size-tables-bias-$name "bias at $vdd V, [expr {$photocurrent * 1e6}] uA and $load S of load" -body {
+        platiq::tables::select sg13_hv_nmos tt
+        if {[catch {platiq::size::Bias 0.45 10 1e4 $load $vdd $photocurrent} answer]} {
+            return [list 1 $answer]
+        }
+        list 0 [format %.3f [lindex $answer 0]]
+    } -result $result
+}
+
+# Below 1 V the stand-in balance is -1 A and above it 10 pA, so the
+# regula falsi creeps towards 1 V and never gets within 1 pA.
+test size-tables-bias-steps {a balance that is never met within 1 pA is refused after 60 steps} -setup {
+    rename platiq::size::Balance platiq::size::SavedBalance
+    proc platiq::size::Balance {length width vin drop load vdd photocurrent} {
+        expr {$vin < 1.0 ? -1.0 : 1e-11}
+    }
+} -body {
+    platiq::size::Bias 0.45 10 1e4 0.0322 3.3 0
+} -cleanup {
+    rename platiq::size::Balance {}
+    rename platiq::size::SavedBalance platiq::size::Balance
+} -returnCodes error -result {bias did not settle in 60 steps}
+
+# Tap sizing of the hand design in equal steps, with the switch rules of
+# designs/tia/design.tcl written out. Tap 1 needs a path from a step of
+# about 0.08 dB, and tap 3 leaves 201 Ohm beside its switch at 11.68 dB and
+# 200 Ohm at 11.69 dB.
+
+proc tap_sizing {step} {
+    set sizing $::hand
+    dict set sizing plan [dict create step $step weights {1 1 1} share 0.44 \
+        taps {nswitch {l 0.45 finger_um 4 share 0.2} pswitch {l 0.40 ratio 2} loadswitch {l 0.40 finger_um 4}} \
+        parts {tap {kind rppd w 0.5} switched_load {kind rhigh w 0.5}} loadswitch {w 8 l 0.40 ng 2 m 1}]
+    set prepared [lindex [platiq::size::prepare [list $sizing] [platiq::size::typical $::corners] 1] 0]
+    if {[dict exists $prepared prepare_error]} {
+        return [dict get $prepared prepare_error]
+    }
+    return sized
+}
+
+foreach {name step result} {
+    path-past    0.07   {tap 1 needs no path for a 0.07 dB step}
+    path-inside  0.085  sized
+    ohm-inside   11.68  sized
+    ohm-past     11.69  {tap 3 leaves 200 Ohm beside its switch}
+} {
+    test size-tables-taps-$name "taps for steps of $step dB" -body {
+        tap_sizing $step
+    } -result $result
+}
+
 # Refusals
 
 # Sandbox whose sizer sees the project's tables and a changed design file

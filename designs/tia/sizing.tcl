@@ -1,6 +1,6 @@
 # Written by bin/platiq size tia from designs/tia/design.tcl, signoff/tia.limits.toml and the gm/ID tables; do not edit
 # Least area that meets the binding rows and every row that a candidate met with margin, found after 160 evaluations in area order
-# The search stopped at its bound of 160 evaluations; 1471 candidates from 1874 um2 up were not evaluated
+# The search stopped at its bound of 160 evaluations; 1437 candidates from 1874 um2 up were not evaluated
 # The row input_range is met by no candidate that meets the binding rows; its best is 454.3 uA at slow (2130 um2), so the least area without it was taken
 
 set design {

@@ -1893,7 +1893,7 @@ proc platiq::size::LeastWidth {per_um rf bounds corner} {
         }
     }
     lassign $best reached width a0 ct
-    error [format "bw_3db at %s: the most that any width reaches is %.1f MHz at %.0f um, needs at least %.1f MHz with margin, short by %.3g MHz (A0 %.2f, C_T %.3f pF, equation 6.4 gives %.1f MHz)" \
+    error [format "bw_3db at %s: the most that any width reaches is %.1f MHz at %.4g um, needs at least %.1f MHz with margin, short by %.3g MHz (A0 %.2f, C_T %.3f pF, equation 6.4 gives %.1f MHz)" \
         $corner [expr {$reached / 1e6}] $width [expr {[dict get $bounds bandwidth] / 1e6}] \
         [expr {([dict get $bounds bandwidth] - $reached) / 1e6}] $a0 [expr {$ct * 1e12}] \
         [expr {($a0 + 1) / (2 * acos(-1) * $rf * $ct) / 1e6}]]
@@ -2321,8 +2321,8 @@ proc platiq::size::SizeTaps {sizing typical step} {
 # A transistor of at least width um in fingers of at most finger um, each
 # on the 50 nm grid
 proc platiq::size::Fingers {width length finger} {
-    set count [expr {int(ceil($width / $finger - 1e-9))}]
-    set each [expr {ceil($width / $count / 0.05 - 1e-9) * 0.05}]
+    set count [expr {int(ceil(double($width) / $finger - 1e-9))}]
+    set each [expr {ceil(double($width) / $count / 0.05 - 1e-9) * 0.05}]
     return [dict create w [Clean [expr {$each * $count}]] l $length ng $count m 1]
 }
 
