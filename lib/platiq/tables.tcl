@@ -84,17 +84,19 @@ proc platiq::tables::lengths {device} {
     return [list [dict get [platiq::kit::mos $device] minimum_length] {*}[dict get $grid lengths]]
 }
 
-# Source at ground. The gate and drain sources are swept positive, and for a
-# pmos they sit the other way round, so the table holds magnitudes for both.
+# Gate, drain, bulk and source sources, each as name, plus and minus node.
+# The values are swept positive, and for a pmos every source sits the other
+# way round, so the table holds magnitudes for both. The sweep keeps its
+# source at ground and leaves out the last.
 proc platiq::tables::Sources {polarity} {
     if {$polarity > 0} {
-        return {Vg g 0 Vd d 0 Vb 0 b}
+        return {Vg g 0 Vd d 0 Vb 0 b Vs s 0}
     }
-    return {Vg 0 g Vd 0 d Vb b 0}
+    return {Vg 0 g Vd 0 d Vb b 0 Vs 0 s}
 }
 
-# Models, temperature, the three bias sources (their values as given) and
-# the device, shared by the sweep and the check
+# Models, temperature, the three bias sources of the sweep (their values as
+# given) and the device
 proc platiq::tables::Circuit {device condition size gate drain bulk} {
     set setting [Condition $condition]
     lassign [Sources [dict get [platiq::kit::mos $device] polarity]] \
@@ -725,9 +727,9 @@ proc platiq::tables::bias {length gm_id vds vsb} {
 #
 # Three limits are wide because the tables differ from the device here. The
 # nmos gate overlap holds 0.6 fF per device beside 1.27 fF per 5 um finger,
-# so the two-finger table scaled to seven fingers reads cgd 16 to 18% high. The drain
-# junction goes with the drain regions, not the width, which leaves cdd 7% low
-# for the pmos. The noise run adds the noise of the model's gate, drain,
+# so the two-finger table scaled to seven fingers reads cgd 16 to 18% high.
+# The drain junction goes with the drain regions, not the width, which leaves
+# cdd 7% low for the pmos. The noise run adds the noise of the model's gate, drain,
 # source and bulk resistances to the channel noise that sid holds, 9 to 15%
 # more. Each limit still fails a value off by a factor of 2.
 namespace eval platiq::tables {
@@ -746,21 +748,19 @@ namespace eval platiq::tables {
     }
 }
 
-# A copy of the device for one driven terminal: its four sources at the
-# check's bias, set the other way round for a pmos as in the sweep, with ac 1
-# on the terminal named.
+# A copy of the device with its four sources at the check's bias and ac 1
+# on the terminal named, its nodes numbered after the copy
 proc platiq::tables::Copy {device size point number driven} {
-    set polarity [dict get [platiq::kit::mos $device] polarity]
-    set bias [dict create g [dict get $point vgs] d [dict get $point vds] s 0 b [dict get $point vsb]]
+    set bias [dict create g [dict get $point vgs] d [dict get $point vds] b [dict get $point vsb] s 0]
     set lines {}
-    foreach terminal {g d s b} {
-        set node $terminal$number
-        set nodes [expr {($polarity > 0) == ($terminal ne "b") ? "$node 0" : "0 $node"}]
+    foreach {name plus minus} [Sources [dict get [platiq::kit::mos $device] polarity]] {
+        set terminal [string tolower [string index $name 1]]
         set value "dc [dict get $bias $terminal]"
         if {$terminal eq $driven} {
             append value " ac 1"
         }
-        lappend lines "V$terminal$number $nodes $value"
+        set nodes [lmap node [list $plus $minus] {expr {$node eq "0" ? 0 : "$node$number"}}]
+        lappend lines "$name$number [join $nodes] $value"
     }
     lappend lines "XM$number d$number g$number s$number b$number $device\
         w=[dict get $size width]u l=[dict get $size length]u ng=[dict get $size fingers]"
