@@ -36,10 +36,6 @@ proc run_deck {text standin {parameters {}}} {
     return $figures
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
 # Deck text
 
 test bench-text-1 {each deck starts with its title line} -body {

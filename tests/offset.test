@@ -19,10 +19,6 @@ proc log_of {value} {
     return "No. of Data Rows : 1\noffset_mv = $value\nNote: Simulation executed from .control section\n"
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
 # Samples
 
 test offset-samples-1 {values in the order of the sample numbers} -body {

@@ -179,19 +179,6 @@ foreach {name slow fast worst} {
 
 # Least and greatest over the gain settings, on stand-in halves
 
-# Swaps a proc of the sizer for a stand-in until restore puts it back
-proc stand_in {name arguments body} {
-    rename platiq::size::$name platiq::size::Saved$name
-    proc platiq::size::$name $arguments $body
-}
-
-proc restore {args} {
-    foreach name $args {
-        rename platiq::size::$name {}
-        rename platiq::size::Saved$name platiq::size::$name
-    }
-}
-
 # Bandwidth in MHz and peaking in dB of settings 0 to 3 dark and lit, and
 # the supply current in mA. The arrangement reverses the settings, swaps
 # dark and lit, or both.

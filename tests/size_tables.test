@@ -195,15 +195,13 @@ foreach {name vdd photocurrent load result} {
 # Below 1 V the stand-in balance is -1 A and above it 10 pA, so the
 # regula falsi creeps towards 1 V and never gets within 1 pA.
 test size-tables-bias-steps {a balance that is never met within 1 pA is refused after 60 steps} -setup {
-    rename platiq::size::Balance platiq::size::SavedBalance
-    proc platiq::size::Balance {length width vin drop load vdd photocurrent} {
+    stand_in Balance {length width vin drop load vdd photocurrent} {
         expr {$vin < 1.0 ? -1.0 : 1e-11}
     }
 } -body {
     platiq::size::Bias 0.45 10 1e4 0.0322 3.3 0
 } -cleanup {
-    rename platiq::size::Balance {}
-    rename platiq::size::SavedBalance platiq::size::Balance
+    restore Balance
 } -returnCodes error -result {bias did not settle in 60 steps}
 
 # Tap sizing of the hand design in equal steps, with the switch rules of

@@ -34,6 +34,23 @@ proc write_text {path text} {
     close $channel
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Swaps a proc of the sizer for a stand-in until restore puts it back
+proc stand_in {name arguments body} {
+    rename platiq::size::$name platiq::size::Saved$name
+    proc platiq::size::$name $arguments $body
+}
+
+proc restore {args} {
+    foreach name $args {
+        rename platiq::size::$name {}
+        rename platiq::size::Saved$name platiq::size::$name
+    }
+}
+
 # Copy of what platiq reads, so refused runs can be checked for stray files
 # without touching the project's own netlist.
 proc sandbox {} {
