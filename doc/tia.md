@@ -77,7 +77,7 @@ A resistor is drawn as rhigh by giving its part a kind, for example `load {ohm 6
 
 The first column is the sizer's prediction in `designs/tia/sizing.tcl`. The second comes from a whole `signoff run signoff/tia.toml` (signoff 1.6c) in the work tree at commit 6a1e935, on the klayout-pex netlist of the layout (see Extraction below), at the five corners of the specification with 150 fF on each output, dark and at each setting's own step-down edge (55.9 to 71.6 uA at maximum gain). That run gave SIGNOFF OPEN with only the two AGC rows failing, and caught all three faults.
 
-The bandwidth figures hold at that load only, because a lighter load gives less bandwidth.
+The bandwidth figures hold at that load only, because a lighter load gives less bandwidth. The load is `output_load_ff` in the design file, which the sizer and every bench read, so both columns are at 150 fF.
 
 | figure | predicted | after extraction | worst corner | limit |
 |---|---|---|---|---|
